@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: netlists
+netlists: $(NETLISTS)
+
+# xschem wants a writable HOME with a .xschem folder, and an undo store in memory
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) build/xhome/.xschem
+	HOME=$(CURDIR)/build/xhome xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# MAIN JOBS
+CONFIG := signoff/mekrctune.toml
+PYTHON ?= python3
+
+.PHONY: typ corners test pytest signoff core tune datasheet
+
+typ: netlists rtl
+	for bench in loop_dc detect startup power; do \
+	  signoff sim $(CONFIG) $$bench --corner typ || exit 1; done
+
+corners: signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff
+
+core tune datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+RTL := $(basename $(notdir $(wildcard rtl/*.sv)))
+
+.PHONY: rtl
+rtl: $(RTL:%=build/rtl/%.vvp)
+
+build/rtl/%.vvp: rtl/%.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<

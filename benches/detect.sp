@@ -1,0 +1,187 @@
+detect: muted input, banks at rc_scale of nominal RC, cycles until the detector decides
+.include spice/int1.spice
+.include spice/int2.spice
+.include spice/detector.spice
+.include spice/mekrctune.spice
+
+* The codes are chosen here from a replica rbank1 and cbank1 read at every code
+* at this corner (R by a DC operating point, C by an AC run at 1 MHz), so that
+* R*C is closest to rc_scale times the nominal 200 kOhm * 3.26 pF. The codes and
+* the RC they give are printed. The sequencer runs in d_cosim and takes start
+* at cycle 4; every cycle after that its registered fast and slow are recorded,
+* and measure.detect counts the cycles to the first decision (9999 if it is
+* the wrong direction or none comes within the run).
+
+.param ts=162.76n rc_scale=0.9
+.csparam rc_target = {rc_scale}
+.csparam vdd_level = {vdd}
+.csparam vref_level = {vref}
+
+* A charge tolerance of 0.1 fC and a looser truncation factor halve the time
+* points at each clock edge, where the logic nodes switch. The integrators hold
+* about 0.8 pC a cycle, so the loop's charge balance is not disturbed.
+.options chgtol=1e-13 trtol=20
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+vss vss 0 0
+rh1 vdd half 1meg
+rh2 half 0 1meg
+
+* MUTED INPUT
+vin in_s 0 0.5
+rinp in_s inp 100
+rinn in_s inn 100
+cinp inp 0 1p
+cinn inn 0 1p
+
+* CLOCK
+vclk clk_s 0 pulse(0 {vdd} 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
+rclk clk_s clk 200
+
+* CODES, set by the control block
+vr0 r0 0 0
+vr1 r1 0 0
+vr2 r2 0 0
+vr3 r3 0 0
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+
+* BANK REPLICAS
+vm0 m0 0 0
+vm1 m1 0 0
+vm2 m2 0 0
+vm3 m3 0 0
+xmdec m0 m1 m2 m3 ms0 ms1 mt0 mt1 mt2 vdd vss rdec
+vrtop rtop 0 0.5
+vrvg rvg 0 0.35
+xrrep rtop rvg ms0 ms1 mt0 mt1 mt2 vss rbank1
+vctop ctop 0 dc 0.55 ac 1
+vcvg cvg 0 0.35
+xcrep ctop cvg m0 m1 m2 m3 vss vdd vss cbank1
+
+* START AND RESET
+vst st_s 0 pwl(0 0 {4*ts + 0.5n} 0 {4*ts + 1n} {vdd})
+rst st_s stin 1k
+xst start stin vdd vss sg13g2_buf_1
+vrs rs_s 0 pwl(0 0 {2*ts} 0 {2*ts + 0.5n} {vdd})
+rrs rs_s rsin 1k
+xrs rst_n rsin vdd vss sg13g2_buf_1
+
+* SEQUENCER
+.model tobit adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+.model toana dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/detseq.vvp"]
+aib [clk rst_n start bs fast slow] [d_clk d_rst_n d_start d_bs d_cmp_fast d_cmp_slow] tobit
+aseq [d_clk d_rst_n d_start d_bs d_cmp_fast d_cmp_slow]
++ [d_det_en d_ph_hi d_ph_lo d_ph_sig d_gate d_cmp_clk d_dac_hold d_done d_fast d_slow] seq
+aob [d_det_en d_ph_hi d_ph_lo d_ph_sig d_gate d_cmp_clk d_dac_hold d_done d_fast d_slow]
++ [b_det_en b_ph_hi b_ph_lo b_ph_sig b_gate b_cmp_clk b_dac_hold done rfast rslow] toana
+
+* KIT BUFFERS
+xb1 det_en b_det_en vdd vss sg13g2_buf_2
+xb2 ph_hi b_ph_hi vdd vss sg13g2_buf_2
+xb3 ph_lo b_ph_lo vdd vss sg13g2_buf_2
+xb4 ph_sig b_ph_sig vdd vss sg13g2_buf_2
+xb5 gate b_gate vdd vss sg13g2_buf_2
+xb6 cmp_clk b_cmp_clk vdd vss sg13g2_buf_2
+xb7 dac_hold b_dac_hold vdd vss sg13g2_buf_2
+
+xdut vdd vss vref inp inn clk bs r0 r1 r2 r3 c0 c1 c2 c3
++ det_en ph_hi ph_lo ph_sig gate cmp_clk dac_hold fast slow mekrctune
+
+.save v(rfast) v(rslow) v(half) v(bs) v(xdut.x1p) v(xdut.x1n) vrvg#branch vcvg#branch
+
+.control
+set num_threads=1
+
+* BANK TABLES AT THIS CORNER
+let rtable = vector(16)
+let ctable = vector(16)
+let code = 0
+while code < 16
+  let level = (code - 2 * floor(code / 2)) * vdd_level
+  alter vm0 dc = $&level
+  let level = (floor(code / 2) - 2 * floor(code / 4)) * vdd_level
+  alter vm1 dc = $&level
+  let level = (floor(code / 4) - 2 * floor(code / 8)) * vdd_level
+  alter vm2 dc = $&level
+  let level = floor(code / 8) * vdd_level
+  alter vm3 dc = $&level
+  op
+  let rtable[code] = 0.15 / abs(i(vrvg))
+  destroy op1
+  ac lin 1 1meg 1meg
+  let ctable[code] = abs(imag(i(vcvg))) / (2 * pi * 1e6)
+  destroy ac1
+  let code = code + 1
+end
+
+* CODES CLOSEST TO THE TARGET
+let rc_nominal = 200e3 * 3.26e-12
+let best = 1e9
+let rbest = 0
+let cbest = 0
+let rcode = 0
+while rcode < 16
+  let ccode = 0
+  while ccode < 16
+    let miss = abs(rtable[rcode] * ctable[ccode] / rc_nominal - rc_target)
+    if miss < best
+      let best = miss
+      let rbest = rcode
+      let cbest = ccode
+    end
+    let ccode = ccode + 1
+  end
+  let rcode = rcode + 1
+end
+let rc_set = rtable[rbest] * ctable[cbest] / rc_nominal
+let r_kohm = rtable[rbest] / 1e3
+let c_pf = ctable[cbest] * 1e12
+echo "rcode = $&rbest"
+echo "ccode = $&cbest"
+echo "rc_set = $&rc_set"
+echo "r_kohm = $&r_kohm"
+echo "c_pf = $&c_pf"
+let level = (rbest - 2 * floor(rbest / 2)) * vdd_level
+alter vr0 dc = $&level
+let level = (floor(rbest / 2) - 2 * floor(rbest / 4)) * vdd_level
+alter vr1 dc = $&level
+let level = (floor(rbest / 4) - 2 * floor(rbest / 8)) * vdd_level
+alter vr2 dc = $&level
+let level = floor(rbest / 8) * vdd_level
+alter vr3 dc = $&level
+let level = (cbest - 2 * floor(cbest / 2)) * vdd_level
+alter vc0 dc = $&level
+let level = (floor(cbest / 2) - 2 * floor(cbest / 4)) * vdd_level
+alter vc1 dc = $&level
+let level = (floor(cbest / 4) - 2 * floor(cbest / 8)) * vdd_level
+alter vc2 dc = $&level
+let level = floor(cbest / 8) * vdd_level
+alter vc3 dc = $&level
+
+* RUN
+* Four samples a cycle from the first falling clock edge: x1 at the edge (as
+* the detector samples it), then bs and the registered decisions a quarter
+* period later, when they have settled. start is taken at cycle 4, and 310
+* cycles after it are recorded.
+let step = 162.76n / 4
+let tfirst = 1n + 0.5 * 162.76n
+let tlast = tfirst + 314 * 162.76n
+tran $&step $&tlast $&tfirst 20n
+linearize v(rfast) v(rslow) v(half) v(bs) v(xdut.x1p) v(xdut.x1n)
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let bsn = v(bs) / v(half) / 2
+let fastn = v(rfast) / v(half) / 2
+let slown = v(rslow) / v(half) / 2
+let rcs = x1 * 0 + rc_target
+let inc_ref = x1 * 0 + vref_level * 162.76n / (rtable[rbest] * ctable[cbest])
+set wr_singlescale
+set wr_vecnames
+wrdata periods.txt x1 bsn fastn slown rcs inc_ref
+.endc
+.end

@@ -1,0 +1,87 @@
+loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
+.include spice/int1.spice
+.include spice/int2.spice
+.include spice/detector.spice
+.include spice/mekrctune.spice
+
+.param ts=162.76n
+
+* A charge tolerance of 0.1 fC and a looser truncation factor halve the time
+* points at each clock edge, where the logic nodes switch. The integrators hold
+* about 0.8 pC a cycle, so the loop's charge balance is not disturbed.
+.options chgtol=1e-13 trtol=20
+.param settle=32 window=256
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+vss vss 0 0
+
+* INPUT
+* +0.4 FS is 0.4 V differential at the DAC's 0.5 V CM, from a 100 Ohm source with pad capacitance
+vinp inp_s 0 {0.5 + 0.2}
+vinn inn_s 0 {0.5 - 0.2}
+rinp inp_s inp 100
+rinn inn_s inn 100
+cinp inp 0 1p
+cinn inn 0 1p
+
+* CLOCK
+vclk clk_s 0 pulse(0 {vdd} 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
+rclk clk_s clk 200
+
+* CODES
+* rcode 6 and ccode 10 put RC within 0.1% of nominal at the typical corner
+vr0 r0 0 0
+vr1 r1 0 {vdd}
+vr2 r2 0 {vdd}
+vr3 r3 0 0
+vc0 c0 0 0
+vc1 c1 0 {vdd}
+vc2 c2 0 0
+vc3 c3 0 {vdd}
+
+* DETECTOR OFF
+vdet det_en 0 0
+vhi ph_hi 0 0
+vlo ph_lo 0 0
+vsig ph_sig 0 0
+vgate gate 0 0
+vcmp cmp_clk 0 0
+vhold dac_hold 0 0
+
+xdut vdd vss vref inp inn clk bs r0 r1 r2 r3 c0 c1 c2 c3
++ det_en ph_hi ph_lo ph_sig gate cmp_clk dac_hold fast slow mekrctune
+cbs bs 0 10f
+
+* Both integrators start reset, as they leave a supply ramp (see startup): x1
+* and x2 are held at their common mode for the operating point and released
+* at t = 0. From a bare operating point the OTAs start at their rails.
+.ic v(xdut.x1p)=0.55 v(xdut.x1n)=0.55 v(xdut.x2p)=0.55 v(xdut.x2n)=0.55
+
+.save v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+
+.control
+set num_threads=1
+* one bit a cycle, read three quarters into the cycle, long after the latch has settled
+let tfirst = 0.75 * 162.76n + 1n
+let tlast = tfirst + (32 + 256) * 162.76n
+tran 162.76n $&tlast $&tfirst 20n
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let tsettled = tfirst + 32 * 162.76n
+meas tran x1max max x1 from=$&tsettled
+meas tran x1min min x1 from=$&tsettled
+meas tran x2max max x2 from=$&tsettled
+meas tran x2min min x2 from=$&tsettled
+let x1peak = max(abs(x1max), abs(x1min))
+let x2peak = max(abs(x2max), abs(x2min))
+echo "x1_peak_v = $&x1peak"
+echo "x2_peak_v = $&x2peak"
+linearize v(bs) v(vdd)
+let bsn = v(bs) / v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata bits.txt bsn
+.endc
+.end

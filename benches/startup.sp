@@ -1,0 +1,80 @@
+startup: whole modulator from a supply ramp from zero, cycles until the bitstream stays valid
+.include spice/int1.spice
+.include spice/int2.spice
+.include spice/detector.spice
+.include spice/mekrctune.spice
+
+* A cycle is valid when bs, read three quarters into the cycle, is a clean logic level
+* (below 10% or above 90% of vdd) and neither integrator is saturated (abs(x1) and
+* abs(x2) at most 0.6 V differential, against 0.49 V and 0.38 V peaks in normal use).
+* valid_cycles counts the clock cycles after the ramp ends before the first cycle from
+* which every cycle stays valid for the rest of the run (at least 40 more cycles);
+* 9999 means it never settled.
+
+.param ts=162.76n
+
+* A charge tolerance of 0.1 fC and a looser truncation factor halve the time
+* points at each clock edge, where the logic nodes switch. The integrators hold
+* about 0.8 pC a cycle, so the loop's charge balance is not disturbed.
+.options chgtol=1e-13 trtol=20
+.param ramp=1u
+
+* SUPPLIES
+* vdd and vref rise together from zero, the clock swings with vdd
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vref vref 0 pwl(0 0 {ramp} {vref})
+vss vss 0 0
+
+* INPUT
+vinp inp_s 0 {0.5 + 0.2}
+vinn inn_s 0 {0.5 - 0.2}
+rinp inp_s inp 100
+rinn inn_s inn 100
+cinp inp 0 1p
+cinn inn 0 1p
+
+* CLOCK
+vclk clk_i 0 pulse(0 1 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
+bclk clk_s 0 v = v(clk_i) * v(vdd)
+rclk clk_s clk 200
+
+* CODES
+vr0 r0 0 0
+vr1 r1 0 pwl(0 0 {ramp} {vdd})
+vr2 r2 0 pwl(0 0 {ramp} {vdd})
+vr3 r3 0 0
+vc0 c0 0 0
+vc1 c1 0 pwl(0 0 {ramp} {vdd})
+vc2 c2 0 0
+vc3 c3 0 pwl(0 0 {ramp} {vdd})
+
+* DETECTOR OFF
+vdet det_en 0 0
+vhi ph_hi 0 0
+vlo ph_lo 0 0
+vsig ph_sig 0 0
+vgate gate 0 0
+vcmp cmp_clk 0 0
+vhold dac_hold 0 0
+
+xdut vdd vss vref inp inn clk bs r0 r1 r2 r3 c0 c1 c2 c3
++ det_en ph_hi ph_lo ph_sig gate cmp_clk dac_hold fast slow mekrctune
+cbs bs 0 10f
+
+.save v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+
+.control
+set num_threads=1
+* first clock cycle that starts after the ramp has ended
+let tfirst = 7 * 162.76n + 0.75 * 162.76n + 1n
+let tlast = tfirst + 79 * 162.76n
+tran 162.76n $&tlast $&tfirst 20n
+linearize v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+let bsn = v(bs) / v(vdd)
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+set wr_singlescale
+set wr_vecnames
+wrdata cycles.txt bsn x1 x2
+.endc
+.end

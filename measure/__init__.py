@@ -1,0 +1,1 @@
+"""Figures computed from ngspice transient records of the mekrctune benches."""
