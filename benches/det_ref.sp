@@ -15,13 +15,15 @@ det_ref: detector sampling path against its own refdiv reference
 *   sig_split_mv  difference of the two signal averagers (sf - ss)
 
 .param ts=162.76n inc=0.25
-.options reltol=1e-3
+.options reltol=3e-4
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vdb vddb 0 {vdd}
+* The supplies ramp up and the run starts from zero (uic), because the
+* operating point of the floating sampling and hold nodes fails at slow.
+vdd vdd 0 pwl(0 0 50n {vdd})
+vdb vddb 0 pwl(0 0 50n {vdd})
 vss vss 0 0
-vrf vref 0 {vref}
+vrf vref 0 pwl(0 0 50n {vref})
 rh1 vddb half 1meg
 rh2 half 0 1meg
 
@@ -30,7 +32,7 @@ vck ckr 0 pulse(0 {vdd} 99.500n 1n 1n {ts/2-1n} {ts})
 rck ckr clk 1k
 
 * CONTROLS
-ven enr 0 pwl(0 0 20n 0 20.5n {vdd})
+ven enr 0 pwl(0 0 90n 0 90.5n {vdd})
 ren enr det_en 1k
 vhi hir 0 pwl(0 0 834.420n 0 834.920n {vdd} 8646.900n {vdd} 8647.400n 0)
 rhi hir ph_hi 1k
@@ -102,15 +104,15 @@ xls sload slow vddb vss sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 10n 35093.400n
+tran 10n 35093.400n uic
 meas tran vhi find v(xdet.hold_hi) at=27275.920n
 meas tran vlo find v(xdet.hold_lo) at=27275.920n
 meas tran vsf find v(xdet.hold_sf) at=27275.920n
 meas tran vss2 find v(xdet.hold_ss) at=27275.920n
-meas tran fst find v(fast) at=27278.920n
-meas tran slw find v(slow) at=27278.920n
+meas tran fst find v(fast) at=27191.540n
+meas tran slw find v(slow) at=27191.540n
 meas tran v0 find v(xdet.hold_sf) at=35088.400n
-meas tran ioff avg i(vdd) from=5n to=15n
+meas tran ioff avg i(vdd) from=70n to=88n
 meas tran ion avg i(vdd) from=18003.600n to=18654.640n
 meas tran iref avg i(vrf) from=18003.600n to=18654.640n
 let mid = (vhi + vlo) / 2

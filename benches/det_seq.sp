@@ -10,15 +10,17 @@ det_seq: detector with its sequencer in d_cosim, x1 idling in ++--
 
 .param ts=162.76n inc_scale=1.0
 .param inc={0.25*inc_scale}
-.options reltol=1e-3
+.options reltol=3e-4
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vdb vddb 0 {vdd}
+* The supplies ramp up and the run starts from zero (uic), because the
+* operating point of the floating sampling and hold nodes fails at slow.
+vdd vdd 0 pwl(0 0 50n {vdd})
+vdb vddb 0 pwl(0 0 50n {vdd})
 rh1 vddb half 1meg
 rh2 half 0 1meg
 vss vss 0 0
-vrf vref 0 {vref}
+vrf vref 0 pwl(0 0 50n {vref})
 
 * CLOCK
 vck ckr 0 pulse(0 {vdd} 99.500n 1n 1n {ts/2-1n} {ts})
@@ -37,7 +39,7 @@ rxn xnr x1n 1k
 vst str 0 pwl(0 0 435.520n 0 436.020n {vdd} 598.280n {vdd} 598.780n 0)
 rst str stin 1k
 xst start stin vddb vss sg13g2_buf_1
-vrs rsr 0 pwl(0 0 50n 0 50.5n {vdd})
+vrs rsr 0 pwl(0 0 80n 0 80.5n {vdd})
 rrs rsr rsin 1k
 xrs rst_n rsin vddb vss sg13g2_buf_1
 
@@ -71,8 +73,8 @@ xdet x1p x1n vref clk det_en ph_hi ph_lo ph_sig gate cmp_clk fast slow ibias vdd
 
 .control
 set num_threads=1
-tran 10n 39487.920n
-meas tran tst when v(start)=v(half) rise=1
+tran 10n 39487.920n uic
+meas tran tst when v(start)=v(half) rise=1 td=100n
 meas tran tdone when v(done)=v(half) rise=1
 meas tran fst find v(rfast) at=39325.160n
 meas tran slw find v(rslow) at=39325.160n

@@ -4,28 +4,38 @@ detect: muted input, banks at rc_scale of nominal RC, cycles until the detector 
 .include spice/detector.spice
 .include spice/mekrctune.spice
 
-* The codes are chosen here from a replica rbank1 and cbank1 read at every code
-* at this corner (R by a DC operating point, C by an AC run at 1 MHz), so that
-* R*C is closest to rc_scale times the nominal 200 kOhm * 3.26 pF. The codes and
-* the RC they give are printed. The sequencer runs in d_cosim and takes start
-* at cycle 4; every cycle after that its registered fast and slow are recorded,
-* and measure.detect counts the cycles to the first decision (9999 if it is
-* the wrong direction or none comes within the run).
+* The codes are chosen from the bank equations (R from 0.75 to 1.33 of nominal,
+* C from 0.945 to 1.055, in 15 equal steps each) scaled by this corner's rppd
+* sheet resistance and MIM capacitance, so that R*C is closest to rc_scale times
+* the nominal 200 kOhm * 3.26 pF. A replica rbank1 and cbank1 on their own supply
+* are read at those codes in the same transient run (R from its current at 0.15 V,
+* C from its current under a 0.3 V ramp in the first microsecond), and the RC
+* they give is printed. No other analysis is run, because the co-simulated
+* sequencer cannot be restarted. The sequencer takes start at cycle 10; every
+* cycle after that its registered fast and slow are recorded, and
+* measure.detect counts the cycles to the first decision (9999 if it is the
+* wrong direction or none comes within the run).
 
 .param ts=162.76n rc_scale=0.9
 .csparam rc_target = {rc_scale}
 .csparam vdd_level = {vdd}
 .csparam vref_level = {vref}
+.csparam rsh_corner = {rsh_rppd}
+.csparam carea_corner = {cap_carea}
 
-* A charge tolerance of 0.1 fC and a looser truncation factor halve the time
-* points at each clock edge, where the logic nodes switch. The integrators hold
-* about 0.8 pC a cycle, so the loop's charge balance is not disturbed.
-.options chgtol=1e-13 trtol=20
+* A charge tolerance of 0.1 fC halves the time points at each clock edge, where
+* the logic nodes switch. The integrators hold about 0.8 pC a cycle, so the loop's
+* charge balance is not disturbed. The detector's sampling and hold nodes float
+* for most of a cycle, and with trtol=20 every run stopped with "timestep too
+* small" after 16 to 22 us, so this deck keeps the default trtol and puts 1 TOhm
+* from every node to ground (at most 1 pA, 16 uV on a hold capacitor over a phase).
+.options chgtol=1e-13 rshunt=1e12
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vref vref 0 {vref}
+vdd vdd 0 pwl(0 0 1u {vdd})
+vref vref 0 pwl(0 0 1u {vref})
 vss vss 0 0
+vrep vddrep 0 {vdd}
 rh1 vdd half 1meg
 rh2 half 0 1meg
 
@@ -37,7 +47,8 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * CLOCK
-vclk clk_s 0 pulse(0 {vdd} 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
+vclk clk_i 0 pulse(0 1 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
+bclk clk_s 0 v = v(clk_i) * v(vdd)
 rclk clk_s clk 200
 
 * CODES, set by the control block
@@ -55,19 +66,23 @@ vm0 m0 0 0
 vm1 m1 0 0
 vm2 m2 0 0
 vm3 m3 0 0
-xmdec m0 m1 m2 m3 ms0 ms1 mt0 mt1 mt2 vdd vss rdec
+xmdec m0 m1 m2 m3 ms0 ms1 mt0 mt1 mt2 vddrep vss rdec
 vrtop rtop 0 0.5
 vrvg rvg 0 0.35
 xrrep rtop rvg ms0 ms1 mt0 mt1 mt2 vss rbank1
-vctop ctop 0 dc 0.55 ac 1
+vctop ctop 0 pwl(0 0.4 0.2u 0.4 1u 0.7)
 vcvg cvg 0 0.35
-xcrep ctop cvg m0 m1 m2 m3 vss vdd vss cbank1
+vn0 n0 0 0
+vn1 n1 0 0
+vn2 n2 0 0
+vn3 n3 0 0
+xcrep ctop cvg n0 n1 n2 n3 vss vddrep vss cbank1
 
 * START AND RESET
-vst st_s 0 pwl(0 0 {4*ts + 0.5n} 0 {4*ts + 1n} {vdd})
+vst st_s 0 pwl(0 0 {10*ts + 0.5n} 0 {10*ts + 1n} {vdd})
 rst st_s stin 1k
 xst start stin vdd vss sg13g2_buf_1
-vrs rs_s 0 pwl(0 0 {2*ts} 0 {2*ts + 0.5n} {vdd})
+vrs rs_s 0 pwl(0 0 {8*ts} 0 {8*ts + 0.5n} {vdd})
 rrs rs_s rsin 1k
 xrs rst_n rsin vdd vss sg13g2_buf_1
 
@@ -98,30 +113,10 @@ xdut vdd vss vref inp inn clk bs r0 r1 r2 r3 c0 c1 c2 c3
 .control
 set num_threads=1
 
-* BANK TABLES AT THIS CORNER
-let rtable = vector(16)
-let ctable = vector(16)
-let code = 0
-while code < 16
-  let level = (code - 2 * floor(code / 2)) * vdd_level
-  alter vm0 dc = $&level
-  let level = (floor(code / 2) - 2 * floor(code / 4)) * vdd_level
-  alter vm1 dc = $&level
-  let level = (floor(code / 4) - 2 * floor(code / 8)) * vdd_level
-  alter vm2 dc = $&level
-  let level = floor(code / 8) * vdd_level
-  alter vm3 dc = $&level
-  op
-  let rtable[code] = 0.15 / abs(i(vrvg))
-  destroy op1
-  ac lin 1 1meg 1meg
-  let ctable[code] = abs(imag(i(vcvg))) / (2 * pi * 1e6)
-  destroy ac1
-  let code = code + 1
-end
-
-* CODES CLOSEST TO THE TARGET
+* CODES FROM THE BANK EQUATIONS AT THIS CORNER
 let rc_nominal = 200e3 * 3.26e-12
+let rscale = rsh_corner / 260
+let cscale = carea_corner / 1.5e-15
 let best = 1e9
 let rbest = 0
 let cbest = 0
@@ -129,7 +124,8 @@ let rcode = 0
 while rcode < 16
   let ccode = 0
   while ccode < 16
-    let miss = abs(rtable[rcode] * ctable[ccode] / rc_nominal - rc_target)
+    let estimate = (0.75 + rcode * 0.58 / 15) * rscale * (0.945 + ccode * 0.11 / 15) * cscale
+    let miss = abs(estimate - rc_target)
     if miss < best
       let best = miss
       let rbest = rcode
@@ -139,47 +135,77 @@ while rcode < 16
   end
   let rcode = rcode + 1
 end
-let rc_set = rtable[rbest] * ctable[cbest] / rc_nominal
-let r_kohm = rtable[rbest] / 1e3
-let c_pf = ctable[cbest] * 1e12
 echo "rcode = $&rbest"
 echo "ccode = $&cbest"
-echo "rc_set = $&rc_set"
-echo "r_kohm = $&r_kohm"
-echo "c_pf = $&c_pf"
-let level = (rbest - 2 * floor(rbest / 2)) * vdd_level
+let rbits = vector(4)
+let cbits = vector(4)
+let rbits[0] = rbest - 2 * floor(rbest / 2)
+let rbits[1] = floor(rbest / 2) - 2 * floor(rbest / 4)
+let rbits[2] = floor(rbest / 4) - 2 * floor(rbest / 8)
+let rbits[3] = floor(rbest / 8)
+let cbits[0] = cbest - 2 * floor(cbest / 2)
+let cbits[1] = floor(cbest / 2) - 2 * floor(cbest / 4)
+let cbits[2] = floor(cbest / 4) - 2 * floor(cbest / 8)
+let cbits[3] = floor(cbest / 8)
+let level = rbits[0] * vdd_level
 alter vr0 dc = $&level
-let level = (floor(rbest / 2) - 2 * floor(rbest / 4)) * vdd_level
+alter vm0 dc = $&level
+let level = rbits[1] * vdd_level
 alter vr1 dc = $&level
-let level = (floor(rbest / 4) - 2 * floor(rbest / 8)) * vdd_level
+alter vm1 dc = $&level
+let level = rbits[2] * vdd_level
 alter vr2 dc = $&level
-let level = floor(rbest / 8) * vdd_level
+alter vm2 dc = $&level
+let level = rbits[3] * vdd_level
 alter vr3 dc = $&level
-let level = (cbest - 2 * floor(cbest / 2)) * vdd_level
+alter vm3 dc = $&level
+let level = cbits[0] * vdd_level
 alter vc0 dc = $&level
-let level = (floor(cbest / 2) - 2 * floor(cbest / 4)) * vdd_level
+alter vn0 dc = $&level
+let level = cbits[1] * vdd_level
 alter vc1 dc = $&level
-let level = (floor(cbest / 4) - 2 * floor(cbest / 8)) * vdd_level
+alter vn1 dc = $&level
+let level = cbits[2] * vdd_level
 alter vc2 dc = $&level
-let level = floor(cbest / 8) * vdd_level
+alter vn2 dc = $&level
+let level = cbits[3] * vdd_level
 alter vc3 dc = $&level
+alter vn3 dc = $&level
 
 * RUN
 * Four samples a cycle from the first falling clock edge: x1 at the edge (as
 * the detector samples it), then bs and the registered decisions a quarter
-* period later, when they have settled. start is taken at cycle 4, and 310
+* period later, when they have settled. start is taken at cycle 10, and 310
 * cycles after it are recorded.
 let step = 162.76n / 4
 let tfirst = 1n + 0.5 * 162.76n
-let tlast = tfirst + 314 * 162.76n
+let tlast = tfirst + 320 * 162.76n
+let r_ohm = vector(1)
+let c_farad = vector(1)
 tran $&step $&tlast $&tfirst 20n
+set runplot = $curplot
+
+* BANKS AT THE CHOSEN CODES
+setplot $runplot
+meas tran ireplica avg vrvg#branch from=0.2u to=0.4u
+meas tran icap avg vcvg#branch from=0.4u to=0.9u
+let r_ohm[0] = 0.15 / abs(ireplica)
+let c_farad[0] = abs(icap) / (0.3 / 0.8u)
+let rc_set = r_ohm * c_farad / rc_nominal
+let r_kohm = r_ohm / 1e3
+let c_pf = c_farad * 1e12
+echo "rc_set = $&rc_set"
+echo "r_kohm = $&r_kohm"
+echo "c_pf = $&c_pf"
+
+* RECORD
 linearize v(rfast) v(rslow) v(half) v(bs) v(xdut.x1p) v(xdut.x1n)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let bsn = v(bs) / v(half) / 2
 let fastn = v(rfast) / v(half) / 2
 let slown = v(rslow) / v(half) / 2
 let rcs = x1 * 0 + rc_target
-let inc_ref = x1 * 0 + vref_level * 162.76n / (rtable[rbest] * ctable[cbest])
+let inc_ref = x1 * 0 + vref_level * 162.76n / (r_ohm * c_farad)
 set wr_singlescale
 set wr_vecnames
 wrdata periods.txt x1 bsn fastn slown rcs inc_ref

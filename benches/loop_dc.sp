@@ -13,8 +13,11 @@ loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
 .param settle=32 window=256
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vref vref 0 {vref}
+* The supplies ramp up from zero in 1 us and the 32 settling cycles count from
+* the first clock cycle after the ramp. A DC operating point of the loop does not
+* converge at every corner, and where it does the OTAs start at their rails.
+vdd vdd 0 pwl(0 0 1u {vdd})
+vref vref 0 pwl(0 0 1u {vref})
 vss vss 0 0
 
 * INPUT
@@ -27,19 +30,20 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * CLOCK
-vclk clk_s 0 pulse(0 {vdd} 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
+vclk clk_i 0 pulse(0 1 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
+bclk clk_s 0 v = v(clk_i) * v(vdd)
 rclk clk_s clk 200
 
 * CODES
 * rcode 6 and ccode 10 put RC within 0.1% of nominal at the typical corner
 vr0 r0 0 0
-vr1 r1 0 {vdd}
-vr2 r2 0 {vdd}
+vr1 r1 0 pwl(0 0 1u {vdd})
+vr2 r2 0 pwl(0 0 1u {vdd})
 vr3 r3 0 0
 vc0 c0 0 0
-vc1 c1 0 {vdd}
+vc1 c1 0 pwl(0 0 1u {vdd})
 vc2 c2 0 0
-vc3 c3 0 {vdd}
+vc3 c3 0 pwl(0 0 1u {vdd})
 
 * DETECTOR OFF
 vdet det_en 0 0
@@ -54,17 +58,13 @@ xdut vdd vss vref inp inn clk bs r0 r1 r2 r3 c0 c1 c2 c3
 + det_en ph_hi ph_lo ph_sig gate cmp_clk dac_hold fast slow mekrctune
 cbs bs 0 10f
 
-* Both integrators start reset, as they leave a supply ramp (see startup): x1
-* and x2 are held at their common mode for the operating point and released
-* at t = 0. From a bare operating point the OTAs start at their rails.
-.ic v(xdut.x1p)=0.55 v(xdut.x1n)=0.55 v(xdut.x2p)=0.55 v(xdut.x2n)=0.55
-
 .save v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 .control
 set num_threads=1
-* one bit a cycle, read three quarters into the cycle, long after the latch has settled
-let tfirst = 0.75 * 162.76n + 1n
+* one bit a cycle, read three quarters into the cycle, long after the latch has
+* settled, from the first cycle that starts after the ramp
+let tfirst = 7 * 162.76n + 0.75 * 162.76n + 1n
 let tlast = tfirst + (32 + 256) * 162.76n
 tran 162.76n $&tlast $&tfirst 20n
 let x1 = v(xdut.x1p) - v(xdut.x1n)

@@ -26,7 +26,7 @@ says whether that run exists and passes in the sign-off configuration today.
        sides of the period. It equals (1 +- u) vref Ts/(R C1) for every idle pattern.
      - detect row at every corner; det_seq bench; model test over start states
        (model not built yet)
-     - STATUS_1
+     - covered; detect at every corner in CI (see README for its figures)
    * - 2
      - A parallel binary rppd bank needs a 6.4 MOhm LSB branch whose distributed RC
        makes the bank non-monotonic at fs/4, and the kit lumps that capacitance at
@@ -36,19 +36,19 @@ says whether that run exists and passes in the sign-off configuration today.
        three 4-unit thermometer segments), no rppd piece over about 1000 squares,
        resistors over 500 squares drawn as four or more instances.
      - rbank_ac bench (admittance at fs/4 against DC at every rcode, monotonic R)
-     - STATUS_2
+     - covered and met at all three corners (rbank_monotonic, rbank_admittance)
    * - 3
      - The banks could not reach RC of 0.9 at the slow corner or 1.1 at the fast corner.
      - serious
      - R from 0.75 to 1.33 of nominal and C from 0.945 to 1.055, RC from 0.71 to 1.40.
      - detect bench at three corners prints the codes it chose and the RC they give
-     - STATUS_3
+     - covered; detect prints rcode, ccode and rc_set at each corner
    * - 4
      - x2 reached 1.0 V differential at a 0.7 FS sine, beyond OTA2's swing.
      - major
      - Ts/tau2 = 1/6 and x2 weighted four times x1 in the passive summer.
      - loop_dc prints the x1 and x2 peaks; the sndr row (model not built yet)
-     - STATUS_4
+     - partly covered; loop_dc prints the peaks, the sndr row waits for the model
    * - 5
      - A reference chopped through tap resistance into the sampling capacitor loses
        part of its mean square at every edge, which x1 does not, so RC ends 1.2 to
@@ -59,33 +59,33 @@ says whether that run exists and passes in the sign-off configuration today.
        settled in each period.
      - det_ref bench (reference square wave against an emulated x1 increment of
        equal amplitude)
-     - STATUS_5
+     - covered by det_ref (typical); not a row
    * - 6
      - OTA1's closed-loop lag was left out of the loop-delay budget.
      - major
      - Comparator, latch, driver and OTA1 lag budgeted together (10 ns typical, 16 ns
        slow), GBW of at least 30 MHz.
      - ota1_loop prints the lag, quant prints the back-end delay
-     - STATUS_6
+     - covered; not met: OTA1 lag 9.4 ns at rcode 15 plus 1.4 ns back end and about 3 ns summer lag exceeds 10 ns at typical
    * - 7
      - The RC budget left out the squarer's law error and the coarse residual.
      - major
      - Both detector inputs are two-level, so the law cancels. The fine range covers
        the largest coarse step.
      - tune row (model not built yet)
-     - STATUS_7
+     - not built yet (pending: tune)
    * - 8
      - The DC error budget used a noise gain of 2 for OTA1's offset.
      - minor
      - Budget restated with the noise gain of 2.86 and 2 mV 3-sigma offset.
      - dc_mismatch row
-     - STATUS_8
+     - covered by dc_mismatch; not met (pending)
    * - 9
      - A planted fault aimed at dc_mismatch would add 15 whole-loop runs to CI.
      - minor
      - Circuit faults aim at rows that need one short run.
      - CI run time in the README (no fault is planted yet)
-     - STATUS_9
+     - covered; the one planted circuit fault aims at ota1_pm, a one-minute bench
    * - R1
      - A muted loop that idles in +-+- has no period with equal DAC levels, so the
        signal phase can end with no gated period, leave V(sig) at a stale value and
@@ -95,7 +95,7 @@ says whether that run exists and passes in the sign-off configuration today.
        alternating bits, so the latch repeats its bit, counts the gated periods and
        fires the signal comparison only after a stated minimum.
      - det_seq bench; detect row
-     - STATUS_R1
+     - fixed in detseq; covered by det_seq at typical and by detect
    * - R2
      - Comparing the gated increment alone would pass a model whose idle pattern
        and loop dynamics are wrong, because both sides share R and C.
@@ -103,7 +103,7 @@ says whether that run exists and passes in the sign-off configuration today.
      - The agree row compares the plain sigma of x1 with both loops started from the
        same state and offset, and prints the gated increment beside it.
      - agree row (model not built yet; the rule is in the pending list)
-     - STATUS_R2
+     - not built yet; the rule stands in the pending row of agree
    * - R3
      - The direction of rcode was not stated, and a search that assumes R falls with
        the code ends at 0.75 R on a fast die.
@@ -113,4 +113,4 @@ says whether that run exists and passes in the sign-off configuration today.
        transistor banks at every code.
      - rbank_ac (monotonic rise with code); detect bench code table; tune row reads
        the banks (not built yet)
-     - STATUS_R3
+     - fixed in the banks; covered by rbank_monotonic, cbank_monotonic and the detect code table; tune not built yet

@@ -26,3 +26,117 @@ Comparator, latch and summer
   its old value. One measure on abs(outp - outn) replaces it. A value set with
   ``let`` was lost when the second run started, so it is now carried in a shell
   variable.
+
+OTAs and integrators
+--------------------
+
+* A single 32 um PMOS finger carried 4.7 uA where 16 uA was expected, and a 4-finger
+  device of the same width carried 15.9 uA. Fingers are now at most 8 um and the
+  mirrors are built from identical unit fingers.
+* Mirror ratios were off by up to 36 % from channel-length modulation at L = 1 um
+  and from unequal finger widths. PMOS mirrors now use L = 2 um and unit fingers.
+* When the fixed first-stage loads sank more than the input pair's current, the
+  outputs stuck at vdd, because the CMFB only trims the adjust load. The fixed
+  loads are now at most 3/4 (OTA1) and 2/3 (OTA2) of the pair current.
+* With its well on vdd, the input pair needed 0.62 V of gate-source voltage and
+  pushed the tail into triode at the slow corner. The well is now tied to the tail.
+* The first CM loop had 27 degrees of margin, with the control-node pole at 3.5 MHz
+  from long adjust loads and the line capacitance of the sense string. Small adjust
+  devices, short error mirrors and 4 x 125 kOhm sense strings with 100 fF across
+  each piece bring it to 62 degrees (ota1_loop, typical).
+* A0 was 57 dB at typical and 47 dB at the fast corner, because the NMOS Early
+  voltage is about 3 V and the loads left saturation when hot. A cascode on the
+  second stage and longer load fingers fixed the typical corner. A0 at the fast
+  corner is still 56 dB against the 60 dB budget, and GBW there is 25 MHz against
+  30 MHz. A longer second-stage device cut the phase margin to 47 degrees and was
+  dropped. This is open.
+* OTA2's output CM sat 50 mV high after its tail was cut, because the adjust-load
+  ratio unbalanced the error pair. The adjust load is now a 1:1 mirror.
+* With 1 um wide resistor pieces the trim string's admittance at fs/4 was 2.4 %
+  off its DC value. At 0.5 um it is 0.36 % (rbank_ac, typical), because the line
+  capacitance scales with the square of the width at a given R.
+* The first resistor lengths were 0.7 % short, because the kit model adds about
+  12 nm to the width and 35 Ohm um per contact. Lengths are now computed with both.
+* Switches sized for an on-resistance of 0.5 % of a trim step (40 um) loaded the
+  string nodes so much that the current into the virtual ground lagged by 10.6 ns
+  at rcode 15 and 7.5 ns at rcode 7. That lag adds straight to the loop delay, so
+  the plan's 0.5 % figure was dropped. The on-resistance only adds a fixed 0.1 %
+  of R, which tuning absorbs, and the virtual ground barely moves, so it adds no
+  distortion. With 8 um switches the lag is 4.6 ns at rcode 15 and 3.1 ns at
+  rcode 7, and the on-resistance is 2.1 % of a step (rbank_ac, typical).
+* In the loop-gain bench the low-frequency crossing of the integrator (about
+  4 kHz, where it has no DC feedback) was taken as the crossover. The measure now
+  takes the falling crossing. A0 read 22 dB in the closed loop because int2
+  integrates x1 with a large gain at 10 Hz and the summer then shorts x1. A0 is
+  taken from a second, separately opened copy of int1.
+
+Whole loop
+----------
+
+* A 288-cycle loop_dc run first took about 18 CPU-minutes (reltol 1e-4) and
+  did not finish within 30 minutes when six ran at once. ``rusage`` showed about 140
+  accepted time points a cycle, most of them within a nanosecond of the two clock
+  edges, and reltol had no effect on their number. A charge tolerance of 0.1 fC
+  (chgtol=1e-13) and trtol=20 cut the run to about 10 CPU-minutes. This is still
+  2.5 times the 4 CPU-minute budget for a 300-cycle run, so CI takes longer than
+  planned. The device count (PSP transistors and r3_cmc resistors evaluated at
+  every iteration) sets the rest.
+* The DC operating point of the whole loop does not converge at the slow corner,
+  and when the detector is enabled it fails at every corner, because its flip-flops
+  and the comparator latch have several stable states. Where it converges, the
+  OTAs start at their rails, and the loop then needs about 40 cycles to recover
+  (loop_dc at typical read 1.28 % FS from such a start). The loop_dc, detect,
+  startup and power decks now ramp the supplies up from zero in 1 us, which is also
+  how the part starts. After the ramp both integrators are within 0.3 V of zero and
+  the bitstream is valid at once (startup, typical).
+* With the plain operating point, ngspice's co-simulated sequencer cannot be
+  restarted by a second analysis ("This VVP simulation has already run"). The
+  detect deck therefore picks its codes from the bank equations at the corner's
+  sheet values and reads the replica banks only after the transient run.
+* loop_dc reads a bitstream mean above the input at every corner run so far
+  (typical 0.408, slow 0.415 against 0.400; see the README for the runs). An ideal
+  model of the same loop and measurement gives 0.400 +- 0.0001 over 40 start
+  states, so the error is in the circuit. Its sign and its growth at the slow corner
+  fit a systematic input offset of OTA1 of 3 to 5 mV (multiplied by the noise gain
+  of 2.86) rather than a DAC gain error, because the DAC and input resistors are
+  identical banks. This is open: dc_typ is met at typical with 0.82 % FS against
+  1 %, which leaves little margin.
+
+Detector
+--------
+
+* The first det_ref and det_seq runs did not finish in 30 minutes, with a 0.2 ns
+  maximum step, reltol 1e-4 and 521 transistors, 170 of them in five flip-flops.
+  A 10 ns maximum step, a sequencer that works on the falling edge alone (which
+  removed three select flip-flops) and reltol 3e-4 in these two decks brought them
+  to 11 to 20 minutes on a loaded machine.
+* With the clock fed through a kit buffer with 0.5 ns edges, det_seq stopped with
+  "timestep too small" at a rising edge after about 23 us. The clock now reaches
+  the detector through 1 kOhm with 1 ns edges.
+* The detector's operating point failed at the slow corner because the sampling
+  and hold nodes float. Its benches ramp the supplies and start from zero.
+* With det_en low, 5 uA still flowed, because the bench's ideal current source
+  pulled ibias below ground and turned the enable switch on. A transistor mirror
+  now stands in for the bias block in the detector benches.
+* dcomp fired on its first clock, because its output inverter went high while
+  both latch sides fell together. The output is now taken from a NOR once the latch
+  has split, with a matching NOR on the other side to balance the load.
+* dcomp's offset sigma was 1.9 mV with a strong tail and small latch devices. A
+  weak tail (0.5/2 um), an 8/2 um latch and a 20/3 um pair give 0.98 mV (17 of 20
+  fixed-seed samples at typical, dcomp_os). This is at the 1 mV budget.
+* With a 150 kOhm squarer load the averaged step was 211 mV. A 220 kOhm load gives
+  275 mV at typical, 334 mV at slow and 180 mV at fast, still under the 300 mV
+  budget at typical and fast. A larger load pushes the hold nodes at the slow corner
+  down to where the NMOS-input comparator stops working. The next step is a PMOS
+  source that carries the squarer's quiescent current, so that the load carries
+  only the squared part. This is open.
+* The signal averagers' sampling capacitors first tracked the squarer in every
+  period, so they began each gated period from the zero-input level while the
+  reference averagers began from the squared level. The signal read 0.9 % of alpha
+  low at typical. They now track only in gated periods, and the error changed sign
+  to +0.91 % (det_ref, typical). At slow and fast the error is -1.5 % and +2.5 %
+  of alpha, from runs made before that change, against the 0.3 % budget of the
+  sampling path. Part of the scatter is numerical, because reltol 1e-3 against
+  3e-4 alone moved it by 3 mV. Finding 5 is therefore not yet shown. This is open.
+* A comparator read-out in det_ref was taken after cmp_clk had fallen, so its
+  fast and slow figures were invalid. The deck was corrected and not rerun.

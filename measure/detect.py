@@ -56,8 +56,8 @@ def compute(args):
 def parse(parser):
     parser.add_argument("--record", default="periods.txt")
     parser.add_argument("--samples-per-cycle", type=int, default=4)
-    parser.add_argument("--start", type=int, default=4)
-    parser.add_argument("--settle", type=int, default=36)
+    parser.add_argument("--start", type=int, default=10)
+    parser.add_argument("--settle", type=int, default=42)
 
 
 if __name__ == "__main__":

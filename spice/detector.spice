@@ -78,17 +78,20 @@ xsq sqp sqn sqo ibias en en_b vdd vss squarer
 * AVERAGER ENABLES
 * Each phase feeds two averagers, so the squarer load is the same in every
 * phase. The two signal copies start from hi and from lo, and each meets one
-* comparator input, so the comparator kickback is balanced.
+* comparator input, so the comparator kickback is balanced. A sampling
+* capacitor tracks only in gated periods, so it always starts from the last
+* gated sample and the squarer settles from the same level in every phase.
 xehb ehi_b phh vdd vss sg13g2_inv_1
 xelb elo_b phl vdd vss sg13g2_inv_1
 xesf esf_b phh phs vdd vss sg13g2_nor2_1
 xess ess_b phl phs vdd vss sg13g2_nor2_1
 xesfi esf esf_b vdd vss sg13g2_inv_1
 xessi ess ess_b vdd vss sg13g2_inv_1
-xthi tkh cko ehi_b vdd vss sg13g2_nor2_1
-xtlo tkl cko elo_b vdd vss sg13g2_nor2_1
-xtsf tksf cko esf_b vdd vss sg13g2_nor2_1
-xtss tkss cko ess_b vdd vss sg13g2_nor2_1
+xgtb gt_b gt vdd vss sg13g2_inv_1
+xthi tkh cko ehi_b gt_b vdd vss sg13g2_nor3_1
+xtlo tkl cko elo_b gt_b vdd vss sg13g2_nor3_1
+xtsf tksf cko esf_b gt_b vdd vss sg13g2_nor3_1
+xtss tkss cko ess_b gt_b vdd vss sg13g2_nor3_1
 xthib tkh_b tkh vdd vss sg13g2_inv_1
 xtlob tkl_b tkl vdd vss sg13g2_inv_1
 xtsfb tksf_b tksf vdd vss sg13g2_inv_1

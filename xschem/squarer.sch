@@ -84,17 +84,17 @@ C {lab_pin.sym} 1260 200 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 1300 230 0 0 {name=l47 lab=sb}
 C {lab_pin.sym} 1300 200 0 0 {name=l48 lab=vss}
 T {cross-coupled copy of M1} 1320 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 200 0 0 {name=RL1 w=0.5u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 200 0 0 {name=RL1 w=0.5u l=106u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 170 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1640 230 0 0 {name=l50 lab=rl1}
-T {150k load in four pieces, 300 mV step from 2 uA} 1680 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RL2 w=0.5u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {220k load in four pieces, 300 mV step from 1.4 uA} 1680 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RL2 w=0.5u l=106u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 170 0 0 {name=l51 lab=rl1}
 C {lab_pin.sym} 2000 230 0 0 {name=l52 lab=rl2}
-C {sg13g2_pr/rppd.sym} 2360 200 0 0 {name=RL3 w=0.5u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2360 200 0 0 {name=RL3 w=0.5u l=106u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2360 170 0 0 {name=l53 lab=rl2}
 C {lab_pin.sym} 2360 230 0 0 {name=l54 lab=rl3}
-C {sg13g2_pr/rppd.sym} 2720 200 0 0 {name=RL4 w=0.5u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2720 200 0 0 {name=RL4 w=0.5u l=106u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2720 170 0 0 {name=l55 lab=rl3}
 C {lab_pin.sym} 2720 230 0 0 {name=l56 lab=out}
 C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=CWO model=cparasitic C=5f spiceprefix=X}

@@ -33,7 +33,45 @@ plain variance of x1, which depends on the idle pattern.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (no block is drawn yet), from the whole sign-off run
+`signoff run signoff/mekrctune.toml` of 2026-12-19 on this repository, typical,
+slow (ss, 1.08 V, −20 °C) and fast (ff, 1.32 V, 100 °C). "pending" means the row
+is in `signoff/pending` with its reason.
+
+| row | limit | typ | slow | fast | status |
+|---|---|---|---|---|---|
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.82 | | | met |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.09 to 1.36 | 0.79, 3.16, three runs stopped | 1.79, 1.87, three runs stopped | pending |
+| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | stopped (timestep too small) | stopped (timestep too small) | not finished in 36 CPU-minutes | pending |
+| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.4 | 69.8 | 59.2 | met |
+| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.5 | 67.6 | 60.9 | met |
+| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | met |
+| startup, valid_cycles | ≤ 20 cycles | 0 | 0 | 0 | met |
+| power, total_uw | ≤ 300 µW | 165 | | | met |
+| tune, sndr, agree | | | | | pending (model not built) |
+| logic_bench, logic_reset, flow_* | | | | | pending (search logic not built) |
+| sndr_stretch | ≥ 80 dB | | | | not built (stretch, gates nothing) |
+
+Project rows and printed figures from the same run:
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| loop_dc x1 / x2 peak, V differential | 0.64 / 0.21 | | |
+| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 |
+| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 |
+| quant back-end delay (rows backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 |
+| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 |
+| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes |
+| detect codes (rcode, ccode) and RC they give, at 0.9 / 1.1 | 3, 13: 0.903 / 10, 3: 1.100 | 1, 0: 0.902 / 4, 8: 1.097 | 11, 0 / 15, 10 |
+
+One whole-loop run (loop_dc, 295 cycles including the supply ramp) took 9.9
+CPU-minutes at typical (`signoff sim signoff/mekrctune.toml loop_dc --corner typ`,
+one ngspice thread), against a budget of 4 CPU-minutes for 300 cycles. The detect runs
+took about 17 CPU-minutes at typical and more than 36 at the fast corner, so the
+whole sign-off run takes more than an hour on 8 cores, against the 30 minutes
+planned.
 
 ## Use
 
@@ -48,6 +86,10 @@ SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `make test` e
 with `signoff run signoff/mekrctune.toml`, whose last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which `make test` prints.
+
+The detector's design benches (det_ref, det_seq and dcomp_os) run with
+`signoff sim benches/detector.toml BENCH --corner typ`. They are kept out of the
+sign-off run because each takes 10 to 20 CPU-minutes.
 
 `make corners` runs the same sign-off. `make core`, `make tune` and `make datasheet`
 are not built yet and say so.
