@@ -26,7 +26,7 @@ says whether that run exists and passes in the sign-off configuration today.
        sides of the period. It equals (1 +- u) vref Ts/(R C1) for every idle pattern.
      - detect row at every corner; det_seq bench; model test over start states
        (model not built yet)
-     - covered; detect at every corner in CI (see README for its figures)
+     - covered by detect at every corner (pending: the first whole run stopped every detect run with a timestep error) and by det_seq, which flagged both directions in 225 cycles at typical
    * - 2
      - A parallel binary rppd bank needs a 6.4 MOhm LSB branch whose distributed RC
        makes the bank non-monotonic at fs/4, and the kit lumps that capacitance at
@@ -59,7 +59,7 @@ says whether that run exists and passes in the sign-off configuration today.
        settled in each period.
      - det_ref bench (reference square wave against an emulated x1 increment of
        equal amplitude)
-     - covered by det_ref (typical); not a row
+     - run, not met: det_ref at typical reads the signal +0.91 % of alpha above the reference against a 0.3 % budget; open
    * - 6
      - OTA1's closed-loop lag was left out of the loop-delay budget.
      - major
@@ -95,7 +95,7 @@ says whether that run exists and passes in the sign-off configuration today.
        alternating bits, so the latch repeats its bit, counts the gated periods and
        fires the signal comparison only after a stated minimum.
      - det_seq bench; detect row
-     - fixed in detseq; covered by det_seq at typical and by detect
+     - fixed in detseq (dac_hold after four alternating bits, at least 16 gated periods, at most 32 extra cycles); not covered yet, because det_seq idles in ++-- only and no committed test drives +-+-
    * - R2
      - Comparing the gated increment alone would pass a model whose idle pattern
        and loop dynamics are wrong, because both sides share R and C.

@@ -140,3 +140,12 @@ Detector
   3e-4 alone moved it by 3 mV. Finding 5 is therefore not yet shown. This is open.
 * A comparator read-out in det_ref was taken after cmp_clk had fallen, so its
   fast and slow figures were invalid. The deck was corrected and not rerun.
+
+Bias
+----
+
+* The constant-gm reference gives 5.1 uA per output at typical but 3.2 uA at the
+  slow corner and 8.1 uA at the fast corner (bias_start), because its current goes
+  as 1/(mu R^2) in strong inversion. The OTAs and the squarer are sized for that
+  range, and the OTA rows hold at all three corners. The bias draws about 17 uA
+  with its three outputs against a 12 uA budget, 15 uA of it in the outputs.
