@@ -11,12 +11,13 @@ power: every block on, average power from vdd and vref over 64 cycles
 
 .param ts=162.76n
 
-* A charge tolerance of 0.1 fC and a looser truncation factor halve the time
-* points at each clock edge, where the logic nodes switch. The integrators hold
-* about 0.8 pC a cycle, so the loop's charge balance is not disturbed. The
-* disabled detector leaves its sampling and hold nodes floating, and runs stopped
-* with "timestep too small", so 1 TOhm goes from every node to ground (1 pA at most).
-.options chgtol=1e-13 trtol=20 rshunt=1e12
+* A charge tolerance of 0.1 fC cuts the time points at each clock edge, where
+* the logic nodes switch. The integrators hold about 0.8 pC a cycle, so the loop's
+* charge balance is not disturbed. A looser truncation factor (trtol=20) was
+* faster but made runs stop with "timestep too small". The disabled detector
+* leaves its sampling and hold nodes floating, so 1 TOhm goes from every node to
+* ground (1 pA at most).
+.options chgtol=1e-13 rshunt=1e12
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})

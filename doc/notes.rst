@@ -93,6 +93,17 @@ Whole loop
   restarted by a second analysis ("This VVP simulation has already run"). The
   detect deck therefore picks its codes from the bank equations at the corner's
   sheet values and reads the replica banks only after the transient run.
+* Whole-loop runs stopped with "timestep too small" in the first sign-off runs,
+  at bench nodes (inp, inn, clk) or with no node named, after 0.4 to 37 us: 6 of 15
+  loop_dc mismatch runs in the first run, and in a later run the nominal loop_dc at
+  typical too, once the detector's final netlist was in. Every detect run stopped
+  after 16 to 22 us. Shortening a failing run by its stop time made the failure go
+  away, so it depends on the step history rather than on one circuit state. The
+  disabled detector leaves its sampling and hold nodes floating, so every
+  whole-loop deck now puts 1 TOhm from each node to ground (rshunt), and detect
+  also keeps the default trtol. A detector that parks those nodes on vcm while
+  det_en is low is the fix in the circuit. This is open until the sign-off run
+  shows no stopped run.
 * loop_dc reads a bitstream mean above the input at every corner run so far
   (typical 0.408, slow 0.415 against 0.400; see the README for the runs). An ideal
   model of the same loop and measurement gives 0.400 +- 0.0001 over 40 start
