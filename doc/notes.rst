@@ -160,3 +160,26 @@ Bias
   as 1/(mu R^2) in strong inversion. The OTAs and the squarer are sized for that
   range, and the OTA rows hold at all three corners. The bias draws about 17 uA
   with its three outputs against a 12 uA budget, 15 uA of it in the outputs.
+
+Corner runs
+-----------
+
+Every transistor bench ran at least once at the slow and fast corners, with these
+results (run A and run B as named in the README; ``signoff sim`` runs are named
+by their options).
+
+* loop_dc: slow 1.48 % FS and typical 0.82 % FS with trtol=20 and no shunt
+  (``signoff sim``). Fast 0.044 % FS from an earlier deck that started from a
+  forced operating point. In run B, typical 0.75 % FS, typical samples 0.06 to
+  0.20 % FS, and four of five slow samples stopped with "timestep too small".
+  In run A, samples read 0.09 to 1.36 % FS (typical), 0.79 and 3.16 % FS (slow)
+  and 1.79 and 1.87 % FS (fast), and six of fifteen runs stopped.
+* detect: in run A every run at typical and slow stopped with "timestep too
+  small", and the fast runs had not finished after 36 CPU-minutes. The codes and
+  the RC they give were printed at every corner (README).
+* ota1_loop and ota2_loop, bias_start, startup, quant and rbank_ac met their rows
+  at all three corners in run A (README).
+* det_ref: the signal read -1.54 % (slow) and +2.55 % (fast) of alpha against the
+  reference, with an earlier detector. det_seq flagged slow correctly at the slow
+  corner in 225 cycles, and the fast run did not finish. Both decks ran through
+  ``signoff sim`` on the detector's own development configuration.

@@ -33,45 +33,54 @@ plain variance of x1, which depends on the idle pattern.
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet), from the whole sign-off run
-`signoff run signoff/mekrctune.toml` of 2026-12-19 on this repository, typical,
-slow (ss, 1.08 V, −20 °C) and fast (ff, 1.32 V, 100 °C). "pending" means the row
-is in `signoff/pending` with its reason.
+All figures are from the schematic (no block is drawn yet). Two runs made them:
 
-| row | limit | typ | slow | fast | status |
-|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.82 | | | met |
-| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.09 to 1.36 | 0.79, 3.16, three runs stopped | 1.79, 1.87, three runs stopped | pending |
-| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | stopped (timestep too small) | stopped (timestep too small) | not finished in 36 CPU-minutes | pending |
-| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | met |
-| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.4 | 69.8 | 59.2 | met |
-| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | met |
-| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.5 | 67.6 | 60.9 | met |
-| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | met |
-| startup, valid_cycles | ≤ 20 cycles | 0 | 0 | 0 | met |
-| power, total_uw | ≤ 300 µW | 165 | | | met |
-| tune, sndr, agree | | | | | pending (model not built) |
-| logic_bench, logic_reset, flow_* | | | | | pending (search logic not built) |
-| sndr_stretch | ≥ 80 dB | | | | not built (stretch, gates nothing) |
+- run A, the whole sign-off run `signoff run signoff/mekrctune.toml` of 2026-12-19
+  (about 22:53 to 23:56 UTC) on the work tree between commits f193ae2 and c76afab, whose whole-loop
+  decks still used trtol=20 and no node shunt;
+- run B, `.ci/run` in a clean clone of commit df0fc36 on 2026-12-20 from 00:28 UTC,
+  with the present decks. Only the rows marked B had finished when these notes were
+  written.
 
-Project rows and printed figures from the same run:
+Blocks that no whole-loop option touches (OTAs, bias, back end, banks) give the same
+figures in both runs. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
+"pending" means the row is in `signoff/pending` with its reason.
 
-| figure | typ | slow | fast |
-|---|---|---|---|
-| loop_dc x1 / x2 peak, V differential | 0.64 / 0.21 | | |
-| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 |
-| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 |
-| quant back-end delay (rows backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 |
-| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 |
-| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes |
-| detect codes (rcode, ccode) and RC they give, at 0.9 / 1.1 | 3, 13: 0.903 / 10, 3: 1.100 | 1, 0: 0.902 / 4, 8: 1.097 | 11, 0 / 15, 10 |
+| row | limit | typ | slow | fast | run | status |
+|---|---|---|---|---|---|---|
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.75 | | | B | met |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.06 to 0.20 | 4 of 5 runs stopped (timestep too small) | running | B | pending |
+| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | every run stopped (timestep too small) | stopped | not finished in 36 CPU-minutes | A | pending |
+| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | A | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.4 | 69.8 | 59.2 | A | met |
+| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | A | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.5 | 67.6 | 60.9 | A | met |
+| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | A | met |
+| startup, valid_cycles | ≤ 20 cycles | 0 | 0 | 0 | A | met |
+| power, total_uw | ≤ 300 µW | 165 | | | A | met |
+| tune, sndr, agree | | | | | | pending (model not built) |
+| logic_bench, logic_reset, flow_* | | | | | | pending (search logic not built) |
+| sndr_stretch | ≥ 80 dB | | | | | not built (stretch, gates nothing) |
 
-One whole-loop run (loop_dc, 295 cycles including the supply ramp) took 9.9
-CPU-minutes at typical (`signoff sim signoff/mekrctune.toml loop_dc --corner typ`,
-one ngspice thread), against a budget of 4 CPU-minutes for 300 cycles. The detect runs
-took about 17 CPU-minutes at typical and more than 36 at the fast corner, so the
-whole sign-off run takes more than an hour on 8 cores, against the 30 minutes
-planned.
+Project rows and printed figures:
+
+| figure | typ | slow | fast | run |
+|---|---|---|---|---|
+| loop_dc x1 / x2 peak, V differential | 0.45 / 0.12 | 0.34 to 0.39 / 0.08 to 0.09 (samples) | | B |
+| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 | A |
+| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 | A |
+| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | A |
+| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | A |
+| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes | A |
+| detect codes (rcode, ccode) and RC they give, at 0.9 / 1.1 | 3, 13: 0.903 / 10, 3: 1.100 | 1, 0: 0.902 / 4, 8: 1.097 | 11, 0 / 15, 10 | A |
+
+One whole-loop run (loop_dc, 295 cycles including the supply ramp, one ngspice
+thread) took 9.9 CPU-minutes at typical with trtol=20
+(`signoff sim signoff/mekrctune.toml loop_dc --corner typ`, 2026-12-19) and about
+16 CPU-minutes with the present options (run B), against a budget of 4 CPU-minutes
+for 300 cycles. A detect run took about 17 CPU-minutes at typical and more than 36
+at the fast corner in run A. The whole sign-off run therefore takes well over an
+hour on 8 cores, against the 30 minutes planned.
 
 ## Use
 
