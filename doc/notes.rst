@@ -171,11 +171,14 @@ by their options).
 * loop_dc: slow 1.48 % FS and typical 0.82 % FS with trtol=20 and no shunt
   (``signoff sim``). Fast 0.044 % FS from an earlier deck that started from a
   forced operating point. In run B, typical 0.75 % FS, typical samples 0.06 to
-  0.20 % FS, and four of five slow samples stopped with "timestep too small".
+  0.20 % FS, fast samples 0.06 to 0.75 % FS, one slow sample 0.26 % FS, and four
+  of five slow samples stopped with "timestep too small".
   In run A, samples read 0.09 to 1.36 % FS (typical), 0.79 and 3.16 % FS (slow)
   and 1.79 and 1.87 % FS (fast), and six of fifteen runs stopped.
 * detect: in run A every run at typical and slow stopped with "timestep too
-  small", and the fast runs had not finished after 36 CPU-minutes. The codes and
+  small", and the fast runs had not finished after 36 CPU-minutes. In run B, with
+  the default trtol and the node shunt, the typical run at RC 1.1 still stopped
+  after 18 us. The codes and
   the RC they give were printed at every corner (README).
 * ota1_loop and ota2_loop, bias_start, startup, quant and rbank_ac met their rows
   at all three corners in run A (README).
