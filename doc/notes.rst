@@ -178,7 +178,10 @@ by their options).
 * detect: in run A every run at typical and slow stopped with "timestep too
   small", and the fast runs had not finished after 36 CPU-minutes. In run B, with
   the default trtol and the node shunt, the typical run at RC 1.1 still stopped
-  after 18 us. The codes and
+  after 18.4 us and the slow run at RC 0.9 after 19.4 us. Every stop so far falls
+  between 16 and 23 us, that is 90 to 130 cycles after start, while the detector
+  averages the alpha_lo reference, so the next look is at the refdiv taps and the
+  sampling switches in that phase. The codes and
   the RC they give were printed at every corner (README).
 * ota1_loop and ota2_loop, bias_start, startup, quant and rbank_ac met their rows
   at all three corners in run A (README).

@@ -50,7 +50,7 @@ figures in both runs. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100
 |---|---|---|---|---|---|---|
 | dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.75 | | | B | met |
 | dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.06 to 0.20 | 0.26, and 4 of 5 runs stopped (timestep too small) | 0.06 to 0.75 | B | pending |
-| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | every run stopped (timestep too small); in run B the 1.1 run stopped after 18 us | stopped | not finished in 36 CPU-minutes | A, B | pending |
+| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | every run stopped (timestep too small); in run B the 1.1 run stopped after 18 us | stopped; in run B the 0.9 run stopped after 19 us | not finished in 36 CPU-minutes | A, B | pending |
 | ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | A | met |
 | ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.4 | 69.8 | 59.2 | A | met |
 | ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | A | met |
