@@ -77,9 +77,10 @@ Whole loop
   did not finish within 30 minutes when six ran at once. ``rusage`` showed about 140
   accepted time points a cycle, most of them within a nanosecond of the two clock
   edges, and reltol had no effect on their number. A charge tolerance of 0.1 fC
-  (chgtol=1e-13) and trtol=20 cut the run to about 10 CPU-minutes. This is still
-  2.5 times the 4 CPU-minute budget for a 300-cycle run, so CI takes longer than
-  planned. The device count (PSP transistors and r3_cmc resistors evaluated at
+  (chgtol=1e-13) and trtol=20 cut the run to about 10 CPU-minutes. trtol=20 was
+  dropped again because runs stopped (below), and a run now takes about 16
+  CPU-minutes, four times the 4 CPU-minute budget for a 300-cycle run, so CI takes
+  longer than planned. The device count (PSP transistors and r3_cmc resistors evaluated at
   every iteration) sets the rest.
 * The DC operating point of the whole loop does not converge at the slow corner,
   and when the detector is enabled it fails at every corner, because its flip-flops
@@ -92,7 +93,9 @@ Whole loop
 * With the plain operating point, ngspice's co-simulated sequencer cannot be
   restarted by a second analysis ("This VVP simulation has already run"). The
   detect deck therefore picks its codes from the bank equations at the corner's
-  sheet values and reads the replica banks only after the transient run.
+  sheet values. An operating point after the run made the sign-off tool void the
+  run on the co-simulator's warnings, so the replica banks are read inside the
+  same transient run (R from a DC current, C from its current under a ramp).
 * Whole-loop runs stopped with "timestep too small" in the first sign-off runs,
   at bench nodes (inp, inn, clk) or with no node named, after 0.4 to 37 us: 6 of 15
   loop_dc mismatch runs in the first run, and in a later run the nominal loop_dc at
@@ -100,8 +103,8 @@ Whole loop
   after 16 to 22 us. Shortening a failing run by its stop time made the failure go
   away, so it depends on the step history rather than on one circuit state. The
   disabled detector leaves its sampling and hold nodes floating, so every
-  whole-loop deck now puts 1 TOhm from each node to ground (rshunt), and detect
-  also keeps the default trtol. A detector that parks those nodes on vcm while
+  whole-loop deck now puts 1 TOhm from each node to ground (rshunt) and keeps the
+  default trtol, which let a reproduced stop (slow mismatch sample 5) run on. A detector that parks those nodes on vcm while
   det_en is low is the fix in the circuit. This is open until the sign-off run
   shows no stopped run.
 * loop_dc reads a bitstream mean above the input at every corner run so far
