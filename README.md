@@ -130,5 +130,5 @@ Logic pins swing from vss to vdd.
 | rtl/ | detseq, the detector sequencer |
 | measure/ | figure scripts for the benches (sinc² mean, start-up, detector flag) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the figure scripts, with their inputs in tests/cases |
+| tests/ | tests of the figure scripts, and tb_detseq_idle.sv (detseq against a behavioural loop idling in +-+-, run by test_detseq_idle.py), with their inputs in tests/cases |
 | doc/ | design notes and the design review table |
