@@ -97,8 +97,7 @@ says whether that run exists and passes in the sign-off configuration today.
      - det_seq bench; detect row
 
        tests/test_detseq_idle.py (detseq RTL around a behavioural muted loop idling in +-+-)
-     - fixed in detseq (dac_hold after four alternating bits, at least 16 gated periods, at most 32 extra cycles); not covered yet, because det_seq idles in ++-- only and no committed test drives +-+-
-
+     - fixed in detseq (dac_hold after four alternating bits, at least 16 gated periods, at most 32 extra cycles);
        covered at RTL by tests/test_detseq_idle.py::test_hold_breaks_alternating_idle, which passes: at zero input and at +0.05 % FS, with a loop that ignores dac_hold detseq gates 0 periods in 128 cycles, and with one that honours it 41 in 96 cycles (11 hold pulses); det_seq and detect on transistors still do not drive +-+-
    * - R2
      - Comparing the gated increment alone would pass a model whose idle pattern

@@ -131,13 +131,15 @@ module detseq (
     // LATCH HOLD
     // Idle pattern +-+- has no gated period. After four alternating bits the
     // latch is told to repeat its bit once; dac_hold covers the next rising edge.
+    // No hold is raised at the last edge of the signal phase, where it would
+    // land after the phase.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             alternations <= '0;
             dac_hold <= 1'b0;
         end else begin
             dac_hold <= 1'b0;
-            if (!ph_sig || equal_bits || dac_hold)
+            if (!ph_sig || !next_phase[0] || equal_bits || dac_hold)
                 alternations <= '0;
             else if (alternations == ALTERNATIONS - 1) begin
                 alternations <= '0;

@@ -1,26 +1,10 @@
-// detseq against a muted loop that idles in +-+- (design review case R1).
-//
-// Two copies of a behavioural loop start from the same state and residual
-// input, each with its own detseq. The free loop ignores dac_hold and shows the
-// idle without the fix: no period with equal DAC levels, so no gated period.
-// The held loop honours dac_hold as the latch does, and detseq must then see
-// at least MIN_GATED (16) gated periods before cmp_clk rises, with the bits
-// leaving +-+-.
-//
-//   iverilog -g2012 -o tb.vvp tests/tb_detseq_idle.sv rtl/detseq.sv
-//   vvp -n tb.vvp +u=0 +x1=0.125 +x2=0
-//
-// u is the residual input as a fraction of full scale, and x1 and x2 are the
-// integrator outputs as fractions of vref just before the first decision (the
-// cases are in tests/cases/detseq_idle.txt). Figures print as "name = number",
-// checks as "PASS: ..." or "FAIL: ...", and the run ends with $fatal if any
-// check fails.
+// Testbench: detseq against a behavioural muted loop that idles in +-+-.
 `timescale 1ns / 1ps
 
 // MUTED LOOP
 // Second-order CIFF loop with an NRZ DAC, in units of vref and Ts:
 //   dx1/dt = (u - v) / tau1,   dx2/dt = x1 / tau2,   y = x1 + 4 x2
-// with Ts/tau1 = 1/4 and Ts/tau2 = 1/6 (architecture, Loop). The comparator
+// with Ts/tau1 = 1/4 and Ts/tau2 = 1/6. The comparator
 // decides sign(y) on the rising edge, and the latch takes that decision unless
 // dac_hold is high at the edge, when it repeats its bit. The DAC level v
 // follows the latch at once (no loop delay).
