@@ -23,13 +23,8 @@ detect: muted input, banks at rc_scale of nominal RC, cycles until the detector 
 .csparam rsh_corner = {rsh_rppd}
 .csparam carea_corner = {cap_carea}
 
-* A charge tolerance of 0.1 fC halves the time points at each clock edge, where
-* the logic nodes switch. The integrators hold about 0.8 pC a cycle, so the loop's
-* charge balance is not disturbed. The detector's sampling and hold nodes float
-* for most of a cycle, and with trtol=20 every run stopped with "timestep too
-* small" after 16 to 22 us, so this deck keeps the default trtol and puts 1 TOhm
-* from every node to ground (at most 1 pA, 16 uV on a hold capacitor over a phase).
-.options chgtol=1e-13 rshunt=1e12
+* WHOLE-LOOP OPTIONS (loop_dc.sp)
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -47,9 +42,10 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * CLOCK
-vclk clk_i 0 pulse(0 1 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
-bclk clk_s 0 v = v(clk_i) * v(vdd)
-rclk clk_s clk 200
+* A kit buffer on vdd gives the clock real edges and follows the supply ramp.
+vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
+rclk clk_s clk_in 1k
+xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
 * CODES, set by the control block
 vr0 r0 0 0
@@ -182,7 +178,7 @@ let tfirst = 1n + 0.5 * 162.76n
 let tlast = tfirst + 320 * 162.76n
 let r_ohm = vector(1)
 let c_farad = vector(1)
-tran $&step $&tlast $&tfirst 20n
+tran $&step $&tlast $&tfirst 5n
 set runplot = $curplot
 
 * BANKS AT THE CHOSEN CODES

@@ -6,13 +6,14 @@ loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
 
 .param ts=162.76n
 
-* A charge tolerance of 0.1 fC cuts the time points at each clock edge, where
-* the logic nodes switch. The integrators hold about 0.8 pC a cycle, so the loop's
-* charge balance is not disturbed. A looser truncation factor (trtol=20) was
-* faster but made runs stop with "timestep too small". The disabled detector
-* leaves its sampling and hold nodes floating, so 1 TOhm goes from every node to
-* ground (1 pA at most).
-.options chgtol=1e-13 rshunt=1e12
+* WHOLE-LOOP OPTIONS
+* Chosen by the convergence study in doc/notes.rst: each figure agrees with the
+* same run at reltol, chgtol and maximum step ten times tighter. The charge
+* tolerance bounds the error that the integrators sum over every step, and
+* chgtol=1e-13 read up to 2 % FS off. The 5 ns maximum step keeps a long step
+* from landing on a clock edge. 1 TOhm from every node to ground holds the
+* nodes that float while the detector is off (1 pA at most).
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12
 .param settle=32 window=256
 
 * SUPPLIES
@@ -33,9 +34,10 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * CLOCK
-vclk clk_i 0 pulse(0 1 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
-bclk clk_s 0 v = v(clk_i) * v(vdd)
-rclk clk_s clk 200
+* A kit buffer on vdd gives the clock real edges and follows the supply ramp.
+vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
+rclk clk_s clk_in 1k
+xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
 * CODES
 * rcode 6 and ccode 10 put RC within 0.1% of nominal at the typical corner
@@ -69,7 +71,7 @@ set num_threads=1
 * settled, from the first cycle that starts after the ramp
 let tfirst = 7 * 162.76n + 0.75 * 162.76n + 1n
 let tlast = tfirst + (32 + 256) * 162.76n
-tran 162.76n $&tlast $&tfirst 20n
+tran 162.76n $&tlast $&tfirst 5n
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 let tsettled = tfirst + 32 * 162.76n

@@ -11,13 +11,8 @@ power: every block on, average power from vdd and vref over 64 cycles
 
 .param ts=162.76n
 
-* A charge tolerance of 0.1 fC cuts the time points at each clock edge, where
-* the logic nodes switch. The integrators hold about 0.8 pC a cycle, so the loop's
-* charge balance is not disturbed. A looser truncation factor (trtol=20) was
-* faster but made runs stop with "timestep too small". The disabled detector
-* leaves its sampling and hold nodes floating, so 1 TOhm goes from every node to
-* ground (1 pA at most).
-.options chgtol=1e-13 rshunt=1e12
+* WHOLE-LOOP OPTIONS (loop_dc.sp)
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -33,9 +28,10 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * CLOCK
-vclk clk_i 0 pulse(0 1 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
-bclk clk_s 0 v = v(clk_i) * v(vdd)
-rclk clk_s clk 200
+* A kit buffer on vdd gives the clock real edges and follows the supply ramp.
+vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
+rclk clk_s clk_in 1k
+xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
 * CODES
 vr0 r0 0 0
@@ -53,8 +49,7 @@ vhi ph_hi_s 0 pwl(0 0 1u {vdd})
 vlo ph_lo 0 0
 vsig ph_sig 0 0
 vgate gate_s 0 pwl(0 0 1u {vdd})
-vcmp cmp_i 0 pulse(0 1 {ts/4} 0.5n 0.5n {ts/2} {ts})
-bcmp cmp_clk_s 0 v = v(cmp_i) * v(vdd)
+vcmp cmp_clk_s 0 pulse(0 {vdd} {ts/4} 1n 1n {ts/2} {ts})
 vhold dac_hold 0 0
 rdet det_en_s det_en 1k
 rhi ph_hi_s ph_hi 1k
@@ -72,7 +67,7 @@ set num_threads=1
 * 16 cycles to settle, then 64 to average over
 let tfrom = 16 * 162.76n
 let tto = 80 * 162.76n
-tran 0.5n $&tto 0 1n
+tran 162.76n $&tto 0 5n
 meas tran idd avg i(vdd) from=$&tfrom to=$&tto
 meas tran iref avg i(vref) from=$&tfrom to=$&tto
 let pdd = -idd * v(vdd)[length(v(vdd)) - 1]

@@ -13,13 +13,8 @@ startup: whole modulator from a supply ramp from zero, cycles until the bitstrea
 
 .param ts=162.76n
 
-* A charge tolerance of 0.1 fC cuts the time points at each clock edge, where
-* the logic nodes switch. The integrators hold about 0.8 pC a cycle, so the loop's
-* charge balance is not disturbed. A looser truncation factor (trtol=20) was
-* faster but made runs stop with "timestep too small". The disabled detector
-* leaves its sampling and hold nodes floating, so 1 TOhm goes from every node to
-* ground (1 pA at most).
-.options chgtol=1e-13 rshunt=1e12
+* WHOLE-LOOP OPTIONS (loop_dc.sp)
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12
 .param ramp=1u
 
 * SUPPLIES
@@ -37,9 +32,10 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * CLOCK
-vclk clk_i 0 pulse(0 1 1n 0.5n 0.5n {ts/2 - 0.5n} {ts})
-bclk clk_s 0 v = v(clk_i) * v(vdd)
-rclk clk_s clk 200
+* A kit buffer on vdd gives the clock real edges and follows the supply ramp.
+vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
+rclk clk_s clk_in 1k
+xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
 * CODES
 vr0 r0 0 0
@@ -71,7 +67,7 @@ set num_threads=1
 * first clock cycle that starts after the ramp has ended
 let tfirst = 7 * 162.76n + 0.75 * 162.76n + 1n
 let tlast = tfirst + 79 * 162.76n
-tran 162.76n $&tlast $&tfirst 20n
+tran 162.76n $&tlast $&tfirst 5n
 linearize v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 let bsn = v(bs) / v(vdd)
 let x1 = v(xdut.x1p) - v(xdut.x1n)

@@ -112,11 +112,11 @@ C {lab_pin.sym} 2360 630 0 0 {name=l62 lab=tnhi_13}
 C {sg13g2_pr/rppd.sym} 2720 600 0 0 {name=RTNHI14 w=2u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2720 570 0 0 {name=l63 lab=tnhi_13}
 C {lab_pin.sym} 2720 630 0 0 {name=l64 lab=trim}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RFP w=2u l=0.505u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RFP w=20u l=7.46u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 770 0 0 {name=l65 lab=tphi}
 C {lab_pin.sym} 200 830 0 0 {name=l66 lab=tplo}
-T {100 Ohm, splits alpha_hi from alpha_lo by 1 %} 240 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 800 0 0 {name=RFN w=2u l=0.505u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {100 Ohm, splits alpha_hi from alpha_lo by 1 %. 20 um wide, because detect runs stopped with a quarter-square piece} 240 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 800 0 0 {name=RFN w=20u l=7.46u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 770 0 0 {name=l67 lab=tnlo}
 C {lab_pin.sym} 560 830 0 0 {name=l68 lab=tnhi}
 C {sg13g2_pr/rppd.sym} 920 800 0 0 {name=RTRIM w=2u l=3.79u model=rppd body=vss spiceprefix=X b=0 m=1}
