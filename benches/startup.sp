@@ -4,12 +4,27 @@ startup: whole modulator from a supply ramp from zero, cycles until the bitstrea
 .include spice/detector.spice
 .include spice/mekrctune.spice
 
-* A cycle is valid when bs, read three quarters into the cycle, is a clean logic level
-* (below 10% or above 90% of vdd) and neither integrator is saturated (abs(x1) and
-* abs(x2) at most 0.6 V differential, against 0.49 V and 0.38 V peaks in normal use).
+* A cycle is valid when, read 1 ns before the clock starts to fall (while the
+* comparator still evaluates):
+* - bs is a clean logic level (below 10 % or above 90 % of vdd)
+* - neither integrator is saturated (abs(x1) and abs(x2) at most 0.6 V
+*   differential, against 0.49 V and 0.38 V peaks in normal use)
+* - the output CM of each integrator ((x1p+x1n)/2 and (x2p+x2n)/2) lies within
+*   0.45 to 0.65 V
+* - the comparator has decided (abs(cmpp - cmpn) above 0.8 vdd)
+* The CM loops hold 0.55 V +- 30 mV in normal use. At a CM of 0.45 V the lower
+* output at x1's 0.49 V peak is at 0.2 V, below the 0.25 V that OTA1's output
+* stage reaches, so a larger CM error costs swing.
 * valid_cycles counts the clock cycles after the ramp ends before the first cycle from
 * which every cycle stays valid for the rest of the run (at least 40 more cycles);
-* 9999 means it never settled.
+* 9999 means it never settled. The script also prints the same count for each
+* condition alone.
+*
+* At these options the simulated StrongARM can fail in two ways that the circuit
+* would not. One that lands close to its balance point can stay there for the
+* whole half period, because Gear damps the latch's unstable mode at long steps,
+* and the cycle reads as undecided. One whose clock edge falls inside a single
+* long step can decide against its input, which can push x1 past the swing limit.
 
 .param ts=162.76n
 
@@ -60,20 +75,26 @@ xdut vdd vss vref inp inn clk bs r0 r1 r2 r3 c0 c1 c2 c3
 + det_en ph_hi ph_lo ph_sig gate cmp_clk dac_hold fast slow mekrctune
 cbs bs 0 10f
 
-.save v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmpp) v(xdut.cmpn)
 
 .control
 set num_threads=1
-* first clock cycle that starts after the ramp has ended
-let tfirst = 7 * 162.76n + 0.75 * 162.76n + 1n
+* One sample a cycle, 1 ns before the clock starts to fall, from the first cycle
+* that starts after the ramp. The StrongARM's evaluation ends when clkc falls, so
+* its outputs are read there and not three quarters into the cycle, when they are
+* reset. bs has long settled by then.
+let tfirst = 7 * 162.76n + 0.5 * 162.76n
 let tlast = tfirst + 79 * 162.76n
 tran 162.76n $&tlast $&tfirst 5n
-linearize v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+linearize v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmpp) v(xdut.cmpn)
 let bsn = v(bs) / v(vdd)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
+let x1cm = (v(xdut.x1p) + v(xdut.x1n)) / 2
+let x2cm = (v(xdut.x2p) + v(xdut.x2n)) / 2
+let split = abs(v(xdut.cmpp) - v(xdut.cmpn)) / v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata cycles.txt bsn x1 x2
+wrdata cycles.txt bsn x1 x2 x1cm x2cm split
 .endc
 .end

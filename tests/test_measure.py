@@ -98,27 +98,107 @@ def test_loop_dc_script_fails_on_garbled_record():
 
 # START-UP
 
+SETTLED = startup.Window(swing=0.6, cm_low=0.45, cm_high=0.65, split=0.8)
+
+
+def settled_record(count):
+    """A loop that works from the first cycle: clean bits, both outputs near 0.55 V."""
+    return {
+        "bsn": [1.0, 0.0] * (count // 2),
+        "x1": [0.1] * count,
+        "x2": [-0.05] * count,
+        "x1cm": [0.55] * count,
+        "x2cm": [0.55] * count,
+        "split": [1.0] * count,
+    }
+
+
 def test_valid_cycles_counts_until_last_invalid():
-    levels = [0.5] * 7 + [1.0, 0.0] * 30
-    x1 = [0.1] * len(levels)
-    assert startup.valid_cycles(levels, x1, x1, 0.6, 40) == 7
+    record = settled_record(68)
+    record["bsn"][:7] = [0.5] * 7
+    assert startup.valid_cycles(record, SETTLED, 40) == 7
 
 
 def test_valid_cycles_sees_late_saturation_in_either_integrator():
-    levels = [1.0, 0.0] * 40
-    x1 = [0.1] * 80
-    x2 = list(x1)
-    x1[12] = 0.9
-    x2[5] = -0.9
-    assert startup.valid_cycles(levels, x1, x2, 0.6, 40) == 13
-    x1[12], x2[20] = 0.1, -0.9
-    assert startup.valid_cycles(levels, x1, x2, 0.6, 40) == 21
+    record = settled_record(80)
+    record["x1"][12] = 0.9
+    record["x2"][5] = -0.9
+    assert startup.valid_cycles(record, SETTLED, 40) == 13
+    record["x1"][12], record["x2"][20] = 0.1, -0.9
+    assert startup.valid_cycles(record, SETTLED, 40) == 21
 
 
 def test_valid_cycles_never_when_not_held():
-    levels = [0.5] * 50 + [1.0] * 10
-    x1 = [0.0] * 60
-    assert startup.valid_cycles(levels, x1, x1, 0.6, 40) == startup.NEVER
+    record = settled_record(60)
+    record["bsn"][:50] = [0.5] * 50
+    assert startup.valid_cycles(record, SETTLED, 40) == startup.NEVER
+
+
+def test_outputs_on_the_rail_are_invalid():
+    # both outputs at 0.01 V read as zero differential
+    record = settled_record(80)
+    record["x1"][:9] = [0.0] * 9
+    record["x1cm"][:9] = [0.01] * 9
+    cycle = {name: record[name][0] for name in startup.COLUMNS}
+    assert not startup.valid(cycle, SETTLED)
+    assert startup.valid_cycles(record, SETTLED, 40) == 9
+
+
+def test_cm_window_edges():
+    cycle = {name: values[0] for name, values in settled_record(2).items()}
+    for level, expected in [(0.45, True), (0.65, True), (0.449, False), (0.651, False)]:
+        assert startup.valid(dict(cycle, x2cm=level), SETTLED) is expected
+
+
+def test_comparator_that_does_not_split_is_invalid():
+    record = settled_record(80)
+    record["split"][:4] = [0.05, 0.3, 0.6, 0.8]
+    cycle = {name: record[name][0] for name in startup.COLUMNS}
+    assert not startup.valid(cycle, SETTLED)
+    assert startup.valid_cycles(record, SETTLED, 40) == 4
+    record["split"][3] = 0.81
+    assert startup.valid_cycles(record, SETTLED, 40) == 3
+
+
+@pytest.mark.parametrize("early, late, cm, decision", [
+    (("x1cm", 0.2), ("split", 0.1), 5, 17),
+    (("split", 0.1), ("x1cm", 0.2), 17, 5),
+    (("x1cm", 0.7), ("x2cm", 0.3), 17, 0),
+    (("x2cm", 0.3), ("x1cm", 0.7), 17, 0),
+])
+def test_worst_of_unequal_starts_is_taken(early, late, cm, decision):
+    record = settled_record(80)
+    record[early[0]][:5] = [early[1]] * 5
+    record[late[0]][:17] = [late[1]] * 17
+    assert startup.valid_cycles(record, SETTLED, 40) == 17
+    by_check = startup.settle_by_check(record, SETTLED, 40)
+    assert by_check == {"level": 0, "swing": 0, "cm": cm, "decision": decision}
+
+
+def test_columns_of_unequal_length_fail():
+    record = settled_record(80)
+    record["split"] = record["split"][:-1]
+    with pytest.raises(ValueError):
+        startup.valid_cycles(record, SETTLED, 40)
+
+
+def test_startup_script_known_answer():
+    result = run_figure("measure.startup", "startup_slow_cm.txt")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["valid_cycles"]) == 6
+    assert float(figures["cm_cycles"]) == 6
+    assert float(figures["decision_cycles"]) == 5
+    assert float(figures["level_cycles"]) == 0
+    assert float(figures["x1cm_min_v"]) == pytest.approx(0.551)
+
+
+@pytest.mark.parametrize("record", ["startup_no_split.txt", "startup_garbled.txt",
+                                    "no_such_record.txt"])
+def test_startup_script_fails_on_bad_record(record):
+    result = run_figure("measure.startup", record)
+    assert result.returncode != 0
+    assert "valid_cycles" not in result.stdout
 
 
 # DETECTOR FLAG
