@@ -83,3 +83,26 @@ C {lab_pin.sym} 1780 600 0 1 {name=l46 lab=cmctl}
 C {lab_pin.sym} 1820 630 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l48 lab=vss}
 T {control diode: one finger of the adjust loads, which mirror it 1:2. Small gates keep the control pole near 17 MHz} 1840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MCD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 870 0 0 {name=l49 lab=catch}
+C {lab_pin.sym} 180 900 0 1 {name=l50 lab=cms}
+C {lab_pin.sym} 220 930 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 220 900 0 0 {name=l52 lab=vss}
+T {start-up catch: holds catch low once the sensed CM is above 0.15 V (fast) to 0.36 V (slow), far below the 0.55 V working point. MCD and MCF are minimum size, so cms and cmctl are barely loaded} 240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MCU1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 0 {name=l53 lab=catch}
+C {lab_pin.sym} 580 900 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 620 870 0 0 {name=l55 lab=catch_mid}
+C {lab_pin.sym} 620 900 0 0 {name=l56 lab=vdd}
+T {weak pull-up of catch, two long PMOS in series: 0.21 to 0.34 uA, carried by MCD in normal use} 640 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MCU2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 930 0 0 {name=l57 lab=catch_mid}
+C {lab_pin.sym} 980 900 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 1020 870 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1020 900 0 0 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=MCF l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 1380 900 0 1 {name=l62 lab=catch}
+C {lab_pin.sym} 1420 930 0 0 {name=l63 lab=cmctl}
+C {lab_pin.sym} 1420 900 0 0 {name=l64 lab=vss}
+T {catch follower: while the outputs sit near vss after power-up it drives cmctl up (17 to 54 uA into 0.37 V), so the adjust loads pull the first stage down far harder than the CM loop, whose pull-down margin is 2.6 uA. Off in normal use, gate below source} 1440 940 0 0 0.2 0.2 {}
