@@ -69,6 +69,31 @@ OTAs and integrators
   takes the falling crossing. A0 read 22 dB in the closed loop because int2
   integrates x1 with a large gain at 10 Hz and the summer then shorts x1. A0 is
   taken from a second, separately opened copy of int1.
+* After the supply ramp both OTA1 outputs sat near vss (0.01 V) for about 0.5 us
+  (startup at slow with the former CMFB, see Whole loop). We reproduced the start
+  in a scratch deck with both integrators and the bias alone (supplies ramped,
+  inputs and DAC at their CM, loop open, slow corner). Each OTA's PMOS tail
+  conducts as soon as the bias starts, but nbias, which biases the fixed loads and
+  the CMFB error tail, lags by about 0.3 us, because 2.6 uA charges the gates of
+  the 10 um long loads. The input pair drives o1p and o1n to vdd meanwhile, so the
+  second stage pulls x1 to vss. The CM loop then pulls the first stage down with a
+  margin of only 2.6 uA (about 1.6 uA at the slow corner), and o1p and o1n fell at
+  about 1 V/us. Once x1 left vss its CM rose by 0.5 V in 0.25 us, which lifted the
+  CM of vg1p and vg1n through C1 to 0.72 V and nearly cut off the PMOS pair. The
+  first stage then fell to 0.02 V, the CM of x1 overshot to 1.04 V, and it stayed
+  outside 0.45 to 0.65 V until 2.0 us after the ramp.
+* A start-up catch in the CMFB now drives cmctl up while the sensed CM is low
+  (MCD, MCU1, MCU2 and MCF). The adjust loads then pull the first stage down with
+  far more than the CM loop's margin. The catch lets go once the sensed CM passes
+  0.15 V (fast) to 0.36 V (slow), and the CM loop does the rest. In the same scratch
+  deck the CM of x1 is within the window 0.36, 0.48 and 0.13 us after the ramp at
+  the typical, slow and fast corners, with at most 0.59 V of overshoot, and the
+  catch node rests at 3 to 4 mV. The pull-up draws 0.21 to 0.34 uA in each CMFB.
+  With a 1 um by 1 um detector and a 1 um by 0.5 um follower the CM phase margin of
+  OTA1 at the fast corner fell by 1.2 degrees. At minimum size both cost 0.3 to 0.4
+  degrees at every corner (run C in the README). The two pull-ups add about 0.7 uW
+  at typical, which the power figure of run A does not include, because power was
+  not rerun.
 
 Whole loop
 ----------
@@ -89,7 +114,8 @@ Whole loop
   (loop_dc at typical read 1.28 % FS from such a start). The loop_dc, detect,
   startup and power decks now ramp the supplies up from zero in 1 us, which is also
   how the part starts. After the ramp both integrators are within 0.3 V of zero and
-  the bitstream is valid at once (startup, typical).
+  the bitstream was valid at once by the definition of that time (startup, typical,
+  run A).
 * With the plain operating point, ngspice's co-simulated sequencer cannot be
   restarted by a second analysis ("This VVP simulation has already run"). The
   detect deck therefore picks its codes from the bank equations at the corner's
@@ -115,6 +141,73 @@ Whole loop
   of 2.86) rather than a DAC gain error, because the DAC and input resistors are
   identical banks. This is open: dc_typ is met at typical with 0.82 % FS against
   1 %, which leaves little margin.
+* The startup row first counted a cycle as valid when bs was a clean level and the
+  differential x1 and x2 were within 0.6 V. At the slow corner both OTA1 outputs
+  sat at 0.01 V until about 0.5 us after the ramp, and the comparator did not decide
+  in the first three cycles, yet those cycles counted as valid, because x1 was read
+  only as a difference (``signoff sim signoff/mekrctune.toml startup --corner
+  slow`` with the former CMFB and the new record, 2026-12-20 08:30 UTC, 6.9
+  CPU-minutes). The startup deck now reads each cycle 1 ns before the clock falls
+  and also requires the output CM of both integrators within 0.45 to 0.65 V and a
+  decided comparator (abs(cmpp - cmpn) above 0.8 vdd). The script prints the count
+  for each condition beside valid_cycles. That run read 39 cycles. The CM of x1
+  entered the window after 10 cycles, having overshot to 0.97 V in cycle 8, and
+  the comparator had not decided in cycles 0 to 2 and 38. The OTA fix is under
+  OTAs and integrators.
+* At the whole-loop options the simulated comparator fails in two ways that a real
+  one would not, and both make a cycle invalid:
+
+  - A StrongARM that lands near its balance point stays there. Both outputs sat at
+    0.528 V for the whole half period in cycle 38 at slow (former CMFB), and at
+    0.59 V in cycle 69 at typical. On its own, at the whole-loop options and 1 uV
+    of input, the comparator stayed balanced for 80 ns at maximum steps up to 1 ns
+    (slow) and 0.2 ns (typical), at the same 0.528 V and 0.591 V, and decided at
+    0.02 ns. With 0.1 mV it decided at every step. At steps much longer than the
+    latch's time constant, Gear damps its unstable mode.
+  - A time step that spans the clock edge can give the wrong decision. At the fast
+    corner one 0.5 ns step covered the whole edge in cycles 40, 50 and 51, and in
+    each the comparator decided against its input (17.7, 16.6 and 86.6 mV). After
+    the two in a row x1 reached 0.72 V, and the swing check failed in cycle 55. At
+    typical four edges were crossed in one 0.5 ns step and gave the right decision.
+    At slow with the former CMFB no step across an edge was longer than 0.27 ns,
+    and no decision went against its input.
+
+  The typical and fast cases were found by rerunning a copy of each run folder
+  with the comparator nodes saved, which gave the same record, and the slow case
+  in a run of the same deck that saved every node from time zero. The wrong
+  decisions also bear on every other whole-loop figure (loop_dc, detect, power),
+  none of which was rerun. A shorter step around each clock edge is the likely
+  cure, but it changes the whole-loop options, so this is open.
+* Start-up after the catch, from ``signoff sim signoff/mekrctune.toml startup
+  --corner CORNER`` on 2026-12-20 (typical and slow from 08:57 UTC, fast from 09:06
+  UTC), and the five fixed-seed samples at slow from ``--corner slow --samples 5``
+  (09:21 to 09:50 UTC, which also reran the nominal slow case and read 2 again).
+  Each column gives the cycles before that condition alone holds for good, and
+  valid_cycles is the worst of them (limit 20).
+
+  ============  ============  =====  =====  ==  ========  =============================
+  run           valid_cycles  level  swing  cm  decision  cause of the miss
+  ============  ============  =====  =====  ==  ========  =============================
+  typical       9999          0      0      1   9999      cycle 69 held balanced
+  slow          2             0      0      2   0
+  fast          9999          0      9999   0   0         x1 0.665 V in cycle 55
+  slow, seed 1  9999          0      0      2   9999      cycle 76 undecided
+  slow, seed 2  stopped                                   see below
+  slow, seed 3  35            0      0      2   35        cycle 34 undecided
+  slow, seed 4  9999          0      0      5   9999      cycle 65 undecided
+  slow, seed 5  stopped                                   see below
+  ============  ============  =====  =====  ==  ========  =============================
+
+  Seeds 2 and 5 stopped with "timestep too small" at 1.468 us (node xclkdrv.net1)
+  and 3.583 us (node clk_in), 1.7 and 1.9 ns after a rising clock edge, like
+  the loop stops listed above. In the undecided cycles of seeds 1, 3 and 4 the two
+  comparator outputs were equal within 0.7 % of vdd, which we take to be the held
+  balance above; their waveforms were not saved. Over the last 40 cycles of every
+  finished run the output CM stayed within 0.545 to 0.569 V. The integrators are in
+  range within 5 cycles in every finished run, so the OTAs now start in time, and
+  the row is missed only on the comparator faults and the stopped runs. The
+  typical, slow and fast runs took 7.0, 6.5 and 6.1 CPU-minutes, and the sample
+  command 28.2 CPU-minutes for its six runs, each one ngspice process.
 
 Detector
 --------
@@ -187,7 +280,8 @@ by their options).
   sampling switches in that phase. The codes and
   the RC they give were printed at every corner (README).
 * ota1_loop and ota2_loop, bias_start, startup, quant and rbank_ac met their rows
-  at all three corners in run A (README).
+  at all three corners in run A (README), startup by the definition of that time.
+  ota1_loop and ota2_loop met them again in run C, with the start-up catch.
 * det_ref: the signal read -1.54 % (slow) and +2.55 % (fast) of alpha against the
   reference, with an earlier detector. det_seq flagged slow correctly at the slow
   corner in 225 cycles, and the fast run did not finish. Both decks ran through

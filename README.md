@@ -33,17 +33,22 @@ plain variance of x1, which depends on the idle pattern.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). Two runs made them:
+All figures are from the schematic (no block is drawn yet). Three runs made them:
 
 - run A, the whole sign-off run `signoff run signoff/mekrctune.toml` of 2026-12-19
   (about 22:53 to 23:56 UTC) on the work tree between commits f193ae2 and c76afab, whose whole-loop
   decks still used trtol=20 and no node shunt;
 - run B, `.ci/run` in a clean clone of commit df0fc36 on 2026-12-20 from 00:28 UTC,
   with the present decks. Only the rows marked B had finished when these notes were
-  written.
+  written;
+- run C, `signoff sim signoff/mekrctune.toml BENCH --corner CORNER` on 2026-12-20
+  from 08:54 UTC, after the start-up catch went into the CMFB and the startup row
+  gained its CM and comparator conditions: ota1_loop and ota2_loop at every corner,
+  and startup at every corner and with the five fixed-seed samples at slow
+  (`--samples 5`).
 
 Blocks that no whole-loop option touches (OTAs, bias, back end, banks) give the same
-figures in both runs. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
+figures in runs A and B. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
 "pending" means the row is in `signoff/pending` with its reason.
 
 | row | limit | typ | slow | fast | run | status |
@@ -51,12 +56,12 @@ figures in both runs. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100
 | dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.75 | | | B | met |
 | dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.06 to 0.20 | 0.26, and 4 of 5 runs stopped (timestep too small) | 0.06 to 0.75 | B | pending |
 | detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | every run stopped (timestep too small); in run B the 1.1 run stopped after 18 us | stopped; in run B the 0.9 run stopped after 19 us | not finished in 36 CPU-minutes | A, B | pending |
-| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | A | met |
-| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.4 | 69.8 | 59.2 | A | met |
-| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | A | met |
-| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.5 | 67.6 | 60.9 | A | met |
+| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | A, C | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.1 | 69.5 | 58.9 | C | met |
+| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | A, C | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | C | met |
 | bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | A | met |
-| startup, valid_cycles | ≤ 20 cycles | 0 | 0 | 0 | A | met |
+| startup, valid_cycles | ≤ 20 cycles | 9999 (one comparator held balanced in cycle 69) | 2; seeds 1 to 5: 9999, stopped, 35, 9999, stopped | 9999 (x1 at 0.665 V after two wrong comparator decisions) | C | missed at typical, fast and in the samples on simulated comparator faults and stopped runs (Design notes, Whole loop) |
 | power, total_uw | ≤ 300 µW | 165 | | | A | met |
 | tune, sndr, agree | | | | | | pending (model not built) |
 | logic_bench, logic_reset, flow_* | | | | | | pending (search logic not built) |
