@@ -41,6 +41,29 @@ test: pytest signoff
 core tune datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
+# CROSSED CORNERS
+# Runs outside CI, one simulation at a time, each in its own folder under build/crossed.
+CROSSED_CORNERS := ss_cold_low_bcs ff_hot_low_bcs ff_hot_low_wcs ss_cold_high_wcs \
+  tt_hot_low tt_cold_high
+CROSSED_BENCHES := ota1_loop ota2_loop bias_start quant rbank_ac dcomp_os
+
+.PHONY: crossed
+crossed: netlists rtl
+	@mkdir -p build/crossed
+	@failed=""; \
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    run=build/crossed/$$bench.$$corner; \
+	    echo "signoff sim benches/crossed.toml $$bench --corner $$corner"; \
+	    /usr/bin/time -f 'CPU time: %U s user, %S s system, %e s elapsed' -o $$run.time \
+	      signoff sim benches/crossed.toml $$bench --corner $$corner -j 1 --out $$run \
+	      > $$run.log 2>&1 || failed="$$failed $$bench.$$corner"; \
+	    cat $$run.time >> $$run.log; rm -f $$run.time; \
+	    tail -n 1 $$run.log; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed or not met:$$failed"; exit 1; fi
+
 RTL := $(basename $(notdir $(wildcard rtl/*.sv)))
 
 .PHONY: rtl
