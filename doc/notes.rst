@@ -192,3 +192,233 @@ by their options).
   reference, with an earlier detector. det_seq flagged slow correctly at the slow
   corner in 225 cycles, and the fast run did not finish. Both decks ran through
   ``signoff sim`` on the detector's own development configuration.
+
+Crossed corners
+---------------
+
+The locked corners put slow transistors with cold, low supply and slow passives,
+and fast transistors with heat, high supply and fast passives. The specification's
+ranges (1.08 to 1.32 V, -20 to 100 C) also allow the crossings below, which
+``benches/crossed.toml`` adds to the sign-off configuration's corners. They are
+run outside CI with ``make crossed``, which runs each block's shortest bench at
+every crossed corner, one run at a time, and leaves each run's log and folder in
+``build/crossed``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd (V)
+     - temp (C)
+     - res, cap and hbt
+   * - ss_cold_low_bcs
+     - ss
+     - 1.08
+     - -20
+     - bcs
+   * - ff_hot_low_bcs
+     - ff
+     - 1.08
+     - 100
+     - bcs
+   * - ff_hot_low_wcs
+     - ff
+     - 1.08
+     - 100
+     - wcs
+   * - ss_cold_high_wcs
+     - ss
+     - 1.32
+     - -20
+     - wcs
+   * - tt_hot_low
+     - tt
+     - 1.08
+     - 100
+     - typical
+   * - tt_cold_high
+     - tt
+     - 1.32
+     - -20
+     - typical
+
+hbt is set with res and cap, as in the locked corners. The design has no HBT, so
+it changes nothing.
+
+Every figure below comes from ``signoff sim benches/crossed.toml BENCH --corner
+NAME`` (through ``make crossed``, two benches at a time) on 2026-12-20 between
+08:01 and 08:20 UTC, on the schematics and with the files of commit 9c6094c.
+dcomp_os has no row, and its offset is compared with the comparator's 1 mV
+budget. Every row was met at every crossed corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (row, limit)
+     - ss_cold_low_bcs
+     - ff_hot_low_bcs
+     - ff_hot_low_wcs
+     - ss_cold_high_wcs
+     - tt_hot_low
+     - tt_cold_high
+   * - ota1_loop.pm_deg (ota1_pm, at least 55)
+     - 70.5
+     - 65.8
+     - 73.1
+     - 60.8
+     - 71.2
+     - 65.9
+   * - ota1_loop.cm_pm_deg (ota1_cm_pm, at least 45)
+     - 58.8
+     - 58.5
+     - 67.3
+     - 72.6
+     - 61.3
+     - 67.7
+   * - ota2_loop.pm_deg (ota2_pm, at least 55)
+     - 63.2
+     - 56.4
+     - 64.1
+     - 74.1
+     - 59.6
+     - 70.2
+   * - ota2_loop.cm_pm_deg (ota2_cm_pm, at least 45)
+     - 61.0
+     - 60.8
+     - 66.3
+     - 68.9
+     - 63.3
+     - 65.8
+   * - bias_start.settle_ns, 1 us / 1 ms ramp (bias_start, at most 1000)
+     - 43 / 0
+     - 15 / 0
+     - 48 / 0
+     - 111 / 0
+     - 20 / 0
+     - 96 / 0
+   * - quant.delay_ns (backend_delay, at most 5)
+     - 2.38
+     - 1.15
+     - 1.14
+     - 1.87
+     - 1.45
+     - 1.35
+   * - rbank_ac.adm_dev_pct (rbank_admittance, at most 1 %)
+     - 0.29
+     - 0.30
+     - 0.44
+     - 0.43
+     - 0.37
+     - 0.35
+   * - rbank_ac.monotonic and c_monotonic (rbank_monotonic, cbank_monotonic)
+     - yes, yes
+     - yes, yes
+     - yes, yes
+     - yes, yes
+     - yes, yes
+     - yes, yes
+   * - dcomp_os.offset_mv, no mismatch (no row)
+     - 0.13
+     - 0.73
+     - 0.73
+     - 0.11
+     - 1.23
+     - 0.11
+
+The same runs printed these figures, which gate nothing but bear on open items:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_low_bcs
+     - ff_hot_low_bcs
+     - ff_hot_low_wcs
+     - ss_cold_high_wcs
+     - tt_hot_low
+     - tt_cold_high
+   * - ota1_loop GBW (MHz)
+     - 41.9
+     - 25.8
+     - 26.8
+     - 49.3
+     - 26.1
+     - 48.6
+   * - ota1_loop A0 (dB)
+     - 60.2
+     - 52.8
+     - 54.5
+     - 62.3
+     - 56.5
+     - 61.4
+   * - ota1_loop lag, rcode 0 / 15 (ns)
+     - 4.8 / 8.1
+     - 6.7 / 10.1
+     - 7.7 / 11.7
+     - 5.2 / 9.5
+     - 7.0 / 10.7
+     - 4.8 / 8.6
+   * - bias_start ib1 (uA)
+     - 3.97
+     - 7.05
+     - 5.78
+     - 3.97
+     - 5.89
+     - 4.71
+
+We read these points from the runs:
+
+* The lowest OTA2 margin of any corner run so far is 56.4 degrees at
+  ff_hot_low_bcs. That corner differs from the fast corner (56.8 degrees, run A)
+  in its supply alone.
+* Hot and at 1.08 V, OTA1's lag at rcode 15 reaches 10.1 to 11.7 ns, against 9.4 ns
+  at typical and 9.8 ns at the fast corner (run A), and A0 falls to 52.8 dB and GBW
+  to 25.8 MHz (fast corner: 53.3 dB and 27 MHz). This adds to the open loop-delay
+  budget and to the open A0 and GBW budgets of OTA1.
+* The OTA benches print "singular matrix" and go through dynamic gmin stepping to
+  the operating point at some corners (ota1_loop at tt_cold_high, ota2_loop at
+  ff_hot_low_wcs, tt_hot_low and tt_cold_high), and quant does so at the two
+  ff_hot_low corners. Every such run finished and printed its figures.
+
+dcomp_os at 1.08 V and 100 C reads 0.73 mV (ff) and 1.23 mV (tt) with no mismatch,
+against 0.12 mV at typical and 0.13 mV at the fast corner
+(``signoff sim benches/detector.toml dcomp_os --corner typ`` and ``--corner fast``,
+2026-12-20). This comes from the bench's clock, not from an offset. The bench
+evaluates for 25 ns at 20 MHz. A scratch copy of dcomp_os with the latch nodes
+saved, not committed, was run with ``signoff sim`` on a scratch configuration that
+includes ``benches/crossed.toml`` (2026-12-20):
+
+* At tt_hot_low with the 20 MHz clock the latch does not regenerate in the window.
+  For inputs within 1.6 mV of zero both sides stay near 0.62 V and less than
+  0.08 V apart when the clock falls, and the output NOR first reads high at
+  1.23 mV. At ff_hot_low_bcs the sides stay less than 0.15 V apart and the first
+  high read-out is at 0.73 mV.
+* With the clock period stretched to 325.52 ns (162.76 ns high, which is how long
+  cmp_clk stays high in the detector) the copy reads 0.02 mV at tt_hot_low and at
+  ff_hot_low_bcs. The latch splits to half of vdd 32 to 49 ns after the clock
+  edge for inputs within 1.5 mV of the threshold.
+* At typical with the 20 MHz clock the latch reaches half of vdd within the window
+  only above 0.78 mV, so there the bench reads the sign from a partly regenerated
+  latch.
+
+The comparator therefore decides within a cmp_clk-long window at those two
+corners, but dcomp_os with its 20 MHz clock does not measure offset at 1.08 V and
+100 C. The offset sigma of 0.98 mV given above was taken with this clock.
+
+CPU time per run (``signoff sim`` with its model load, one ngspice thread, on a
+loaded machine):
+
+===========  ===============  ======================
+bench        one run (s)      six corners (min)
+===========  ===============  ======================
+ota1_loop    66 to 95         7.5
+ota2_loop    7 to 18          1.1
+bias_start   85 to 95         9.1 (both ramps)
+quant        42 to 53         4.8
+rbank_ac     9 to 14          1.2
+dcomp_os     74 to 105        9.1
+===========  ===============  ======================
+
+The whole-loop benches (loop_dc, detect, startup, power) and det_ref and det_seq
+have not been run at the crossed corners.

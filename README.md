@@ -100,6 +100,11 @@ The detector's design benches (det_ref, det_seq and dcomp_os) run with
 `signoff sim benches/detector.toml BENCH --corner typ`. They are kept out of the
 sign-off run because each takes 10 to 20 CPU-minutes.
 
+`make crossed` runs the blocks' shortest benches (OTA loops, bias start-up, back
+end, banks and dcomp_os) at six crossings of the supply and temperature ranges,
+set in `benches/crossed.toml`. It is not part of `make test` or CI. Its figures
+are in the design notes, section Crossed corners.
+
 `make corners` runs the same sign-off. `make core`, `make tune` and `make datasheet`
 are not built yet and say so.
 
