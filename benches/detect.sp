@@ -41,8 +41,7 @@ rinn in_s inn 100
 cinp inp 0 1p
 cinn inn 0 1p
 
-* CLOCK
-* A kit buffer on vdd gives the clock real edges and follows the supply ramp.
+* CLOCK (as in loop_dc.sp)
 vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
 rclk clk_s clk_in 1k
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
@@ -171,11 +170,13 @@ alter vn3 dc = $&level
 * RUN
 * Four samples a cycle from the first falling clock edge: x1 at the edge (as
 * the detector samples it), then bs and the registered decisions a quarter
-* period later, when they have settled. start is taken at cycle 10, and 310
-* cycles after it are recorded.
+* period later, when they have settled. start is taken at cycle 10. detseq
+* decides at most 258 cycles after it takes start (32 + 48 + 48 + at most 128
+* + 2), so the record ends 265 cycles after start: a decision missing by then
+* never comes, and the shorter run saves a seventh of its time.
 let step = 162.76n / 4
 let tfirst = 1n + 0.5 * 162.76n
-let tlast = tfirst + 320 * 162.76n
+let tlast = tfirst + 275 * 162.76n
 let r_ohm = vector(1)
 let c_farad = vector(1)
 tran $&step $&tlast $&tfirst 5n

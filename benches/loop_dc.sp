@@ -7,12 +7,14 @@ loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
 .param ts=162.76n
 
 * WHOLE-LOOP OPTIONS
-* Chosen by the convergence study in doc/notes.rst: each figure agrees with the
-* same run at reltol, chgtol and maximum step ten times tighter. The charge
-* tolerance bounds the error that the integrators sum over every step, and
-* chgtol=1e-13 read up to 2 % FS off. The 5 ns maximum step keeps a long step
-* from landing on a clock edge. 1 TOhm from every node to ground holds the
-* nodes that float while the detector is off (1 pA at most).
+* These options finish every run tried so far and fit the sign-off run's time,
+* but the convergence study in doc/notes.rst rejects them: at -0.4 FS this deck
+* read 1.53 % FS against 0.03 % with reltol=1e-4. Their figures are printed, and
+* the figures we quote come from runs at reltol=1e-4. chgtol=1e-13 read up to
+* 2 % FS off, and chgtol=1e-15 with reltol=1e-3 stopped runs at the clock
+* driver. The 5 ns maximum step keeps a long step from landing on a clock edge.
+* 1 TOhm from every node to ground holds the nodes that float while the detector
+* is off (1 pA at most).
 .options reltol=1e-3 chgtol=1e-14 rshunt=1e12
 .param settle=32 window=256
 

@@ -31,8 +31,7 @@ rinn inn_s inn 100
 cinp inp 0 1p
 cinn inn 0 1p
 
-* CLOCK
-* A kit buffer on vdd gives the clock real edges and follows the supply ramp.
+* CLOCK (as in loop_dc.sp)
 vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
 rclk clk_s clk_in 1k
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
