@@ -10,8 +10,8 @@ dcomp_os: input offset of the detector comparator
 * In the detector cmp_clk stays high for one clock period and detseq takes
 * the outputs at the falling clock edge that ends it, so every decision here
 * gets thigh = 162.76 ns and is read 1 ns before the clock falls. With the
-* weak tail the latch needs up to 51 ns to split at 1.08 V and 100 C, so a
-* shorter window reads a partly split latch there.
+* weak tail the latch needs up to 51 ns to split at tt_hot_low, so a shorter
+* window reads a partly split latch there.
 * tlow is kept at 37.24 ns because it must reset the pair drains completely.
 * With 12.24 ns the previous decision still moved the threshold by 0.2 mV,
 * while 162.76 ns read the same as 37.24 ns. The input steps 25 ns before each

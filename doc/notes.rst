@@ -135,9 +135,13 @@ Detector
 * dcomp fired on its first clock, because its output inverter went high while
   both latch sides fell together. The output is now taken from a NOR once the latch
   has split, with a matching NOR on the other side to balance the load.
-* dcomp's offset sigma was 1.9 mV with a strong tail and small latch devices. A
-  weak tail (0.5/2 um), an 8/2 um latch and a 20/3 um pair give 0.98 mV (17 of 20
-  fixed-seed samples at typical, dcomp_os). This is at the 1 mV budget.
+* dcomp's offset sigma was 1.9 mV with a strong tail and small latch devices. With
+  a weak tail (0.5/2 um), an 8/2 um latch and a 20/3 um pair, dcomp_os read
+  0.98 mV (17 of 20 fixed-seed samples at typical). That deck clocked the
+  comparator at 20 MHz and read it within a 25 ns evaluation, which the weak-tail
+  latch does not finish near its threshold (section Crossed corners), so 0.98 mV
+  was not the comparator's offset. The figures in section Comparator offset below
+  replace it.
 * With a 150 kOhm squarer load the averaged step was 211 mV. A 220 kOhm load gives
   275 mV at typical, 334 mV at slow and 180 mV at fast, still under the 300 mV
   budget at typical and fast. A larger load pushes the hold nodes at the slow corner
@@ -154,6 +158,109 @@ Detector
   3e-4 alone moved it by 3 mV. Finding 5 is therefore not yet shown. This is open.
 * A comparator read-out in det_ref was taken after cmp_clk had fallen, so its
   fast and slow figures were invalid. The deck was corrected and not rerun.
+
+Comparator offset
+~~~~~~~~~~~~~~~~~
+
+dcomp_os gives every decision the timing it has in the detector. The clock is
+high for 162.76 ns, as cmp_clk is for one clock period, and the output is read
+1 ns before the clock falls, because detseq registers it at the falling edge that
+ends cmp_clk. inp steps by 0.1 mV from 8 mV below inn to 8 mV above it (161
+decisions), 25 ns before each rising edge, and the clock is low for 37.24 ns
+between decisions. offset_mv is inp - inn at the first decision that reads high,
+so it lies up to 0.1 mV above the threshold. The deck also counts reads at which
+the latch sides are less than half of vdd apart (undecided) and low reads after
+the first high one (reversals).
+
+The runs below were made on 2026-12-20 between 09:19 and 10:20 UTC, on the
+schematics with the files of commit 88348c8, one at a time:
+
+* nominal: ``signoff sim benches/detector.toml dcomp_os --corner typ`` (and
+  ``slow``, ``fast``), and ``signoff sim benches/crossed.toml dcomp_os --corner
+  tt_hot_low`` (and ``ff_hot_low_bcs``);
+* mismatch: ``signoff sim benches/detector.toml dcomp_os --corner typ --samples
+  20`` (and ``slow``, ``fast``).
+
+dcomp_os has no row, so no sample count is set for it, and ``signoff sim`` runs
+the nominal run alone unless ``--samples`` is given. We asked for 20 fixed-seed
+samples, as in the earlier figure. Every run finished with no undecided read and
+no reversal.
+
+================  =======  =============  ======  ===========  ===============
+corner            nominal  sample range   mean    sigma        CPU per run (s)
+================  =======  =============  ======  ===========  ===============
+typ               0.1      -2.1 to 1.3    0.005   0.973        65 / 58
+slow              0.0      -2.2 to 1.5    0.025   0.999        62 / 51
+fast              0.1      -1.9 to 1.3    -0.025  0.907        64 / 56
+tt_hot_low        0.1                                          58
+ff_hot_low_bcs    0.1                                          62
+================  =======  =============  ======  ===========  ===============
+
+Figures are in mV. sigma is the sample standard deviation of the 20 readings
+(divided by 19), computed from the run logs and not judged by ``signoff``. CPU
+time is the user time of ``signoff sim`` with its model load, for the nominal run
+and per sample (the 20-sample run divided by 20). The crossed corners ran without
+mismatch.
+
+The readings per sample (same seed in every column):
+
+======  =====  =====  =====
+sample  typ    slow   fast
+======  =====  =====  =====
+1       0.1    0.0    0.2
+2       0.7    0.8    0.5
+3       -0.3   -0.3   -0.1
+4       0.7    0.6    0.8
+5       -1.2   -1.0   -1.3
+6       -1.5   -1.7   -1.0
+7       0.8    0.9    0.7
+8       0.2    0.0    0.5
+9       1.3    1.5    0.9
+10      0.0    0.1    -0.2
+11      0.3    0.2    0.3
+12      1.0    1.0    0.9
+13      -1.6   -1.6   -1.3
+14      0.5    0.6    0.3
+15      -0.4   -0.1   -1.1
+16      0.9    0.8    0.9
+17      -2.1   -2.2   -1.9
+18      -0.2   -0.1   -0.4
+19      1.2    1.2    1.3
+20      -0.3   -0.2   -0.5
+======  =====  =====  =====
+
+No corner is above the 1 mV budget, but slow reads 0.999 mV and typical 0.973 mV.
+From 20 samples the 95 % confidence interval of sigma spans 0.76 to 1.46 times the
+estimate, so these runs do not show that the budget is met. This is open. By the
+kit's mismatch figure (3.9 mV um) the 20/3 um pair alone gives about 0.71 mV,
+which leaves about 0.6 to 0.7 mV to the latch.
+
+Scratch copies of dcomp_os, not committed, were run with ``signoff sim`` on a
+scratch configuration that includes ``benches/crossed.toml`` (2026-12-20), to
+check the clock:
+
+* At tt_hot_low without mismatch a low time of 37.24 ns and of 162.76 ns both
+  read 0.1 mV, and every decision but the one at zero input split at the same
+  time to within 0.3 ns. With 12.24 ns the reading moved to 0.3 mV and the split
+  times became lopsided about the threshold. At slow the pair drains were then
+  still 18 uV apart at the next rising edge.
+* The latch split to half of vdd 29 ns after the edge at 8 mV and 51 ns after it
+  at zero input (tt_hot_low), against the 162.76 ns window. A copy with a 25 ns
+  window read 1.9 mV there and counted all 161 reads undecided.
+* A copy with a 0.2 ns maximum step in place of 1 ns read 0.1 mV at tt_hot_low,
+  and its split times agreed to within 0.6 ns.
+* The floating tail recovers only to about 0.59 V in the 37.24 ns low time
+  (slow), against 0.82 V at the first decision after the operating point, which
+  is closer to its state after the detector's long idle. A copy with a 20 us low
+  time (tail at 0.74 V at every rising edge) and steps from -2.5 to +1.7 mV read
+  the same as dcomp_os for each of the first 10 slow samples.
+
+Doubling both device areas is the candidate fix. A scratch copy of dcomp with a
+40/3 um pair and 16/2 um latch devices, not committed, was run on the same scratch
+configuration (2026-12-20). It read a sigma of 0.657 mV over the same 20 slow
+samples (1185 CPU-seconds in all), and its latch split within 66 ns at
+tt_hot_low. The larger pair adds gate capacitance to the 40 fF hold nodes, so
+det_ref must be run again with it before the schematic changes.
 
 Bias
 ----
@@ -318,7 +425,7 @@ budget. Every row was met at every crossed corner.
      - yes, yes
      - yes, yes
      - yes, yes
-   * - dcomp_os.offset_mv, no mismatch (no row)
+   * - dcomp_os.offset_mv, no mismatch, 25 ns evaluation (no row)
      - 0.13
      - 0.73
      - 0.73
@@ -403,8 +510,13 @@ includes ``benches/crossed.toml`` (2026-12-20):
   latch.
 
 The comparator therefore decides within a cmp_clk-long window at those two
-corners, but dcomp_os with its 20 MHz clock does not measure offset at 1.08 V and
-100 C. The offset sigma of 0.98 mV given above was taken with this clock.
+corners, but dcomp_os with its 20 MHz clock did not measure offset at 1.08 V and
+100 C, and the offset sigma of 0.98 mV once given in section Detector was taken
+with that clock. dcomp_os now clocks every decision as cmp_clk does (section
+Comparator offset). With it, tt_hot_low and ff_hot_low_bcs both read 0.1 mV
+without mismatch (``signoff sim benches/crossed.toml dcomp_os --corner NAME``,
+2026-12-20, commit 88348c8). The other four crossed corners have not been run
+with the present deck.
 
 CPU time per run (``signoff sim`` with its model load, one ngspice thread, on a
 loaded machine):
@@ -417,7 +529,7 @@ ota2_loop    7 to 18          1.1
 bias_start   85 to 95         9.1 (both ramps)
 quant        42 to 53         4.8
 rbank_ac     9 to 14          1.2
-dcomp_os     74 to 105        9.1
+dcomp_os     74 to 105        9.1 (25 ns evaluation)
 ===========  ===============  ======================
 
 The whole-loop benches (loop_dc, detect, startup, power) and det_ref and det_seq

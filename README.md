@@ -98,7 +98,10 @@ listed in `signoff/pending`, which `make test` prints.
 
 The detector's design benches (det_ref, det_seq and dcomp_os) run with
 `signoff sim benches/detector.toml BENCH --corner typ`. They are kept out of the
-sign-off run because each takes 10 to 20 CPU-minutes.
+sign-off run because det_ref and det_seq take 10 to 20 CPU-minutes each. dcomp_os
+takes about one CPU-minute a run. It has no row, so its mismatch samples run only
+when `--samples` is given (20 for the figures in the design notes, section
+Comparator offset).
 
 `make crossed` runs the blocks' shortest benches (OTA loops, bias start-up, back
 end, banks and dcomp_os) at six crossings of the supply and temperature ranges,
