@@ -26,7 +26,7 @@ says whether that run exists and passes in the sign-off configuration today.
        sides of the period. It equals (1 +- u) vref Ts/(R C1) for every idle pattern.
      - detect row at every corner; det_seq bench; model test over start states
        (model not built yet)
-     - covered by detect at every corner (pending: the first whole run stopped every detect run with a timestep error) and by det_seq, which flagged both directions in 225 cycles at typical
+     - covered by detect at every corner: in the sign-off run of 2026-12-20 all six runs (RC 0.9 and 1.1 at typical, slow and fast) flagged the right direction in 225 cycles, with gated increments 0.970 to 0.982 of vref Ts/(R C), on the schematic and at whole-loop options that the convergence study rejects; the model test is not built yet
    * - 2
      - A parallel binary rppd bank needs a 6.4 MOhm LSB branch whose distributed RC
        makes the bank non-monotonic at fs/4, and the kit lumps that capacitance at
@@ -79,7 +79,7 @@ says whether that run exists and passes in the sign-off configuration today.
      - minor
      - Budget restated with the noise gain of 2.86 and 2 mV 3-sigma offset.
      - dc_mismatch row
-     - covered by dc_mismatch; not met (pending)
+     - covered by dc_mismatch; not shown (pending): 9 of 15 sample runs stopped in the sign-off run of 2026-12-20, and the six that finished read 0.03 to 1.38 % FS
    * - 9
      - A planted fault aimed at dc_mismatch would add 15 whole-loop runs to CI.
      - minor

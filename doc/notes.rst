@@ -73,15 +73,6 @@ OTAs and integrators
 Whole loop
 ----------
 
-* A 288-cycle loop_dc run first took about 18 CPU-minutes (reltol 1e-4) and
-  did not finish within 30 minutes when six ran at once. ``rusage`` showed about 140
-  accepted time points a cycle, most of them within a nanosecond of the two clock
-  edges, and reltol had no effect on their number. A charge tolerance of 0.1 fC
-  (chgtol=1e-13) and trtol=20 cut the run to about 10 CPU-minutes. trtol=20 was
-  dropped again because runs stopped (below), and a run now takes about 16
-  CPU-minutes, four times the 4 CPU-minute budget for a 300-cycle run, so CI takes
-  longer than planned. The device count (PSP transistors and r3_cmc resistors evaluated at
-  every iteration) sets the rest.
 * The DC operating point of the whole loop does not converge at the slow corner,
   and when the detector is enabled it fails at every corner, because its flip-flops
   and the comparator latch have several stable states. Where it converges, the
@@ -96,25 +87,128 @@ Whole loop
   sheet values. An operating point after the run made the sign-off tool void the
   run on the co-simulator's warnings, so the replica banks are read inside the
   same transient run (R from a DC current, C from its current under a ramp).
-* Whole-loop runs stopped with "timestep too small" in the first sign-off runs,
-  at bench nodes (inp, inn, clk) or with no node named, after 0.4 to 37 us: 6 of 15
-  loop_dc mismatch runs in the first run, and in a later run the nominal loop_dc at
-  typical too, once the detector's final netlist was in. Every detect run stopped
-  after 16 to 22 us. Shortening a failing run by its stop time made the failure go
-  away, so it depends on the step history rather than on one circuit state. The
-  disabled detector leaves its sampling and hold nodes floating, so every
-  whole-loop deck now puts 1 TOhm from each node to ground (rshunt) and keeps the
-  default trtol, which let a reproduced stop (slow mismatch sample 5) run on. A detector that parks those nodes on vcm while
-  det_en is low is the fix in the circuit. This is open until the sign-off run
-  shows no stopped run.
-* loop_dc reads a bitstream mean above the input at every corner run so far
-  (typical 0.408, slow 0.415 against 0.400; see the README for the runs). An ideal
-  model of the same loop and measurement gives 0.400 +- 0.0001 over 40 start
-  states, so the error is in the circuit. Its sign and its growth at the slow corner
-  fit a systematic input offset of OTA1 of 3 to 5 mV (multiplied by the noise gain
-  of 2.86) rather than a DAC gain error, because the DAC and input resistors are
-  identical banks. This is open: dc_typ is met at typical with 0.82 % FS against
-  1 %, which leaves little margin.
+* Whole-loop runs stopped with "timestep too small": 6 of 15 loop_dc mismatch
+  runs and every detect run in the first sign-off run, most of them on a rising
+  clock edge after a long step, and every detect run inside the alpha_lo phase.
+  The clock came from a behavioural source (a pulse times vdd) through 200 Ohm
+  into a gate, a node with a picosecond time constant, and refdiv's two
+  quarter-square split pieces made two more. Three changes went in together: the
+  clock now comes from a kit buffer on vdd, the maximum step is 5 ns, and the
+  split pieces are drawn 20 um wide with the same 100 Ohm. Every nominal run of
+  the study below at chgtol=1e-14 then finished, and so did all six detect runs
+  of the sign-off run (run C in the README), so the detector's stops are gone.
+  The loop's are not. In run C nine of the fifteen loop_dc mismatch samples
+  stopped, 1.5 to 38 us in, six of them at the new clock buffer (its input clk_in
+  or its inner node net1) and three at bias nodes (xbias.nb, ib1), and the power
+  run stopped at its comparator clock input. At chgtol=1e-15 with reltol=1e-3 the
+  study runs stopped at the clock buffer too (6.3 and 40 us), and with the
+  1 kOhm in front of it removed, inside it (20.4 us). The stops therefore follow
+  the fastest nodes and the step history, not one circuit. This is open
+  (dc_mismatch and power in the pending list).
+* loop_dc read 0.408 at +0.4 FS, and this was put down to a 3 to 5 mV offset of
+  OTA1. No run showed that offset, and the figure was numerical: it came from
+  chgtol=1e-13. With reltol=1e-4 and chgtol=1e-14 the loop reads 0.400194
+  (0.019 % FS) at +0.4 FS and -0.399709 (0.029 % FS) at -0.4 FS at typical, and
+  gear and trap give the same mean to six digits. The explanation is withdrawn.
+
+* At the slow corner both OTA1 outputs sat near vss for about 0.5 us after the
+  supply ramp, and the startup row still counted those cycles as valid because it
+  reads x1 only as a difference (``signoff sim signoff/mekrctune.toml startup
+  --corner slow`` with a record that also holds the output CM and the comparator
+  outputs, 2026-12-20 08:30 UTC: 39 cycles by that stricter reading). A scratch
+  deck with both integrators and the bias alone showed the cause. Each OTA's PMOS
+  tail conducts as soon as the bias starts, but nbias, which biases the fixed loads
+  and the CMFB error tail, lags by about 0.3 us, because 2.6 uA charges the gates
+  of the 10 um long loads. The first stage goes to vdd, x1 to vss, and the CM loop
+  pulls back with a margin of only 2.6 uA. When x1 leaves vss its CM lifts the
+  virtual grounds through C1 to 0.72 V and nearly cuts off the input pair, so the
+  CM of x1 overshoots to 1.04 V and is not back within 0.45 to 0.65 V until 2.0 us
+  after the ramp. A start-up catch in the CMFB was tried (a minimum-size NMOS
+  detector on the sensed CM with two 0.15/10 um PMOS pull-ups, and a minimum-size
+  follower that drives cmctl up while the sensed CM is below 0.15 to 0.36 V). In
+  the same scratch deck the CM of x1 is then in the window 0.36, 0.48 and 0.13 us
+  after the ramp at typical, slow and fast, and ota1_loop and ota2_loop keep every
+  margin (CM margins 0.3 to 0.4 degrees lower). The catch and the stricter startup
+  record are not yet in the sign-off netlist, because they came after the sign-off
+  run of this round had started. This is open.
+* At the whole-loop options the simulated StrongARM fails in two ways that a real
+  one would not. A comparator that lands near balance stays there for the whole
+  half period: on its own, at 1 uV of input, it stayed balanced for 80 ns at
+  maximum steps up to 1 ns (slow) and 0.2 ns (typical) and decided at 0.02 ns,
+  because at steps much longer than the latch's time constant Gear damps its
+  unstable mode. A step that spans the clock edge can also give the wrong
+  decision: at the fast corner one 0.5 ns step covered the edge in three cycles,
+  and each decision went against 17 to 87 mV of input (startup, with the stricter
+  record, 2026-12-20). Both bear on every whole-loop figure and are the likeliest
+  cause of the option dependence below. A short step forced around each clock
+  edge is the cure to try next.
+
+Whole-loop numerics
+-------------------
+
+A charge error on any node is summed by the integrators over every step of the
+run, so each whole-loop option set must agree with the same run at reltol,
+chgtol and maximum step ten times tighter. The runs below are scratch copies of
+loop_dc and detect at typical (kit-buffer clock, wide split pieces, 1 TOhm node
+shunt, 5 ns maximum step unless said), one run each, on a machine running seven
+to nine such runs at once (2026-12-20).
+
+=====================================  =========  ============================  =======
+options                                input      result                        CPU min
+=====================================  =========  ============================  =======
+gear, reltol 1e-4, chgtol 1e-14        +0.4 FS    0.400194 (0.019 % FS)         39.7
+trap, reltol 1e-4, chgtol 1e-14        +0.4 FS    0.400194 (0.019 % FS)         30.0
+gear, reltol 1e-4, chgtol 1e-14        -0.4 FS    -0.399709 (0.029 % FS)        39.5
+gear, reltol 1e-3, chgtol 1e-14        +0.4 FS    0.400315 (0.031 % FS)         23.4
+gear, reltol 1e-3, chgtol 1e-14        -0.4 FS    -0.38469 (1.53 % FS)          24.6
+gear, reltol 1e-3, chgtol 1e-15        -0.4 FS    stopped at 6.3 us (clk_in)
+trap, reltol 1e-3, chgtol 1e-15        -0.4 FS    stopped at 40.0 us (clk_in)
+gear, reltol 1e-3, chgtol 1e-14        detect,    225 cycles, right direction,  71.1
+                                       RC 0.9     inc_ratio 0.979
+=====================================  =========  ============================  =======
+
+* reltol=1e-3 is rejected: at -0.4 FS it reads 1.5 % FS away from reltol=1e-4.
+  ngspice's charge tolerance is reltol times the larger of the charge and
+  chgtol, so reltol scales the charge error of every node.
+* The tight runs (reltol 1e-5 or 1e-4, chgtol 1e-15, 0.5 ns, at +0.4 and
+  -0.4 FS) and a detect run at reltol=1e-4 had not finished after 80 to 120
+  CPU-minutes each and were stopped to free the machine for the sign-off run. So
+  reltol=1e-4 with chgtol=1e-14 is not yet shown converged either, although two
+  methods agree on it. 0 FS, the slow corner and the detect ratio were not
+  studied.
+* The sign-off decks run at reltol=1e-3, chgtol=1e-14 and 5 ns, because
+  reltol=1e-4 takes about 35 CPU-minutes a loop_dc run and over two hours a
+  detect run on a loaded machine, which does not fit the sign-off run's time.
+  Their figures are printed but not quoted as results.
+
+Where the time goes was measured on 47-cycle loop_dc runs at typical (reltol
+1e-4, chgtol 1e-14, with ``rusage``):
+
+===========================================  ========  ==============  ==========
+variant                                      CPU s     points a cycle  iterations
+===========================================  ========  ==============  ==========
+whole loop                                   317       175             40.0 k
+detector removed                             140       176             40.2 k
+detector without its kit-cell logic          228       172             39.1 k
+whole loop, ``bypass=1``                     392       175             40.0 k
+whole loop, reltol 1e-3                      245       92              24.3 k
+whole loop, reltol 1e-3, 10 ns step          216       77              21.9 k
+===========================================  ========  ==============  ==========
+
+* Matrix load (device evaluation) takes 85 % of the time, and the iteration
+  count does not change when the detector goes, so the cost follows the device
+  count. The disabled detector costs more than half of a loop_dc run, and its
+  kit-cell logic about 28 % (the machine was loaded, so these shares carry about
+  15 % of noise). ``bypass`` does not help the kit's compiled models.
+* Most time points fall within 4 ns after the two clock edges (88 after the
+  rising edge and 53 after the falling edge, of 175 a cycle).
+* In a detect run (60 cycles, reltol 1e-3) the switching detector raises the
+  count from 92 to about 240 time points a cycle, so a detect run costs three
+  loop_dc runs. The detector's control logic (parity flops, selects, enables and
+  clock gating, 278 of its 401 transistors) moved into detseq and brought in
+  through kit buffers is the next step for both the time and the convergence.
+* The detect deck now records 275 cycles after the first falling edge instead of
+  320, because detseq decides at most 258 cycles after it takes start.
 
 Detector
 --------
@@ -275,8 +369,9 @@ Corner runs
 -----------
 
 Every transistor bench ran at least once at the slow and fast corners, with these
-results (run A and run B as named in the README; ``signoff sim`` runs are named
-by their options).
+results (run A and run B of the first sign-off runs; ``signoff sim`` runs are
+named by their options). Every loop_dc and detect figure in this section came
+from chgtol=1e-13 and is not converged (see whole-loop numerics).
 
 * loop_dc: slow 1.48 % FS and typical 0.82 % FS with trtol=20 and no shunt
   (``signoff sim``). Fast 0.044 % FS from an earlier deck that started from a
@@ -290,9 +385,9 @@ by their options).
   the default trtol and the node shunt, the typical run at RC 1.1 still stopped
   after 18.4 us and the slow run at RC 0.9 after 19.4 us. Every stop so far falls
   between 16 and 23 us, that is 90 to 130 cycles after start, while the detector
-  averages the alpha_lo reference, so the next look is at the refdiv taps and the
-  sampling switches in that phase. The codes and
-  the RC they give were printed at every corner (README).
+  averages the alpha_lo reference. The codes and the RC they give were printed at
+  every corner. With the kit-buffer clock, the 5 ns step and the wide split
+  pieces, the typical run at RC 0.9 ran to the end and flagged in 225 cycles.
 * ota1_loop and ota2_loop, bias_start, startup, quant and rbank_ac met their rows
   at all three corners in run A (README).
 * det_ref: the signal read -1.54 % (slow) and +2.55 % (fast) of alpha against the

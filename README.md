@@ -33,31 +33,33 @@ plain variance of x1, which depends on the idle pattern.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). Two runs made them:
+All figures are from the schematic (no block is drawn yet). These runs made them:
 
-- run A, the whole sign-off run `signoff run signoff/mekrctune.toml` of 2026-12-19
-  (about 22:53 to 23:56 UTC) on the work tree between commits f193ae2 and c76afab, whose whole-loop
-  decks still used trtol=20 and no node shunt;
-- run B, `.ci/run` in a clean clone of commit df0fc36 on 2026-12-20 from 00:28 UTC,
-  with the present decks. Only the rows marked B had finished when these notes were
-  written.
+- run C, `.ci/run` in a clean clone of commit fd751d8 on 2026-12-20 from 09:46 UTC,
+  the whole sign-off run `signoff run signoff/mekrctune.toml` with the present decks.
+  It ended in SIGNOFF FAIL because dc_mismatch and power, whose runs stopped, had no
+  row in `signoff/pending`; the two rows were added after it;
+- run S, the study runs of 2026-12-20 at typical on scratch copies of the loop_dc and
+  detect decks, listed in the design notes under Whole-loop numerics.
 
-Blocks that no whole-loop option touches (OTAs, bias, back end, banks) give the same
-figures in both runs. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
+The whole-loop decks of the sign-off run use reltol=1e-3, which the study rejects
+(at −0.4 FS it reads 1.5 % FS away from reltol=1e-4), so their figures are printed
+and judged but are not results. Where run S has the same figure at reltol=1e-4, the
+table gives it. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
 "pending" means the row is in `signoff/pending` with its reason.
 
 | row | limit | typ | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.75 | | | B | met |
-| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.06 to 0.20 | 0.26, and 4 of 5 runs stopped (timestep too small) | 0.06 to 0.75 | B | pending |
-| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | every run stopped (timestep too small); in run B the 1.1 run stopped after 18 us | stopped; in run B the 0.9 run stopped after 19 us | not finished in 36 CPU-minutes | A, B | pending |
-| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | A | met |
-| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.4 | 69.8 | 59.2 | A | met |
-| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | A | met |
-| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.5 | 67.6 | 60.9 | A | met |
-| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | A | met |
-| startup, valid_cycles | ≤ 20 cycles | 0 | 0 | 0 | A | met |
-| power, total_uw | ≤ 300 µW | 165 | | | A | met |
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.019 at reltol 1e-4 (0.044 in run C) | | | S, C | met |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.03, 0.13; 3 of 5 runs stopped | 0.09, 0.55, 1.38; 2 stopped | 0.05; 4 stopped | C | pending |
+| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 (RC 0.903 / 1.100) | 225 / 225 (0.902 / 1.097) | 225 / 225 (0.908 / 1.110) | C | met on the schematic; the extracted core is not drawn yet |
+| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | C | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.4 | 69.8 | 59.2 | C | met |
+| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | C | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.5 | 67.6 | 60.9 | C | met |
+| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | C | met |
+| startup, valid_cycles | ≤ 20 cycles | 0 | 0 | 0 | C | met, by a definition of valid that reads x1 only as a difference |
+| power, total_uw | ≤ 300 µW | run stopped (165 in an earlier run) | | | C | pending |
 | tune, sndr, agree | | | | | | pending (model not built) |
 | logic_bench, logic_reset, flow_* | | | | | | pending (search logic not built) |
 | sndr_stretch | ≥ 80 dB | | | | | not built (stretch, gates nothing) |
@@ -66,21 +68,27 @@ Project rows and printed figures:
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| loop_dc x1 / x2 peak, V differential | 0.45 / 0.12 | 0.34 to 0.39 / 0.08 to 0.09 (samples) | | B |
-| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 | A |
-| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 | A |
-| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | A |
-| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | A |
-| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes | A |
-| detect codes (rcode, ccode) and RC they give, at 0.9 / 1.1 | 3, 13: 0.903 / 10, 3: 1.100 | 1, 0: 0.902 / 4, 8: 1.097 | 11, 0 / 15, 10 | A |
+| loop_dc x1 / x2 peak, V differential | 0.44 / 0.12 (−0.4 FS: 0.43 / 0.12) | 0.38 to 0.43 / 0.09 to 0.12 (samples) | 0.88 / 0.45 (sample 4) | S, C |
+| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 | C |
+| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 | C |
+| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | C |
+| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | C |
+| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes | C |
+| detect codes (rcode, ccode) and RC they give, at 0.9 / 1.1 | 3, 13 / 10, 3 | 1, 0 / 4, 8 | 11, 0 / 15, 10 | C |
+| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.979 / 0.982 | 0.970 / 0.977 | 0.976 / 0.982 | C |
 
-One whole-loop run (loop_dc, 295 cycles including the supply ramp, one ngspice
-thread) took 9.9 CPU-minutes at typical with trtol=20
-(`signoff sim signoff/mekrctune.toml loop_dc --corner typ`, 2026-12-19) and about
-16 CPU-minutes with the present options (run B), against a budget of 4 CPU-minutes
-for 300 cycles. A detect run took about 17 CPU-minutes at typical and more than 36
-at the fast corner in run A. The whole sign-off run therefore takes well over an
-hour on 8 cores, against the 30 minutes planned.
+The blocks' shortest benches were also run at six crossings of the supply and
+temperature ranges (`make crossed`), and every row held there (design notes,
+Crossed corners).
+
+CPU time, one ngspice thread on a machine running eight such runs at once: a
+loop_dc run (295 cycles) takes about 23 CPU-minutes at reltol=1e-3 and 30 to 40 at
+reltol=1e-4, and a detect run about 55 at reltol=1e-3 (runs S and C; the budget is
+10 and 15). Run C took 95 minutes on 8 cores, against the 30 planned. Many
+whole-loop runs still stop with "timestep too small" (10 of the 25 in run C: nine
+loop_dc samples and the power run), which keeps dc_mismatch and power open. At the
+fast corner x1 reached 0.88 V, against 0.49 V in a behavioural loop, which fits the
+simulated comparator's wrong decisions described in the design notes (Whole loop).
 
 ## Use
 
