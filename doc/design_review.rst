@@ -117,3 +117,188 @@ says whether that run exists and passes in the sign-off configuration today.
      - rbank_ac (monotonic rise with code); detect bench code table; tune row reads
        the banks (not built yet)
      - fixed in the banks; covered by rbank_monotonic, cbank_monotonic and the detect code table; tune not built yet
+
+Detector control logic in detseq
+--------------------------------
+
+The change under review moves the detector's kit-cell logic into detseq. Today
+spice/detector.spice holds 61 kit cell instances (274 MOS by the kit's netlist):
+the det_en clock gate, the delayed clock and its OR and NAND phases, the parity
+flops u and v, the reset, track and output controls of both sampling units, the
+selector enables, the averager track and share enables and the input buffers.
+After the change the detector keeps its tgate, cdsunit, squarer, averager, dcomp
+and refdiv instances, and every switch control arrives from detseq through a kit
+buffer as a pin of mekrctune.
+
+This review was done by reading the specification, the plan, the earlier review,
+the kit and tool notes, the design notes, the detector, top cell, detseq and the
+detect, det_seq and det_ref decks, and the kit's standard-cell timing library.
+Nothing was simulated. Library figures are from its typical corner (1.2 V, 25 C)
+unless said. Ts is 162.76 ns, so an interval that is longer than Ts by 1 ps moves
+the measured increment, and with it the tuned RC, by 6.1 ppm. The 0.3 % that the
+RC error budget gives the sampling path and refdiv ratio together is 488 ps.
+
+Every entry is open until the design answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 18 30 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Rests on
+     - Fix needed
+     - Status
+   * - L1
+     - The switches that must never conduct together are kept apart by one delay
+       cell. ckd is ck through sg13g2_dlygate4sd3_1, cko = ck OR ckd and sqr =
+       ck AND ckd, so trk opens before out closes in each sampling unit, out opens
+       before the squarer-input short sqr closes, and each averager's track (low
+       half) and share (high half) never overlap. The gap is 0.35 to 0.47 ns (the
+       delay cell at 1 to 39 fF). detseq runs on one 6.144 MHz clock, so it can
+       place an edge only at a falling or rising edge, 81.38 ns apart. Lines that
+       leave it on the same edge have no guaranteed order, and the kit's OpenROAD
+       flow checks setup and hold slack, not a gap between two outputs.
+     - blocker
+     - spice/detector.spice (CLOCKS, UNIT A CONTROLS, AVERAGER ENABLES);
+       xschem/averager.sch; rtl/detseq.sv; the kit's timing library
+     - Draw the timing of every control line at both clock edges before the move.
+       Either the detector keeps its phase generator (clock gate, delay cell, OR
+       and NAND) and the last gate of each line that switches with ck, cko or sqr,
+       or the detector's timing is replanned in half-period steps and reviewed.
+     - open
+   * - L2
+     - An interval starts when rst opens and ends when trk opens. These are two
+       switches on two nets, so from detseq they come from two flops with their
+       own clock arrival, clock-to-output delay, load and buffer, not through one
+       path. The difference adds to the interval one for one. dfrbp_1 clock to Q
+       is 172 to 190 ps at 1 fF and grows by 2.3 to 2.6 ps per fF of load and
+       0.49 ps per ps of clock slew, and sg13g2_buf_2 by 1.5 ps per fF. A 10 fF
+       load difference at a flop gives 26 ps (0.016 % RC) and 50 fF of route
+       difference behind a buf_2 gives 77 ps (0.047 % RC). These are small, but
+       the budget term is already spent (det_ref reads the signal 0.91 % of alpha
+       above the reference against 0.3 %), and no row or flow check would see them.
+     - must fix with the change
+     - mekrctune architecture (Tuning); spice/detector.spice (PERIOD PARITY);
+       xschem/cdsunit.sch; signoff/pending (detector_accuracy); the kit's timing
+       library
+     - Launch rst and trk of both units from flops on one clock leaf with equal
+       loads and no inserted buffers, report the spread of their arrivals from
+       the flow at the slow and fast corners, and carry that term in the RC error
+       budget.
+     - open
+   * - L3
+     - Units A and B take turns. In the ++-- idle pattern only every other
+       interval is gated, so every gated interval falls in one unit, and which one
+       depends on the start state. The reference phases gate every period and use
+       both units, and a settled reference step does not depend on the interval
+       length. The tuned RC therefore moves by (dA - dB)/Ts with the start state,
+       where dA and dB are the interval errors of the units. Finding 1 removed the
+       start-state dependence, and this brings part of it back. Today the units
+       differ by local gate mismatch in a simulated netlist, afterwards by
+       placement and routing.
+     - must fix with the change
+     - Design review of the mekrctune plan (finding 1); rtl/detseq.sv (PERIOD
+       GATING); spice/detector.spice (UNIT A and UNIT B CONTROLS)
+     - Match the A and B lines as in L2 and state the residual difference. The
+       model test over start states should carry an interval difference between
+       the units.
+     - open
+   * - L4
+     - Skew between clkc (the loop's clkbuf) and detseq's clock moves both samples
+       alike, so the increment holds while both stay in the span of constant slope,
+       which starts at the rising edge plus the back-end delay d. With OTA1's
+       closed-loop lag tau taken as a single pole, the slope change left over at
+       the first sample is about 2 (tau/Ts) exp(-(Ts/2 - d - s)/tau) for a clock
+       that leads by s. With tau = 11.7 ns and d = 2.38 ns (hot, 1.08 V) this is
+       0.017 % at s = 0, 0.040 % at 10 ns and 0.093 % at 20 ns, and with 9.4 ns
+       and 1.4 ns (typical) 0.002 %, 0.007 % and 0.020 %. The term at s = 0 is
+       there today too.
+     - note
+     - mekrctune architecture (Tuning); design notes (Crossed corners, OTA1 lag
+       and quant.delay_ns); design review table above (6)
+     - Give a limit on how far detseq's clock may lead clkc (10 ns keeps the term
+       under 0.04 %) and check it in the flow report.
+     - open
+   * - L5
+     - The specification has no pin list. It asks that the tuning search be
+       SystemVerilog and that logic pass the kit's OpenROAD flow, so logic in
+       detseq agrees with it. The plan's top-cell pin table, its detector ports
+       (x1p x1n refs phases fast slow) and the README pin table carry six
+       detector control lines. The switches need 43 control nets, or 22 if the
+       detector makes the complements with inverters, so the top cell gains 16 to
+       37 pins. dac_hold is already a pin of mekrctune and is missing from the
+       plan's table.
+     - must fix with the change
+     - mekrctune specification (blocks behind make typ, CI); mekrctune
+       architecture (Blocks); spice/mekrctune.spice; README.md (Pins)
+     - Restate the plan's pin table, detector ports and tuning section, and put
+       the change through the review that the specification asks of later work
+       that changes the architecture.
+     - open
+   * - L6
+     - Today det_en gates the detector's clock (xgck) and holds the parity flops
+       in reset, so every control is still while the detector is off and every
+       measurement starts from u = v = 0. After the move the gating must sit in
+       detseq, whose clock runs in conversion. No transistor bench can check it,
+       because d_cosim draws no supply current and the power row would not count
+       detseq or its lines. The power itself is small (1.2 V squared times
+       6.144 MHz is 8.8 nW per fF switched once a period), so the risk is the
+       parked state: the x1 switch must be open and the sampling units and
+       averagers defined whenever det_en is low.
+     - must fix with the change
+     - spice/detector.spice (CLOCKS, PERIOD PARITY); mekrctune specification
+       (power row, reset test); benches/det_ref.sp (idd_off_ua)
+     - Gate or hold the new control flops with det_en in detseq, reset the parity
+       at each start, list the parked level of every line, and add an RTL check
+       that every control output stays constant while det_en is low.
+     - open
+   * - L7
+     - The detect row is defined on transistors. After the move its switches,
+       capacitors, squarer, averagers and comparators stay transistors, but the
+       sampling edges come from d_cosim through a dac_bridge with equal 0.5 ns
+       edges and a kit buffer, so the interval is Ts by construction and the row
+       no longer measures the sensor's timing error (L2, L3). det_ref drives its
+       controls from PWL sources 2 ns after the falling edge and would need 22 to
+       43 of them, each through a source impedance and a kit buffer, or detseq in
+       d_cosim. Its figures (0.91 % of alpha, idd_off_ua) and det_seq's 225
+       cycles were taken with the gate-made timing.
+     - must fix with the change
+     - mekrctune specification (rows, no ideal source or delay between analog
+       blocks); mekrctune architecture (Verification); benches/detect.sp,
+       benches/det_seq.sp, benches/det_ref.sp
+     - State in the plan which edges may come from logic in d_cosim. Rewrite
+       det_ref and det_seq for the new pins, rerun them, detect and
+       tests/test_detseq_idle.py, and restate the coverage of findings 1 and 5
+       and R1.
+     - open
+   * - L8
+     - detseq changes its phases on the falling edge and relies on the detector
+       sampling x1 on the same edge through faster paths, so only the two
+       intervals around a phase change are lost. When trk, rst and the selectors
+       all leave detseq on one edge, the order of trk opening and a selector
+       switching is a race. Today u is clocked by ckb and v by ck, so each
+       qualifier changes only while the clock level blocks it. From detseq that
+       order rests on its clock arrival and clock-to-output delay against a local
+       inverter.
+     - must fix with the change
+     - rtl/detseq.sv (PERIOD GATING and the note above the state register);
+       spice/detector.spice (PERIOD PARITY, INPUT SELECTOR)
+     - Switch the selectors on the rising edge, as hia to lob do today through v,
+       or restate the gating rule. Show the qualifier order as a hold check in the
+       flow.
+     - open
+   * - L9
+     - The design notes put the detector's kit-cell logic at 89 of 317 CPU-seconds
+       (28 %) of a 47-cycle loop_dc run and say that the cost follows the device
+       count. 43 sg13g2_buf_2 (172 MOS) in place of 274 MOS save about 102 MOS,
+       which is about 10 % of the run by that rule, and 22 buffers with 21
+       inverters (130 MOS) save about 15 %, before the added bridges. The switching
+       detector's extra time points in a detect run come from the switch edges,
+       which stay.
+     - note
+     - design notes (Whole-loop numerics); signoff/pending (whole_loop_time,
+       whole_loop_convergence); the kit's netlist
+     - Recount the expected gain before the change is chosen for run time.
+     - open
