@@ -302,3 +302,12 @@ Every entry is open until the design answers it.
        whole_loop_convergence); the kit's netlist
      - Recount the expected gain before the change is chosen for run time.
      - open
+
+We did not make the change. L1 alone rules it out as proposed, because the
+non-overlap of the sampling, squarer and averager switches rests on the
+detector's delay cell and no edge from a 6.144 MHz sequencer can replace it.
+With the phase generator kept in the detector, the gain shrinks to the parity,
+selector and enable gates, which L9 puts at about 10 % of a loop_dc run before
+bridges, against the measured 28 % for the whole of the logic. The detector
+therefore keeps its logic, findings L1 to L9 stay open for any later attempt,
+and the run-time rows stay in signoff/pending.
