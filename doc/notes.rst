@@ -98,15 +98,6 @@ OTAs and integrators
 Whole loop
 ----------
 
-* A 288-cycle loop_dc run first took about 18 CPU-minutes (reltol 1e-4) and
-  did not finish within 30 minutes when six ran at once. ``rusage`` showed about 140
-  accepted time points a cycle, most of them within a nanosecond of the two clock
-  edges, and reltol had no effect on their number. A charge tolerance of 0.1 fC
-  (chgtol=1e-13) and trtol=20 cut the run to about 10 CPU-minutes. trtol=20 was
-  dropped again because runs stopped (below), and a run now takes about 16
-  CPU-minutes, four times the 4 CPU-minute budget for a 300-cycle run, so CI takes
-  longer than planned. The device count (PSP transistors and r3_cmc resistors evaluated at
-  every iteration) sets the rest.
 * The DC operating point of the whole loop does not converge at the slow corner,
   and when the detector is enabled it fails at every corner, because its flip-flops
   and the comparator latch have several stable states. Where it converges, the
@@ -122,70 +113,6 @@ Whole loop
   sheet values. An operating point after the run made the sign-off tool void the
   run on the co-simulator's warnings, so the replica banks are read inside the
   same transient run (R from a DC current, C from its current under a ramp).
-* Whole-loop runs stopped with "timestep too small" in the first sign-off runs,
-  at bench nodes (inp, inn, clk) or with no node named, after 0.4 to 37 us: 6 of 15
-  loop_dc mismatch runs in the first run, and in a later run the nominal loop_dc at
-  typical too, once the detector's final netlist was in. Every detect run stopped
-  after 16 to 22 us. Shortening a failing run by its stop time made the failure go
-  away, so it depends on the step history rather than on one circuit state. The
-  disabled detector leaves its sampling and hold nodes floating, so every
-  whole-loop deck now puts 1 TOhm from each node to ground (rshunt) and keeps the
-  default trtol, which let a reproduced stop (slow mismatch sample 5) run on. A detector that parks those nodes on vcm while
-  det_en is low is the fix in the circuit. This is open until the sign-off run
-  shows no stopped run.
-* loop_dc reads a bitstream mean above the input at every corner run so far
-  (typical 0.408, slow 0.415 against 0.400; see the README for the runs). An ideal
-  model of the same loop and measurement gives 0.400 +- 0.0001 over 40 start
-  states, so the error is in the circuit. Its sign and its growth at the slow corner
-  fit a systematic input offset of OTA1 of 3 to 5 mV (multiplied by the noise gain
-  of 2.86) rather than a DAC gain error, because the DAC and input resistors are
-  identical banks. This is open: dc_typ is met at typical with 0.82 % FS against
-  1 %, which leaves little margin.
-* The startup row first counted a cycle as valid when bs was a clean level and the
-  differential x1 and x2 were within 0.6 V. At the slow corner both OTA1 outputs
-  sat at 0.01 V until about 0.5 us after the ramp, and the comparator did not decide
-  in the first three cycles, yet those cycles counted as valid, because x1 was read
-  only as a difference (``signoff sim signoff/mekrctune.toml startup --corner
-  slow`` with the former CMFB and the new record, 2026-12-20 08:30 UTC, 6.9
-  CPU-minutes). The startup deck now reads each cycle 1 ns before the clock falls
-  and also requires the output CM of both integrators within 0.45 to 0.65 V and a
-  decided comparator (abs(cmpp - cmpn) above 0.8 vdd). The script prints the count
-  for each condition beside valid_cycles. That run read 39 cycles. The CM of x1
-  entered the window after 10 cycles, having overshot to 0.97 V in cycle 8, and
-  the comparator had not decided in cycles 0 to 2 and 38. The OTA fix is under
-  OTAs and integrators.
-* At the whole-loop options the simulated comparator fails in two ways that a real
-  one would not, and both make a cycle invalid:
-
-  - A StrongARM that lands near its balance point stays there. Both outputs sat at
-    0.528 V for the whole half period in cycle 38 at slow (former CMFB), and at
-    0.59 V in cycle 69 at typical. On its own, at the whole-loop options and 1 uV
-    of input, the comparator stayed balanced for 80 ns at maximum steps up to 1 ns
-    (slow) and 0.2 ns (typical), at the same 0.528 V and 0.591 V, and decided at
-    0.02 ns. With 0.1 mV it decided at every step. At steps much longer than the
-    latch's time constant, Gear damps its unstable mode.
-  - A time step that spans the clock edge can give the wrong decision. At the fast
-    corner one 0.5 ns step covered the whole edge in cycles 40, 50 and 51, and in
-    each the comparator decided against its input (17.7, 16.6 and 86.6 mV). After
-    the two in a row x1 reached 0.72 V, and the swing check failed in cycle 55. At
-    typical four edges were crossed in one 0.5 ns step and gave the right decision.
-    At slow with the former CMFB no step across an edge was longer than 0.27 ns,
-    and no decision went against its input.
-
-  The typical and fast cases were found by rerunning a copy of each run folder
-  with the comparator nodes saved, which gave the same record, and the slow case
-  in a run of the same deck that saved every node from time zero. The wrong
-  decisions also bear on every other whole-loop figure (loop_dc, detect, power),
-  none of which was rerun. A shorter step around each clock edge is the likely
-  cure, but it changes the whole-loop options, so this is open.
-* Start-up after the catch, from ``signoff sim signoff/mekrctune.toml startup
-  --corner CORNER`` on 2026-12-20 (typical and slow from 08:57 UTC, fast from 09:06
-  UTC), and the five fixed-seed samples at slow from ``--corner slow --samples 5``
-  (09:21 to 09:50 UTC, which also reran the nominal slow case and read 2 again).
-  Each column gives the cycles before that condition alone holds for good, and
-  valid_cycles is the worst of them (limit 20).
-
-  ============  ============  =====  =====  ==  ========  =============================
   run           valid_cycles  level  swing  cm  decision  cause of the miss
   ============  ============  =====  =====  ==  ========  =============================
   typical       9999          0      0      1   9999      cycle 69 held balanced
@@ -208,6 +135,129 @@ Whole loop
   the row is missed only on the comparator faults and the stopped runs. The
   typical, slow and fast runs took 7.0, 6.5 and 6.1 CPU-minutes, and the sample
   command 28.2 CPU-minutes for its six runs, each one ngspice process.
+=======
+* Whole-loop runs stopped with "timestep too small": 6 of 15 loop_dc mismatch
+  runs and every detect run in the first sign-off run, most of them on a rising
+  clock edge after a long step, and every detect run inside the alpha_lo phase.
+  The clock came from a behavioural source (a pulse times vdd) through 200 Ohm
+  into a gate, a node with a picosecond time constant, and refdiv's two
+  quarter-square split pieces made two more. Three changes went in together: the
+  clock now comes from a kit buffer on vdd, the maximum step is 5 ns, and the
+  split pieces are drawn 20 um wide with the same 100 Ohm. Every nominal run of
+  the study below at chgtol=1e-14 then finished, and so did all six detect runs
+  of the sign-off run (run C in the README), so the detector's stops are gone.
+  The loop's are not. In run C nine of the fifteen loop_dc mismatch samples
+  stopped, 1.5 to 38 us in, six of them at the new clock buffer (its input clk_in
+  or its inner node net1) and three at bias nodes (xbias.nb, ib1), and the power
+  run stopped at its comparator clock input. At chgtol=1e-15 with reltol=1e-3 the
+  study runs stopped at the clock buffer too (6.3 and 40 us), and with the
+  1 kOhm in front of it removed, inside it (20.4 us). The stops therefore follow
+  the fastest nodes and the step history, not one circuit. This is open
+  (dc_mismatch and power in the pending list).
+* loop_dc read 0.408 at +0.4 FS, and this was put down to a 3 to 5 mV offset of
+  OTA1. No run showed that offset, and the figure was numerical: it came from
+  chgtol=1e-13. With reltol=1e-4 and chgtol=1e-14 the loop reads 0.400194
+  (0.019 % FS) at +0.4 FS and -0.399709 (0.029 % FS) at -0.4 FS at typical, and
+  gear and trap give the same mean to six digits. The explanation is withdrawn.
+
+* At the slow corner both OTA1 outputs sat near vss for about 0.5 us after the
+  supply ramp, and the startup row still counted those cycles as valid because it
+  reads x1 only as a difference (``signoff sim signoff/mekrctune.toml startup
+  --corner slow`` with a record that also holds the output CM and the comparator
+  outputs, 2026-12-20 08:30 UTC: 39 cycles by that stricter reading). A scratch
+  deck with both integrators and the bias alone showed the cause. Each OTA's PMOS
+  tail conducts as soon as the bias starts, but nbias, which biases the fixed loads
+  and the CMFB error tail, lags by about 0.3 us, because 2.6 uA charges the gates
+  of the 10 um long loads. The first stage goes to vdd, x1 to vss, and the CM loop
+  pulls back with a margin of only 2.6 uA. When x1 leaves vss its CM lifts the
+  virtual grounds through C1 to 0.72 V and nearly cuts off the input pair, so the
+  CM of x1 overshoots to 1.04 V and is not back within 0.45 to 0.65 V until 2.0 us
+  after the ramp. A start-up catch in the CMFB was tried (a minimum-size NMOS
+  detector on the sensed CM with two 0.15/10 um PMOS pull-ups, and a minimum-size
+  follower that drives cmctl up while the sensed CM is below 0.15 to 0.36 V). In
+  the same scratch deck the CM of x1 is then in the window 0.36, 0.48 and 0.13 us
+  after the ramp at typical, slow and fast, and ota1_loop and ota2_loop keep every
+  margin (CM margins 0.3 to 0.4 degrees lower). The catch and the stricter startup
+  record are not yet in the sign-off netlist, because they came after the sign-off
+  run of this round had started. This is open.
+* At the whole-loop options the simulated StrongARM fails in two ways that a real
+  one would not. A comparator that lands near balance stays there for the whole
+  half period: on its own, at 1 uV of input, it stayed balanced for 80 ns at
+  maximum steps up to 1 ns (slow) and 0.2 ns (typical) and decided at 0.02 ns,
+  because at steps much longer than the latch's time constant Gear damps its
+  unstable mode. A step that spans the clock edge can also give the wrong
+  decision: at the fast corner one 0.5 ns step covered the edge in three cycles,
+  and each decision went against 17 to 87 mV of input (startup, with the stricter
+  record, 2026-12-20). Both bear on every whole-loop figure and are the likeliest
+  cause of the option dependence below. A short step forced around each clock
+  edge is the cure to try next.
+
+Whole-loop numerics
+-------------------
+
+A charge error on any node is summed by the integrators over every step of the
+run, so each whole-loop option set must agree with the same run at reltol,
+chgtol and maximum step ten times tighter. The runs below are scratch copies of
+loop_dc and detect at typical (kit-buffer clock, wide split pieces, 1 TOhm node
+shunt, 5 ns maximum step unless said), one run each, on a machine running seven
+to nine such runs at once (2026-12-20).
+
+=====================================  =========  ============================  =======
+options                                input      result                        CPU min
+=====================================  =========  ============================  =======
+gear, reltol 1e-4, chgtol 1e-14        +0.4 FS    0.400194 (0.019 % FS)         39.7
+trap, reltol 1e-4, chgtol 1e-14        +0.4 FS    0.400194 (0.019 % FS)         30.0
+gear, reltol 1e-4, chgtol 1e-14        -0.4 FS    -0.399709 (0.029 % FS)        39.5
+gear, reltol 1e-3, chgtol 1e-14        +0.4 FS    0.400315 (0.031 % FS)         23.4
+gear, reltol 1e-3, chgtol 1e-14        -0.4 FS    -0.38469 (1.53 % FS)          24.6
+gear, reltol 1e-3, chgtol 1e-15        -0.4 FS    stopped at 6.3 us (clk_in)
+trap, reltol 1e-3, chgtol 1e-15        -0.4 FS    stopped at 40.0 us (clk_in)
+gear, reltol 1e-3, chgtol 1e-14        detect,    225 cycles, right direction,  71.1
+                                       RC 0.9     inc_ratio 0.979
+=====================================  =========  ============================  =======
+
+* reltol=1e-3 is rejected: at -0.4 FS it reads 1.5 % FS away from reltol=1e-4.
+  ngspice's charge tolerance is reltol times the larger of the charge and
+  chgtol, so reltol scales the charge error of every node.
+* The tight runs (reltol 1e-5 or 1e-4, chgtol 1e-15, 0.5 ns, at +0.4 and
+  -0.4 FS) and a detect run at reltol=1e-4 had not finished after 80 to 120
+  CPU-minutes each and were stopped to free the machine for the sign-off run. So
+  reltol=1e-4 with chgtol=1e-14 is not yet shown converged either, although two
+  methods agree on it. 0 FS, the slow corner and the detect ratio were not
+  studied.
+* The sign-off decks run at reltol=1e-3, chgtol=1e-14 and 5 ns, because
+  reltol=1e-4 takes about 35 CPU-minutes a loop_dc run and over two hours a
+  detect run on a loaded machine, which does not fit the sign-off run's time.
+  Their figures are printed but not quoted as results.
+
+Where the time goes was measured on 47-cycle loop_dc runs at typical (reltol
+1e-4, chgtol 1e-14, with ``rusage``):
+
+===========================================  ========  ==============  ==========
+variant                                      CPU s     points a cycle  iterations
+===========================================  ========  ==============  ==========
+whole loop                                   317       175             40.0 k
+detector removed                             140       176             40.2 k
+detector without its kit-cell logic          228       172             39.1 k
+whole loop, ``bypass=1``                     392       175             40.0 k
+whole loop, reltol 1e-3                      245       92              24.3 k
+whole loop, reltol 1e-3, 10 ns step          216       77              21.9 k
+===========================================  ========  ==============  ==========
+
+* Matrix load (device evaluation) takes 85 % of the time, and the iteration
+  count does not change when the detector goes, so the cost follows the device
+  count. The disabled detector costs more than half of a loop_dc run, and its
+  kit-cell logic about 28 % (the machine was loaded, so these shares carry about
+  15 % of noise). ``bypass`` does not help the kit's compiled models.
+* Most time points fall within 4 ns after the two clock edges (88 after the
+  rising edge and 53 after the falling edge, of 175 a cycle).
+* In a detect run (60 cycles, reltol 1e-3) the switching detector raises the
+  count from 92 to about 240 time points a cycle, so a detect run costs three
+  loop_dc runs. The detector's control logic (parity flops, selects, enables and
+  clock gating, 278 of its 401 transistors) moved into detseq and brought in
+  through kit buffers is the next step for both the time and the convergence.
+* The detect deck now records 275 cycles after the first falling edge instead of
+  320, because detseq decides at most 258 cycles after it takes start.
 
 Detector
 --------
@@ -228,9 +278,13 @@ Detector
 * dcomp fired on its first clock, because its output inverter went high while
   both latch sides fell together. The output is now taken from a NOR once the latch
   has split, with a matching NOR on the other side to balance the load.
-* dcomp's offset sigma was 1.9 mV with a strong tail and small latch devices. A
-  weak tail (0.5/2 um), an 8/2 um latch and a 20/3 um pair give 0.98 mV (17 of 20
-  fixed-seed samples at typical, dcomp_os). This is at the 1 mV budget.
+* dcomp's offset sigma was 1.9 mV with a strong tail and small latch devices. With
+  a weak tail (0.5/2 um), an 8/2 um latch and a 20/3 um pair, dcomp_os read
+  0.98 mV (17 of 20 fixed-seed samples at typical). That deck clocked the
+  comparator at 20 MHz and read it within a 25 ns evaluation, which the weak-tail
+  latch does not finish near its threshold (section Crossed corners), so 0.98 mV
+  was not the comparator's offset. The figures in section Comparator offset below
+  replace it.
 * With a 150 kOhm squarer load the averaged step was 211 mV. A 220 kOhm load gives
   275 mV at typical, 334 mV at slow and 180 mV at fast, still under the 300 mV
   budget at typical and fast. A larger load pushes the hold nodes at the slow corner
@@ -248,6 +302,109 @@ Detector
 * A comparator read-out in det_ref was taken after cmp_clk had fallen, so its
   fast and slow figures were invalid. The deck was corrected and not rerun.
 
+Comparator offset
+~~~~~~~~~~~~~~~~~
+
+dcomp_os gives every decision the timing it has in the detector. The clock is
+high for 162.76 ns, as cmp_clk is for one clock period, and the output is read
+1 ns before the clock falls, because detseq registers it at the falling edge that
+ends cmp_clk. inp steps by 0.1 mV from 8 mV below inn to 8 mV above it (161
+decisions), 25 ns before each rising edge, and the clock is low for 37.24 ns
+between decisions. offset_mv is inp - inn at the first decision that reads high,
+so it lies up to 0.1 mV above the threshold. The deck also counts reads at which
+the latch sides are less than half of vdd apart (undecided) and low reads after
+the first high one (reversals).
+
+The runs below were made on 2026-12-20 between 09:19 and 10:20 UTC, on the
+schematics with the files of commit 88348c8, one at a time:
+
+* nominal: ``signoff sim benches/detector.toml dcomp_os --corner typ`` (and
+  ``slow``, ``fast``), and ``signoff sim benches/crossed.toml dcomp_os --corner
+  tt_hot_low`` (and ``ff_hot_low_bcs``);
+* mismatch: ``signoff sim benches/detector.toml dcomp_os --corner typ --samples
+  20`` (and ``slow``, ``fast``).
+
+dcomp_os has no row, so no sample count is set for it, and ``signoff sim`` runs
+the nominal run alone unless ``--samples`` is given. We asked for 20 fixed-seed
+samples, as in the earlier figure. Every run finished with no undecided read and
+no reversal.
+
+================  =======  =============  ======  ===========  ===============
+corner            nominal  sample range   mean    sigma        CPU per run (s)
+================  =======  =============  ======  ===========  ===============
+typ               0.1      -2.1 to 1.3    0.005   0.973        65 / 58
+slow              0.0      -2.2 to 1.5    0.025   0.999        62 / 51
+fast              0.1      -1.9 to 1.3    -0.025  0.907        64 / 56
+tt_hot_low        0.1                                          58
+ff_hot_low_bcs    0.1                                          62
+================  =======  =============  ======  ===========  ===============
+
+Figures are in mV. sigma is the sample standard deviation of the 20 readings
+(divided by 19), computed from the run logs and not judged by ``signoff``. CPU
+time is the user time of ``signoff sim`` with its model load, for the nominal run
+and per sample (the 20-sample run divided by 20). The crossed corners ran without
+mismatch.
+
+The readings per sample (same seed in every column):
+
+======  =====  =====  =====
+sample  typ    slow   fast
+======  =====  =====  =====
+1       0.1    0.0    0.2
+2       0.7    0.8    0.5
+3       -0.3   -0.3   -0.1
+4       0.7    0.6    0.8
+5       -1.2   -1.0   -1.3
+6       -1.5   -1.7   -1.0
+7       0.8    0.9    0.7
+8       0.2    0.0    0.5
+9       1.3    1.5    0.9
+10      0.0    0.1    -0.2
+11      0.3    0.2    0.3
+12      1.0    1.0    0.9
+13      -1.6   -1.6   -1.3
+14      0.5    0.6    0.3
+15      -0.4   -0.1   -1.1
+16      0.9    0.8    0.9
+17      -2.1   -2.2   -1.9
+18      -0.2   -0.1   -0.4
+19      1.2    1.2    1.3
+20      -0.3   -0.2   -0.5
+======  =====  =====  =====
+
+No corner is above the 1 mV budget, but slow reads 0.999 mV and typical 0.973 mV.
+From 20 samples the 95 % confidence interval of sigma spans 0.76 to 1.46 times the
+estimate, so these runs do not show that the budget is met. This is open. By the
+kit's mismatch figure (3.9 mV um) the 20/3 um pair alone gives about 0.71 mV,
+which leaves about 0.6 to 0.7 mV to the latch.
+
+Scratch copies of dcomp_os, not committed, were run with ``signoff sim`` on a
+scratch configuration that includes ``benches/crossed.toml`` (2026-12-20), to
+check the clock:
+
+* At tt_hot_low without mismatch a low time of 37.24 ns and of 162.76 ns both
+  read 0.1 mV, and every decision but the one at zero input split at the same
+  time to within 0.3 ns. With 12.24 ns the reading moved to 0.3 mV and the split
+  times became lopsided about the threshold. At slow the pair drains were then
+  still 18 uV apart at the next rising edge.
+* The latch split to half of vdd 29 ns after the edge at 8 mV and 51 ns after it
+  at zero input (tt_hot_low), against the 162.76 ns window. A copy with a 25 ns
+  window read 1.9 mV there and counted all 161 reads undecided.
+* A copy with a 0.2 ns maximum step in place of 1 ns read 0.1 mV at tt_hot_low,
+  and its split times agreed to within 0.6 ns.
+* The floating tail recovers only to about 0.59 V in the 37.24 ns low time
+  (slow), against 0.82 V at the first decision after the operating point, which
+  is closer to its state after the detector's long idle. A copy with a 20 us low
+  time (tail at 0.74 V at every rising edge) and steps from -2.5 to +1.7 mV read
+  the same as dcomp_os for each of the first 10 slow samples.
+
+Doubling both device areas is the candidate fix. A scratch copy of dcomp with a
+40/3 um pair and 16/2 um latch devices, not committed, was run on the same scratch
+configuration (2026-12-20). It read a sigma of 0.657 mV over the same 20 slow
+samples (1185 CPU-seconds in all), and its latch split within 66 ns at
+tt_hot_low. The larger pair adds gate capacitance to the 40 fF hold nodes, so
+det_ref must be run again with it before the schematic changes.
+
 Bias
 ----
 
@@ -261,8 +418,9 @@ Corner runs
 -----------
 
 Every transistor bench ran at least once at the slow and fast corners, with these
-results (run A and run B as named in the README; ``signoff sim`` runs are named
-by their options).
+results (run A and run B of the first sign-off runs; ``signoff sim`` runs are
+named by their options). Every loop_dc and detect figure in this section came
+from chgtol=1e-13 and is not converged (see whole-loop numerics).
 
 * loop_dc: slow 1.48 % FS and typical 0.82 % FS with trtol=20 and no shunt
   (``signoff sim``). Fast 0.044 % FS from an earlier deck that started from a
@@ -276,9 +434,9 @@ by their options).
   the default trtol and the node shunt, the typical run at RC 1.1 still stopped
   after 18.4 us and the slow run at RC 0.9 after 19.4 us. Every stop so far falls
   between 16 and 23 us, that is 90 to 130 cycles after start, while the detector
-  averages the alpha_lo reference, so the next look is at the refdiv taps and the
-  sampling switches in that phase. The codes and
-  the RC they give were printed at every corner (README).
+  averages the alpha_lo reference. The codes and the RC they give were printed at
+  every corner. With the kit-buffer clock, the 5 ns step and the wide split
+  pieces, the typical run at RC 0.9 ran to the end and flagged in 225 cycles.
 * ota1_loop and ota2_loop, bias_start, startup, quant and rbank_ac met their rows
   at all three corners in run A (README), startup by the definition of that time.
   ota1_loop and ota2_loop met them again in run C, with the start-up catch.
@@ -286,3 +444,238 @@ by their options).
   reference, with an earlier detector. det_seq flagged slow correctly at the slow
   corner in 225 cycles, and the fast run did not finish. Both decks ran through
   ``signoff sim`` on the detector's own development configuration.
+
+Crossed corners
+---------------
+
+The locked corners put slow transistors with cold, low supply and slow passives,
+and fast transistors with heat, high supply and fast passives. The specification's
+ranges (1.08 to 1.32 V, -20 to 100 C) also allow the crossings below, which
+``benches/crossed.toml`` adds to the sign-off configuration's corners. They are
+run outside CI with ``make crossed``, which runs each block's shortest bench at
+every crossed corner, one run at a time, and leaves each run's log and folder in
+``build/crossed``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd (V)
+     - temp (C)
+     - res, cap and hbt
+   * - ss_cold_low_bcs
+     - ss
+     - 1.08
+     - -20
+     - bcs
+   * - ff_hot_low_bcs
+     - ff
+     - 1.08
+     - 100
+     - bcs
+   * - ff_hot_low_wcs
+     - ff
+     - 1.08
+     - 100
+     - wcs
+   * - ss_cold_high_wcs
+     - ss
+     - 1.32
+     - -20
+     - wcs
+   * - tt_hot_low
+     - tt
+     - 1.08
+     - 100
+     - typical
+   * - tt_cold_high
+     - tt
+     - 1.32
+     - -20
+     - typical
+
+hbt is set with res and cap, as in the locked corners. The design has no HBT, so
+it changes nothing.
+
+Every figure below comes from ``signoff sim benches/crossed.toml BENCH --corner
+NAME`` (through ``make crossed``, two benches at a time) on 2026-12-20 between
+08:01 and 08:20 UTC, on the schematics and with the files of commit 9c6094c.
+dcomp_os has no row, and its offset is compared with the comparator's 1 mV
+budget. Every row was met at every crossed corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (row, limit)
+     - ss_cold_low_bcs
+     - ff_hot_low_bcs
+     - ff_hot_low_wcs
+     - ss_cold_high_wcs
+     - tt_hot_low
+     - tt_cold_high
+   * - ota1_loop.pm_deg (ota1_pm, at least 55)
+     - 70.5
+     - 65.8
+     - 73.1
+     - 60.8
+     - 71.2
+     - 65.9
+   * - ota1_loop.cm_pm_deg (ota1_cm_pm, at least 45)
+     - 58.8
+     - 58.5
+     - 67.3
+     - 72.6
+     - 61.3
+     - 67.7
+   * - ota2_loop.pm_deg (ota2_pm, at least 55)
+     - 63.2
+     - 56.4
+     - 64.1
+     - 74.1
+     - 59.6
+     - 70.2
+   * - ota2_loop.cm_pm_deg (ota2_cm_pm, at least 45)
+     - 61.0
+     - 60.8
+     - 66.3
+     - 68.9
+     - 63.3
+     - 65.8
+   * - bias_start.settle_ns, 1 us / 1 ms ramp (bias_start, at most 1000)
+     - 43 / 0
+     - 15 / 0
+     - 48 / 0
+     - 111 / 0
+     - 20 / 0
+     - 96 / 0
+   * - quant.delay_ns (backend_delay, at most 5)
+     - 2.38
+     - 1.15
+     - 1.14
+     - 1.87
+     - 1.45
+     - 1.35
+   * - rbank_ac.adm_dev_pct (rbank_admittance, at most 1 %)
+     - 0.29
+     - 0.30
+     - 0.44
+     - 0.43
+     - 0.37
+     - 0.35
+   * - rbank_ac.monotonic and c_monotonic (rbank_monotonic, cbank_monotonic)
+     - yes, yes
+     - yes, yes
+     - yes, yes
+     - yes, yes
+     - yes, yes
+     - yes, yes
+   * - dcomp_os.offset_mv, no mismatch, 25 ns evaluation (no row)
+     - 0.13
+     - 0.73
+     - 0.73
+     - 0.11
+     - 1.23
+     - 0.11
+
+The same runs printed these figures, which gate nothing but bear on open items:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_low_bcs
+     - ff_hot_low_bcs
+     - ff_hot_low_wcs
+     - ss_cold_high_wcs
+     - tt_hot_low
+     - tt_cold_high
+   * - ota1_loop GBW (MHz)
+     - 41.9
+     - 25.8
+     - 26.8
+     - 49.3
+     - 26.1
+     - 48.6
+   * - ota1_loop A0 (dB)
+     - 60.2
+     - 52.8
+     - 54.5
+     - 62.3
+     - 56.5
+     - 61.4
+   * - ota1_loop lag, rcode 0 / 15 (ns)
+     - 4.8 / 8.1
+     - 6.7 / 10.1
+     - 7.7 / 11.7
+     - 5.2 / 9.5
+     - 7.0 / 10.7
+     - 4.8 / 8.6
+   * - bias_start ib1 (uA)
+     - 3.97
+     - 7.05
+     - 5.78
+     - 3.97
+     - 5.89
+     - 4.71
+
+We read these points from the runs:
+
+* The lowest OTA2 margin of any corner run so far is 56.4 degrees at
+  ff_hot_low_bcs. That corner differs from the fast corner (56.8 degrees, run A)
+  in its supply alone.
+* Hot and at 1.08 V, OTA1's lag at rcode 15 reaches 10.1 to 11.7 ns, against 9.4 ns
+  at typical and 9.8 ns at the fast corner (run A), and A0 falls to 52.8 dB and GBW
+  to 25.8 MHz (fast corner: 53.3 dB and 27 MHz). This adds to the open loop-delay
+  budget and to the open A0 and GBW budgets of OTA1.
+* The OTA benches print "singular matrix" and go through dynamic gmin stepping to
+  the operating point at some corners (ota1_loop at tt_cold_high, ota2_loop at
+  ff_hot_low_wcs, tt_hot_low and tt_cold_high), and quant does so at the two
+  ff_hot_low corners. Every such run finished and printed its figures.
+
+dcomp_os at 1.08 V and 100 C reads 0.73 mV (ff) and 1.23 mV (tt) with no mismatch,
+against 0.12 mV at typical and 0.13 mV at the fast corner
+(``signoff sim benches/detector.toml dcomp_os --corner typ`` and ``--corner fast``,
+2026-12-20). This comes from the bench's clock, not from an offset. The bench
+evaluates for 25 ns at 20 MHz. A scratch copy of dcomp_os with the latch nodes
+saved, not committed, was run with ``signoff sim`` on a scratch configuration that
+includes ``benches/crossed.toml`` (2026-12-20):
+
+* At tt_hot_low with the 20 MHz clock the latch does not regenerate in the window.
+  For inputs within 1.6 mV of zero both sides stay near 0.62 V and less than
+  0.08 V apart when the clock falls, and the output NOR first reads high at
+  1.23 mV. At ff_hot_low_bcs the sides stay less than 0.15 V apart and the first
+  high read-out is at 0.73 mV.
+* With the clock period stretched to 325.52 ns (162.76 ns high, which is how long
+  cmp_clk stays high in the detector) the copy reads 0.02 mV at tt_hot_low and at
+  ff_hot_low_bcs. The latch splits to half of vdd 32 to 49 ns after the clock
+  edge for inputs within 1.5 mV of the threshold.
+* At typical with the 20 MHz clock the latch reaches half of vdd within the window
+  only above 0.78 mV, so there the bench reads the sign from a partly regenerated
+  latch.
+
+The comparator therefore decides within a cmp_clk-long window at those two
+corners, but dcomp_os with its 20 MHz clock did not measure offset at 1.08 V and
+100 C, and the offset sigma of 0.98 mV once given in section Detector was taken
+with that clock. dcomp_os now clocks every decision as cmp_clk does (section
+Comparator offset). With it, tt_hot_low and ff_hot_low_bcs both read 0.1 mV
+without mismatch (``signoff sim benches/crossed.toml dcomp_os --corner NAME``,
+2026-12-20, commit 88348c8). The other four crossed corners have not been run
+with the present deck.
+
+CPU time per run (``signoff sim`` with its model load, one ngspice thread, on a
+loaded machine):
+
+===========  ===============  ======================
+bench        one run (s)      six corners (min)
+===========  ===============  ======================
+ota1_loop    66 to 95         7.5
+ota2_loop    7 to 18          1.1
+bias_start   85 to 95         9.1 (both ramps)
+quant        42 to 53         4.8
+rbank_ac     9 to 14          1.2
+dcomp_os     74 to 105        9.1 (25 ns evaluation)
+===========  ===============  ======================
+
+The whole-loop benches (loop_dc, detect, startup, power) and det_ref and det_seq
+have not been run at the crossed corners.
