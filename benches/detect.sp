@@ -24,7 +24,7 @@ detect: muted input, banks at rc_scale of nominal RC, cycles until the detector 
 .csparam carea_corner = {cap_carea}
 
 * WHOLE-LOOP OPTIONS (loop_dc.sp)
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -42,7 +42,7 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * CLOCK (as in loop_dc.sp)
-vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
+vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n {ts/2 - 0.1n} {ts})
 rclk clk_s clk_in 1k
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
 

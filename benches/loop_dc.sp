@@ -7,15 +7,13 @@ loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
 .param ts=162.76n
 
 * WHOLE-LOOP OPTIONS
-* These options finish every run tried so far and fit the sign-off run's time,
-* but the convergence study in doc/notes.rst rejects them: at -0.4 FS this deck
-* read 1.53 % FS against 0.03 % with reltol=1e-4. Their figures are printed, and
-* the figures we quote come from runs at reltol=1e-4. chgtol=1e-13 read up to
-* 2 % FS off, and chgtol=1e-15 with reltol=1e-3 stopped runs at the clock
-* driver. The 5 ns maximum step keeps a long step from landing on a clock edge.
-* 1 TOhm from every node to ground holds the nodes that float while the detector
-* is off (1 pA at most).
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12
+* Trapezoidal integration, because Gear damps a latch's unstable mode at steps
+* longer than its time constant and held the StrongARM balanced for whole half
+* periods. reltol=1e-3 and chgtol=1e-14 agree with reltol=1e-4 within 0.02 % FS
+* at +-0.4 FS (design notes, Whole-loop numerics). The 5 ns maximum step keeps a
+* long step from landing on a clock edge. 1 TOhm from every node to ground holds
+* the nodes that float while the detector is off (1 pA at most).
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
 .param settle=32 window=256
 
 * SUPPLIES
@@ -37,7 +35,10 @@ cinn inn 0 1p
 
 * CLOCK
 * A kit buffer on vdd gives the clock real edges and follows the supply ramp.
-vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
+* Its input edge is 0.1 ns, so that the buffer switches inside the short steps
+* that follow the source's corners. On a 1 ns edge runs stopped with "timestep
+* too small" while the buffer's input crossed its threshold.
+vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n {ts/2 - 0.1n} {ts})
 rclk clk_s clk_in 1k
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
 

@@ -12,7 +12,7 @@ power: every block on, average power from vdd and vref over 64 cycles
 .param ts=162.76n
 
 * WHOLE-LOOP OPTIONS (loop_dc.sp)
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -28,7 +28,7 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * CLOCK (as in loop_dc.sp)
-vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
+vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n {ts/2 - 0.1n} {ts})
 rclk clk_s clk_in 1k
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
@@ -48,7 +48,7 @@ vhi ph_hi_s 0 pwl(0 0 1u {vdd})
 vlo ph_lo 0 0
 vsig ph_sig 0 0
 vgate gate_s 0 pwl(0 0 1u {vdd})
-vcmp cmp_clk_s 0 pulse(0 {vdd} {ts/4} 1n 1n {ts/2} {ts})
+vcmp cmp_clk_s 0 pulse(0 {vdd} {ts/4} 0.1n 0.1n {ts/2} {ts})
 vhold dac_hold 0 0
 rdet det_en_s det_en 1k
 rhi ph_hi_s ph_hi 1k

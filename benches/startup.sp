@@ -19,17 +19,11 @@ startup: whole modulator from a supply ramp from zero, cycles until the bitstrea
 * which every cycle stays valid for the rest of the run (at least 40 more cycles);
 * 9999 means it never settled. The script also prints the same count for each
 * condition alone.
-*
-* At these options the simulated StrongARM can fail in two ways that the circuit
-* would not. One that lands close to its balance point can stay there for the
-* whole half period, because Gear damps the latch's unstable mode at long steps,
-* and the cycle reads as undecided. One whose clock edge falls inside a single
-* long step can decide against its input, which can push x1 past the swing limit.
 
 .param ts=162.76n
 
 * WHOLE-LOOP OPTIONS (loop_dc.sp)
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
 .param ramp=1u
 
 * SUPPLIES
@@ -47,7 +41,7 @@ cinp inp 0 1p
 cinn inn 0 1p
 
 * CLOCK (as in loop_dc.sp)
-vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n {ts/2 - 1n} {ts})
+vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n {ts/2 - 0.1n} {ts})
 rclk clk_s clk_in 1k
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
 

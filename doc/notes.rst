@@ -165,8 +165,29 @@ Whole loop
   decision: at the fast corner one 0.5 ns step covered the edge in three cycles,
   and each decision went against 17 to 87 mV of input (startup, with the stricter
   record, 2026-12-20). Both bear on every whole-loop figure and are the likeliest
-  cause of the option dependence below. A short step forced around each clock
-  edge is the cure to try next.
+  cause of the option dependence below. The whole-loop decks now use trap (see
+  the next entry).
+* The stops and the comparator faults were traced on scratch copies of the
+  failing sign-off runs at typical (2026-12-20 from 13:35 UTC, one ngspice thread
+  each). A stop repeats at the same time and node when the run is repeated. Seven
+  of the eight stops seen fell 0.3 to 0.6 ns into the 1 ns edge of the clock
+  source, while the kit buffer's input crossed its threshold (loop_dc samples 2, 4
+  and 5 at 16.60, 37.76 and 7.41 us, and five variants). Options that leave the
+  steps alone up to the stop (itl4=100, gmin=1e-10, the Sparse solver instead of
+  KLU) stopped at the same time and node, so neither the iteration limit nor the
+  solver is the cause. A 2 ns maximum step let samples 2 and 5 and the power run
+  finish, as did a 0.1 ns source edge for samples 2 and 5, but trap alone did not
+  (power at 5.37 us, and the nominal run at +0.4 and -0.4 FS at 29.05 and
+  19.29 us). The held comparator balance went away with trap: startup at typical
+  read 1 cycle (comparator decided in every cycle) against 9999 with Gear, and at
+  fast 0. With Gear, sample 2 read 0.38 % FS at a 2 ns maximum step and 4.23 %
+  with the 0.1 ns edge, so Gear figures at these tolerances are not to be used.
+* The whole-loop decks therefore run trap with a 0.1 ns clock source edge. With
+  both, the nominal runs at +0.4 and -0.4 FS and samples 2, 4 and 5 at typical all
+  finished in about 17 CPU-minutes each (against 23 to 25 with Gear), reading
+  0.400073, -0.399830, 0.40625, 0.39935 and 0.40116. The nominal pair lies within
+  0.012 % FS of the reltol=1e-4 runs of the study below. The power run finished
+  too and read 164.9 uW.
 
 Whole-loop numerics
 -------------------
