@@ -211,21 +211,30 @@ gear, reltol 1e-3, chgtol 1e-15        -0.4 FS    stopped at 6.3 us (clk_in)
 trap, reltol 1e-3, chgtol 1e-15        -0.4 FS    stopped at 40.0 us (clk_in)
 gear, reltol 1e-3, chgtol 1e-14        detect,    225 cycles, right direction,  71.1
                                        RC 0.9     inc_ratio 0.979
+trap, reltol 1e-3, chgtol 1e-14,       +0.4 FS    0.400073 (0.007 % FS)         17.1
+0.1 ns clock edge
+trap, reltol 1e-3, chgtol 1e-14,       -0.4 FS    -0.399830 (0.017 % FS)        17.0
+0.1 ns clock edge
 =====================================  =========  ============================  =======
 
-* reltol=1e-3 is rejected: at -0.4 FS it reads 1.5 % FS away from reltol=1e-4.
-  ngspice's charge tolerance is reltol times the larger of the charge and
-  chgtol, so reltol scales the charge error of every node.
+* Gear at reltol=1e-3 is rejected: at -0.4 FS it reads 1.5 % FS away from
+  reltol=1e-4. ngspice's charge tolerance is reltol times the larger of the
+  charge and chgtol, so reltol scales the charge error of every node. Trap with
+  the 0.1 ns clock edge at reltol=1e-3 reads within 0.012 % FS of reltol=1e-4 at
+  both signs (the last two rows, run on 2026-12-20 from 14:21 UTC), and the
+  whole-loop decks now use it. Its reference runs had the 1 ns edge.
 * The tight runs (reltol 1e-5 or 1e-4, chgtol 1e-15, 0.5 ns, at +0.4 and
   -0.4 FS) and a detect run at reltol=1e-4 had not finished after 80 to 120
   CPU-minutes each and were stopped to free the machine for the sign-off run. So
   reltol=1e-4 with chgtol=1e-14 is not yet shown converged either, although two
   methods agree on it. 0 FS, the slow corner and the detect ratio were not
   studied.
-* The sign-off decks run at reltol=1e-3, chgtol=1e-14 and 5 ns, because
-  reltol=1e-4 takes about 35 CPU-minutes a loop_dc run and over two hours a
+* The sign-off decks run trap at reltol=1e-3, chgtol=1e-14 and 5 ns, because
+  reltol=1e-4 takes about 30 CPU-minutes a loop_dc run and over two hours a
   detect run on a loaded machine, which does not fit the sign-off run's time.
-  Their figures are printed but not quoted as results.
+  A run with all three tolerances ten times tighter (trap, reltol 1e-4, chgtol
+  1e-15, 0.5 ns, +0.4 FS) was started and stopped after 8 CPU-minutes to free the
+  machine for the sign-off run, so the study is still open.
 
 Where the time goes was measured on 47-cycle loop_dc runs at typical (reltol
 1e-4, chgtol 1e-14, with ``rusage``):
