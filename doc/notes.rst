@@ -233,7 +233,7 @@ trap, reltol 1e-3, chgtol 1e-14,       -0.4 FS    -0.399830 (0.017 % FS)        
   reltol=1e-4 takes about 30 CPU-minutes a loop_dc run and over two hours a
   detect run on a loaded machine, which does not fit the sign-off run's time.
   A run with all three tolerances ten times tighter (trap, reltol 1e-4, chgtol
-  1e-15, 0.5 ns, +0.4 FS) was started and stopped after 8 CPU-minutes to free the
+  1e-15, 0.5 ns, +0.4 FS) was started and stopped within a minute to free the
   machine for the sign-off run, so the study is still open.
 
 Where the time goes was measured on 47-cycle loop_dc runs at typical (reltol
