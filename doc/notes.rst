@@ -121,8 +121,8 @@ Whole loop
   clock now comes from a kit buffer on vdd, the maximum step is 5 ns, and the
   split pieces are drawn 20 um wide with the same 100 Ohm. Every nominal run of
   the study below at chgtol=1e-14 then finished, and so did all six detect runs
-  of the sign-off run (run C in the README), so the detector's stops are gone.
-  The loop's are not. In run C nine of the fifteen loop_dc mismatch samples
+  of the sign-off run of fd751d8 (2026-12-20 from 09:46 UTC), so the detector's
+  stops are gone. The loop's are not. In that run nine of the fifteen loop_dc mismatch samples
   stopped, 1.5 to 38 us in, six of them at the new clock buffer (its input clk_in
   or its inner node net1) and three at bias nodes (xbias.nb, ib1), and the power
   run stopped at its comparator clock input. At chgtol=1e-15 with reltol=1e-3 the
@@ -188,6 +188,12 @@ Whole loop
   0.400073, -0.399830, 0.40625, 0.39935 and 0.40116. The nominal pair lies within
   0.012 % FS of the reltol=1e-4 runs of the study below. The power run finished
   too and read 164.9 uW.
+* In the sign-off run of those decks (run D in the README) the sixteen loop_dc
+  runs read 0.005 to 0.114 % FS, but fast mismatch sample 4 stopped 22.95 us in
+  (node xclkdrv.net1), 0.34 ns after the end of the 0.1 ns source edge, so the
+  stops are rarer but not gone. A copy of that run with a 2 ns maximum step
+  finished (0.14 % FS, 19.6 CPU-minutes). A 2 ns step in every whole-loop deck
+  was not tried in a whole sign-off run, so dc_mismatch stays open.
 
 Whole-loop numerics
 -------------------
@@ -215,6 +221,8 @@ trap, reltol 1e-3, chgtol 1e-14,       +0.4 FS    0.400073 (0.007 % FS)         
 0.1 ns clock edge
 trap, reltol 1e-3, chgtol 1e-14,       -0.4 FS    -0.399830 (0.017 % FS)        17.0
 0.1 ns clock edge
+trap, reltol 1e-3, chgtol 1e-14,       detect,    225 cycles, right direction,  42.0
+0.1 ns clock edge                      RC 0.9     inc_ratio 0.979
 =====================================  =========  ============================  =======
 
 * Gear at reltol=1e-3 is rejected: at -0.4 FS it reads 1.5 % FS away from
@@ -307,6 +315,28 @@ Detector
   3e-4 alone moved it by 3 mV. Finding 5 is therefore not yet shown. This is open.
 * A comparator read-out in det_ref was taken after cmp_clk had fallen, so its
   fast and slow figures were invalid. The deck was corrected and not rerun.
+* det_ref's +0.8 % of alpha at typical is drift, not the sampling path. After
+  their phase ends, hold_hi and hold_lo creep up by about 0.1 mV a cycle, while
+  the signal copies are refreshed in every gated period, so the figure depends on
+  the run length (+0.80 % in the full deck, -0.17 % in a scratch copy with
+  16-cycle phases). dcomp's tail floats after a decision and charges up through
+  the input pair for microseconds, and the pair's gate capacitance drags the hold
+  node along. In a scratch deck with one averager at typical a hold node with
+  dcomp on it rose 4.9 mV in 10 us, and 0.05 mV without it. At fast the hold nodes
+  also leak, 58 pA into both dcomp inputs and 32 pA through one open averager
+  switch (4.2 and 0.45 pA at typical, operating points at 0.57 V). On scratch
+  copies of the detector, a PMOS that resets dcomp's tail with the other reset
+  devices, a 120 fF hold capacitor and 0.15/0.3 um share switches brought
+  avg_diff_pct to +0.33 % at typical and -0.007 % at slow, but +1.59 % at fast,
+  where the hold nodes still rise about 0.13 mV/us. Those det_ref runs stopped at
+  a clock edge after the read-out, and det_seq was not run to the end, so the
+  change is not in the design yet (2026-12-20, ``signoff sim
+  benches/detector.toml det_ref`` on the copies). Three attempts at a larger
+  averaged step are recorded with it: a 1.3 uA PMOS source in the squarer with a
+  507 kOhm load gave 473, 546 and 357 mV (typical, slow, fast) but settled in
+  about 45 ns, which read the signal 11 % of alpha low in a scratch det_ref; tails
+  1.6 to 1.8 times larger raised the step by 11 to 13 %; and the 220 kOhm load
+  above. The best figure stays 275 mV at typical and 180 mV at fast.
 
 Comparator offset
 ~~~~~~~~~~~~~~~~~

@@ -35,31 +35,32 @@ plain variance of x1, which depends on the idle pattern.
 
 All figures are from the schematic (no block is drawn yet). These runs made them:
 
-- run C, `.ci/run` in a clean clone of commit fd751d8 on 2026-12-20 from 09:46 UTC,
-  the whole sign-off run `signoff run signoff/mekrctune.toml` with the present decks.
-  It ended in SIGNOFF FAIL because dc_mismatch and power, whose runs stopped, had no
-  row in `signoff/pending`; the two rows were added after it;
+- run D, `.ci/run` in a clean clone of commit e168dde on 2026-12-20 from 14:41 UTC,
+  the whole sign-off run `signoff run signoff/mekrctune.toml`, with the whole-loop
+  decks on trap and a 0.1 ns clock source edge and the CMFB start-up catch in. It
+  ended in SIGNOFF FAIL only because one dc_mismatch run stopped and dc_mismatch had
+  no row in `signoff/pending`; the row was added after it;
 - run S, the study runs of 2026-12-20 at typical on scratch copies of the loop_dc and
   detect decks, listed in the design notes under Whole-loop numerics.
 
-The whole-loop decks of the sign-off run use reltol=1e-3, which the study rejects
-(at −0.4 FS it reads 1.5 % FS away from reltol=1e-4), so their figures are printed
-and judged but are not results. Where run S has the same figure at reltol=1e-4, the
-table gives it. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
-"pending" means the row is in `signoff/pending` with its reason.
+At typical the whole-loop decks read within 0.012 % FS of reltol=1e-4 at +0.4 and
+−0.4 FS (run S). The run with every tolerance ten times tighter has not been made,
+so the whole-loop figures are not yet shown converged (design notes, Whole-loop
+numerics). Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C. "pending"
+means the row is in `signoff/pending` with its reason.
 
 | row | limit | typ | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.019 at reltol 1e-4 (0.044 in run C) | | | S, C | met |
-| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.03, 0.13; 3 of 5 runs stopped | 0.09, 0.55, 1.38; 2 stopped | 0.05; 4 stopped | C | pending |
-| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 (RC 0.903 / 1.100) | 225 / 225 (0.902 / 1.097) | 225 / 225 (0.908 / 1.110) | C | met on the schematic; the extracted core is not drawn yet |
-| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | C | met |
-| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.4 | 69.8 | 59.2 | C | met |
-| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | C | met |
-| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.5 | 67.6 | 60.9 | C | met |
-| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | C | met |
-| startup, valid_cycles | ≤ 20 cycles | 0 | 0 | 0 | C | met, by a definition of valid that reads x1 only as a difference |
-| power, total_uw | ≤ 300 µW | run stopped (165 in an earlier run) | | | C | pending |
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.031 | | | D | met |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.005 to 0.114 | 0.005 to 0.090 | 0.019 to 0.102; sample 4 stopped | D | pending |
+| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 (RC 0.903 / 1.100) | 225 / 225 (0.902 / 1.097) | 225 / 225 (0.908 / 1.110) | D | met on the schematic; the extracted core is not drawn yet |
+| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | D | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.1 | 69.5 | 58.9 | D | met |
+| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | D | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | D | met |
+| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | D | met |
+| startup, valid_cycles | ≤ 20 cycles | 1 | 2 | 0 | D | met; valid needs a clean bit, both integrators within swing and CM window, and a decided comparator |
+| power, total_uw | ≤ 300 µW | 165.6 | | | D | met |
 | tune, sndr, agree | | | | | | pending (model not built) |
 | logic_bench, logic_reset, flow_* | | | | | | pending (search logic not built) |
 | sndr_stretch | ≥ 80 dB | | | | | not built (stretch, gates nothing) |
@@ -68,27 +69,24 @@ Project rows and printed figures:
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| loop_dc x1 / x2 peak, V differential | 0.44 / 0.12 (−0.4 FS: 0.43 / 0.12) | 0.38 to 0.43 / 0.09 to 0.12 (samples) | 0.88 / 0.45 (sample 4) | S, C |
-| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 | C |
-| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 | C |
-| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | C |
-| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | C |
-| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes | C |
-| detect codes (rcode, ccode) and RC they give, at 0.9 / 1.1 | 3, 13 / 10, 3 | 1, 0 / 4, 8 | 11, 0 / 15, 10 | C |
-| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.979 / 0.982 | 0.970 / 0.977 | 0.976 / 0.982 | C |
+| loop_dc x1 / x2 peak, V differential | 0.43 / 0.11 (samples 0.43 to 0.48) | 0.36 to 0.40 (samples) | 0.52 to 0.71 (samples) | D |
+| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 | D |
+| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 | D |
+| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | D |
+| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | D |
+| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes | D |
+| detect codes (rcode, ccode) and RC they give, at 0.9 / 1.1 | 3, 13 / 10, 3 | 1, 0 / 4, 8 | 11, 0 / 15, 10 | D |
+| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.979 / 0.982 | 0.970 / 0.977 | 0.976 / 0.982 | D |
 
-The blocks' shortest benches were also run at six crossings of the supply and
-temperature ranges (`make crossed`), and every row held there (design notes,
-Crossed corners).
+The fast loop_dc runs use the typical codes, so RC is about 0.8 of nominal there and
+x1 swings wider. The blocks' shortest benches were also run at six crossings of the
+supply and temperature ranges (`make crossed`), and every row held there (design
+notes, Crossed corners).
 
-CPU time, one ngspice thread on a machine running eight such runs at once: a
-loop_dc run (295 cycles) takes about 23 CPU-minutes at reltol=1e-3 and 30 to 40 at
-reltol=1e-4, and a detect run about 55 at reltol=1e-3 (runs S and C; the budget is
-10 and 15). Run C took 95 minutes on 8 cores, against the 30 planned. Many
-whole-loop runs still stop with "timestep too small" (10 of the 25 in run C: nine
-loop_dc samples and the power run), which keeps dc_mismatch and power open. At the
-fast corner x1 reached 0.88 V, against 0.49 V in a behavioural loop, which fits the
-simulated comparator's wrong decisions described in the design notes (Whole loop).
+CPU time, one ngspice thread: a loop_dc run (295 cycles) takes about 17
+CPU-minutes and a detect run about 42 at typical (run S, trap), against the
+budget of 10 and 15. Run D took 84 minutes on 8 cores, with other runs sharing
+the machine, against the 30 planned.
 
 ## Use
 
