@@ -86,7 +86,10 @@ notes, Crossed corners).
 CPU time, one ngspice thread: a loop_dc run (295 cycles) takes about 17
 CPU-minutes and a detect run about 42 at typical (run S, trap), against the
 budget of 10 and 15. Run D took 84 minutes on 8 cores, with other runs sharing
-the machine, against the 30 planned.
+the machine, and a second clean-clone `.ci/run` of commit fa4c551 (2026-12-20 from
+16:06 UTC, machine otherwise idle) took 81 minutes, against the 30 planned. It
+ended in SIGNOFF OPEN with every figure of run D repeated exactly, the stopped fast
+sample included.
 
 ## Use
 
