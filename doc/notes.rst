@@ -188,6 +188,13 @@ Whole loop
   0.400073, -0.399830, 0.40625, 0.39935 and 0.40116. The nominal pair lies within
   0.012 % FS of the reltol=1e-4 runs of the study below. The power run finished
   too and read 164.9 uW.
+* With these decks and the start-up catch, startup with the five locked mismatch
+  seeds and the nominal case at each corner (``signoff sim
+  signoff/mekrctune.toml startup --corner CORNER --samples 5``, 2026-12-20 from
+  17:28 UTC, outside the sign-off run) read valid_cycles 1 at typical, 2 to 5 at
+  slow and 0 at fast, against 20. Every run finished, the comparator decided in
+  every cycle, and the output CM of both integrators stayed within 0.544 to
+  0.567 V.
 * In the sign-off run of those decks (run D in the README) the sixteen loop_dc
   runs read 0.005 to 0.114 % FS, but fast mismatch sample 4 stopped 22.95 us in
   (node xclkdrv.net1), 0.34 ns after the end of the 0.1 ns source edge, so the

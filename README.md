@@ -59,7 +59,7 @@ means the row is in `signoff/pending` with its reason.
 | ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | D | met |
 | ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | D | met |
 | bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | D | met |
-| startup, valid_cycles | ≤ 20 cycles | 1 | 2 | 0 | D | met; valid needs a clean bit, both integrators within swing and CM window, and a decided comparator |
+| startup, valid_cycles | ≤ 20 cycles | 1 (samples 1) | 2 (samples 2 to 5) | 0 (samples 0) | D; samples outside CI | met; valid needs a clean bit, both integrators within swing and CM window, and a decided comparator |
 | power, total_uw | ≤ 300 µW | 165.6 | | | D | met |
 | tune, sndr, agree | | | | | | pending (model not built) |
 | logic_bench, logic_reset, flow_* | | | | | | pending (search logic not built) |
