@@ -194,7 +194,7 @@ Whole loop
   17:28 UTC, outside the sign-off run) read valid_cycles 1 at typical, 2 to 5 at
   slow and 0 at fast, against 20. Every run finished, the comparator decided in
   every cycle, and the output CM of both integrators stayed within 0.544 to
-  0.567 V.
+  0.568 V.
 * In the sign-off run of those decks (run D in the README) the sixteen loop_dc
   runs read 0.005 to 0.114 % FS, but fast mismatch sample 4 stopped 22.95 us in
   (node xclkdrv.net1), 0.34 ns after the end of the 0.1 ns source edge, so the
