@@ -128,8 +128,8 @@ Whole loop
   run stopped at its comparator clock input. At chgtol=1e-15 with reltol=1e-3 the
   study runs stopped at the clock buffer too (6.3 and 40 us), and with the
   1 kOhm in front of it removed, inside it (20.4 us). The stops therefore follow
-  the fastest nodes and the step history, not one circuit. This is open
-  (dc_mismatch and power in the pending list).
+  the fastest nodes and the step history, not one circuit. The trap method and the
+  0.1 ns clock edge below ended all but one of them.
 * loop_dc read 0.408 at +0.4 FS, and this was put down to a 3 to 5 mV offset of
   OTA1. No run showed that offset, and the figure was numerical: it came from
   chgtol=1e-13. With reltol=1e-4 and chgtol=1e-14 the loop reads 0.400194
@@ -154,8 +154,8 @@ Whole loop
   the same scratch deck the CM of x1 is then in the window 0.36, 0.48 and 0.13 us
   after the ramp at typical, slow and fast, and ota1_loop and ota2_loop keep every
   margin (CM margins 0.3 to 0.4 degrees lower). The catch and the stricter startup
-  record are not yet in the sign-off netlist, because they came after the sign-off
-  run of this round had started. This is open.
+  record are now in the design and the startup deck, and the row is met at every
+  corner (run D in the README, and the seed runs below).
 * At the whole-loop options the simulated StrongARM fails in two ways that a real
   one would not. A comparator that lands near balance stays there for the whole
   half period: on its own, at 1 uV of input, it stayed balanced for 80 ns at
