@@ -135,6 +135,17 @@ Whole loop
   chgtol=1e-13. With reltol=1e-4 and chgtol=1e-14 the loop reads 0.400194
   (0.019 % FS) at +0.4 FS and -0.399709 (0.029 % FS) at -0.4 FS at typical, and
   gear and trap give the same mean to six digits. The explanation is withdrawn.
+* What is left at typical is the estimator's own floor. The 256-cycle sinc2
+  window of loop_dc weighs the bits with integers that sum to 16,512, so it reads
+  in steps of 0.000121, and where the loop's start state places the bit pattern
+  under the window moves the reading by a few steps. An ideal second-order loop
+  at +0.4 FS from 200 random start states reads six values, 0.399709 to
+  0.400315 (tests/test_sinc2_floor.py), and the transistor runs at typical read
+  0.400073 to 0.400315 at +0.4 FS and -0.399830 to -0.399709 at -0.4 FS, inside
+  the same set. dc_typ's 0.031 % FS is therefore the floor of its own window
+  (0.0315 % FS), with 0.97 % FS of margin to the 1 % limit, and no circuit error
+  is resolved below it. For the same reason two option sets whose readings differ
+  by one step (0.012 % FS) are not told apart by loop_dc.
 
 * At the slow corner both OTA1 outputs sat near vss for about 0.5 us after the
   supply ramp, and the startup row still counted those cycles as valid because it
@@ -201,6 +212,15 @@ Whole loop
   stops are rarer but not gone. A copy of that run with a 2 ns maximum step
   finished (0.14 % FS, 19.6 CPU-minutes). A 2 ns step in every whole-loop deck
   was not tried in a whole sign-off run, so dc_mismatch stays open.
+* That stop came from the 1 kOhm in front of the clock buffer. With the gate
+  capacitance behind it the node has a time constant of about 3 ps, so trap sees
+  it as stiff and the corner of the 0.1 ns edge rings through the buffer's first
+  stage. On a scratch copy of the stopped run (2026-12-20 from 19:30 UTC, one
+  ngspice thread each) the unchanged deck stopped again at 22.95 us at
+  xclkdrv.net1, while 20 fF at the buffer's input (a 20 ps corner) and the
+  resistor cut to 1 Ohm both ran to the end and read 0.400315 (0.031 % FS), in
+  16 to 17 CPU-minutes. The whole-loop decks now have the 20 fF, because it
+  keeps a real edge instead of an ideal one.
 
 Whole-loop numerics
 -------------------
