@@ -44,7 +44,6 @@ cinn inn 0 1p
 * CLOCK (as in loop_dc.sp)
 vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n {ts/2 - 0.1n} {ts})
 rclk clk_s clk_in 1k
-cclk clk_in vss 20f
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
 * CODES, set by the control block

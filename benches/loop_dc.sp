@@ -37,12 +37,9 @@ cinn inn 0 1p
 * A kit buffer on vdd gives the clock real edges and follows the supply ramp.
 * Its input edge is 0.1 ns, so that the buffer switches inside the short steps
 * that follow the source's corners. On a 1 ns edge runs stopped with "timestep
-* too small" while the buffer's input crossed its threshold. 20 fF at its input
-* rounds the corner over 20 ps. With the bare 1 kOhm (about 3 ps) a fast-corner
-* run stopped the same way at the buffer's inner node, 0.34 ns after the edge.
+* too small" while the buffer's input crossed its threshold.
 vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n {ts/2 - 0.1n} {ts})
 rclk clk_s clk_in 1k
-cclk clk_in vss 20f
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
 * CODES
