@@ -19,6 +19,7 @@ build/netlist/%.spice: xschem/%.sch
 # MAIN JOBS
 CONFIG := signoff/mekrctune.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: typ corners test pytest signoff core tune datasheet
 
@@ -38,8 +39,27 @@ signoff: netlists rtl
 
 test: pytest signoff
 
-core tune datasheet:
+tune datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# FIRST INTEGRATOR LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: gds
+gds: build/gds/int1.gds
+
+# Magic writes rppd without EXTBlock, so extblock.py adds it to the GDS.
+build/gds/int1.gds: layout/int1.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/int1.tcl < /dev/null > int1.magic.log 2>&1 \
+	  || { tail -n 20 int1.magic.log; exit 1; }
+	@test -s $@ || { tail -n 20 $(@D)/int1.magic.log; echo "no $@"; exit 1; }
+	! grep -n 'Error\|problems occurred' $(@D)/int1.magic.log
+	$(PYTHON_EXE) layout/extblock.py $@
+
+core: netlists build/gds/int1.gds
+	signoff run signoff/int1.toml
 
 # CROSSED CORNERS
 # Runs outside CI, one simulation at a time, each in its own folder under build/crossed.

@@ -1,8 +1,9 @@
-.subckt int1_core inp inn dacp dacn x1p x1n vcmo ibias r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
+.subckt int1 inp inn dacp dacn x1p x1n vcmo ibias r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
 + vg1p vg1n gatep gaten cmctl cmgate
 * OTA AND CM LOOP
-* The OTA gates and its CM control gate are ports of the core, so that a loop
-* bench can open either loop at a gate. int1 ties them back.
+* The OTA gates and its CM control gate are ports, so that a loop bench can
+* open either loop at a gate. The level above ties them back (gatep to vg1n,
+* gaten to vg1p, cmgate to cmctl).
 Xota gatep gaten x1p x1n cmgate nbias ibias vdd vss ota1
 Xcmfb x1p x1n vcmo cmctl nbias vdd vss cmfb
 
@@ -27,15 +28,4 @@ XRVGN4 rvgn_3 vss vss rppd w=0.5u l=114.596u m=1 b=0
 * Open branches park on vss.
 XC1p x1p vg1p c0 c1 c2 c3 vss vdd vss cbank1
 XC1n x1n vg1n c0 c1 c2 c3 vss vdd vss cbank1
-
-* WIRE LOADS
-XWvgp vg1p vss cparasitic C=5f
-XWvgn vg1n vss cparasitic C=5f
-XWxp x1p vss cparasitic C=15f
-XWxn x1n vss cparasitic C=15f
-.ends int1_core
-
-.subckt int1 inp inn dacp dacn x1p x1n vcmo ibias r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
-Xcore inp inn dacp dacn x1p x1n vcmo ibias r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
-+ vg1p vg1n vg1n vg1p cmctl cmctl int1_core
 .ends int1
