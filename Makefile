@@ -61,6 +61,10 @@ build/gds/int1.gds: layout/int1.tcl layout/extblock.py
 core: netlists build/gds/int1.gds
 	signoff run signoff/int1.toml
 
+# The picture in the design notes, written by layout/png.py
+doc/int1.png: build/gds/int1.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 # CROSSED CORNERS
 # Runs outside CI, one simulation at a time, each in its own folder under build/crossed.
 CROSSED_CORNERS := ss_cold_low_bcs ff_hot_low_bcs ff_hot_low_wcs ss_cold_high_wcs \

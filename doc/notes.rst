@@ -722,3 +722,99 @@ dcomp_os     74 to 105        9.1 (25 ns evaluation)
 
 The whole-loop benches (loop_dc, detect, startup, power) and det_ref and det_seq
 have not been run at the crossed corners.
+
+First integrator layout
+-----------------------
+
+int1 is drawn by ``layout/int1.tcl``, a Magic script that places the kit's
+generated devices and joins them with straight wires, and ``make core`` builds
+it into build/gds/int1.gds and runs ``signoff run signoff/int1.toml``. The
+picture is doc/int1.png, written by ``layout/png.py`` (``make doc/int1.png``).
+
+.. image:: int1.png
+   :width: 60 %
+
+The floorplan is four rows, from the bottom up: every NMOS over one substrate tap
+strip, every PMOS in two wells (the input pair's own well on the tail at the left,
+then vdd), the MIM capacitors, and every rppd. Each row has a routing channel
+below it, and the resistors have one above them too. A terminal goes straight up
+on Metal2 to the channel above its row, or straight down on Metal4 to the channel
+below, and lands on its net's Metal3 track there. A net that is met in more than
+one channel, and every port, also has a Metal4 spine left of the rows, which its
+tracks run out to. The ports are labelled on their spines. OTA1's nets have the
+spines nearest the rows, and each is followed by a spine of a net that holds still
+in operation (a supply, a code, a bias), so that no two halves of a differential
+pair run side by side. Tracks are 0.9 um apart and spines 1.2 um. The first cut
+is plain and large (379 um by 328 um), because every net has its own track in
+every channel it meets.
+
+The resistors sit at the top, so that the nets of OTA1 and its CMFB (x1, o1,
+vg1, cms) reach every row they need without crossing the tallest one. Strings of
+an even count of pieces alternate in direction, so both of their ends are at the
+bottom of the row and their inner nets stay in one channel. The CMFB's 240 um
+pieces are drawn as four 60 um pieces and the bias strings' 114.6 um pieces as
+two of 57.3 um, which keeps the row as low as the 73.5 um trim pieces. LVS merges
+pieces in series.
+
+Matching in the first cut:
+
+* Every multi-finger device is drawn as separate one-finger devices of w/ng,
+  which LVS merges back. Copies made with ``m`` would share one mismatch draw in
+  simulation, so units are never drawn as ``m``.
+* The OTA1 input pair is 16 fingers of 8 um by 1 um in one row, in the order
+  ABBA four times (A for M1P, B for M1N), so both halves share one centroid.
+* On each side, the Rin and Rdac strings are interleaved unit by unit, in two
+  groups: the four 73.5 um pieces and the fifteen 15.0 um units. Each group has a
+  dummy of its own length at each end, with both ends on vss.
+* Each capacitor bank is a 4 by 4 array of 3.94 um units in common centroid,
+  with the codes placed as below (bottom row first, D a dummy), inside a ring of
+  20 dummies. Every unit sits on one Metal5 sheet, the bank's output. A dummy's
+  top plate lands on that sheet, so both of its plates are on the output net,
+  and LVS drops it as shorted.
+
+  ====  ====  ====  ====
+  1     3     2     3
+  3     D     3     2
+  2     3     0     3
+  3     2     3     1
+  ====  ====  ====  ====
+
+* The feedback capacitor CF (45.3 um) is painted as one plate beside the array,
+  because Magic's generator stops at 30 um. OTA1's compensation capacitor sits on
+  the same sheet, since its bottom plate is the same output.
+
+Not done in the first cut: the long-channel loads (M3P and M3N) and the output
+devices are only alternated in one row, the rows carry no guard rings, and the
+CMFB sense strings and the virtual-ground bias strings have no dummies.
+
+Failures met while drawing, with cause and fix:
+
+* Magic's MOS generator with its default vias leaves the Metal2 gate pad 0.195 um
+  from the drain and source Metal2 (M2.b in the kit's deck), and its rppd's
+  Metal2 pads are under the minimum area (M2.d). Devices are now generated
+  without vias (``viasrc``, ``viadrn`` and ``viagate`` 0, and ``vias`` 0 on
+  rppd), and the script places its own vias.
+* The script places every device twice: once to learn the pins' x positions
+  and the rows' heights, and again at the final rows. ``select area`` followed
+  by ``delete`` removed no instances in batch mode, so the first placement stayed
+  under the second, and the kit's deck reported 8,926 errors on that GDS. Each
+  instance is now deleted by name.
+* Erasing Metal5 under a TopVia1 removes the via as well. The holes for the top
+  plates' islands were cut after the vias, so every active unit and both large
+  capacitors were left open (LVS found 36 cap_cmim against 14). The holes are now
+  cut first.
+* Magic writes rppd without EXTBlock, and signoff then finds no resistor.
+  ``layout/extblock.py`` adds it to the GDS. Our first version put the layer in
+  the top cell only, and around the contact heads only, and both were refused.
+  It now adds EXTBlock in each resistor cell, over the whole resistor grown by
+  0.18 um, which is Magic's own rule for that layer.
+* A TopMetal1 strip from a unit's top plate that stuck out 0.25 um past the plate
+  made a notch under the minimum width (TM1.a). The strips' offsets are now at
+  most 0.9 um, which keeps them on the plate.
+* On the 0.15 um wide PMOS of the CMFB's start-up catch (MCU1, MCU2), the gate's
+  Metal1 run passed 0.15 um from the source contact (M1.b), and a via pad that
+  covered the whole contact was under the minimum area (M1.d). On such narrow
+  devices the gate run is now lifted and widened, the drain and source pads move
+  down, and every via pad is 0.31 um square.
+* The zero resistors RZP and RZN were first drawn 0.5 um wide. They are 1 um,
+  as in the schematic.

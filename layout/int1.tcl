@@ -10,8 +10,8 @@ set res_options {bar 0 guard 0 vias 0}
 # GEOMETRY (um)
 set grid 0.005
 set stub 0.26
-set track_pitch 0.6
-set spine_pitch 0.8
+set track_pitch 0.9
+set spine_pitch 1.2
 set channel_margin 0.8
 
 proc snap_um {value} {
@@ -326,12 +326,13 @@ proc tap_strip {row kind x1 x2 y net direction} {
 }
 
 # ROWS
-# 0: NMOS, 1: PMOS, 2: resistors, 3: MIM capacitors
+# 0: NMOS, 1: PMOS, 2: MIM capacitors, 3: resistors. Channel c lies below row c,
+# and channel 4 above the resistors.
 set start_x 0.0
 set row_device_y(0) 2.0
 set row_device_y(1) 0.8
-set row_device_y(2) 0.5
-set row_device_y(3) 0.0
+set row_device_y(2) 0.0
+set row_device_y(3) 0.5
 
 proc nmos_row {} {
     set r 0
@@ -390,18 +391,41 @@ proc nmos_row {} {
 
 proc pmos_row {} {
     set r 1
+    set top [expr {$::row_y($r) + $::row_top_device($r) + 0.6}]
+
+    # input pair in its own well, tied to the tail, in ABBA order
     set x1 [expr {$::row_x($r) - 1.0}]
-    foreach i {1 2} {
-        mos $r MB$i pmos 5 2 {ibias ibias vdd}
+    set index 0
+    foreach pair {{P N} {N P} {P N} {N P} {P N} {N P} {P N} {N P}} {
+        foreach side $pair {
+            incr index
+            if {$side eq "P"} {
+                mos $r M1P$index pmos 8 1 {o1p gatep tail}
+            } else {
+                mos $r M1N$index pmos 8 1 {o1n gaten tail}
+            }
+        }
     }
-    foreach i {1 2 3 4 5 6 7 8} {
-        mos $r MT$i pmos 5 2 {tail ibias vdd}
+    set x2 [expr {$::row_x($r) - 0.4}]
+    if {$::drawing} {
+        rect nwell [expr {$x1 - 1.0}] [expr {$::row_y($r) + 0.2}] [expr {$x2 + 0.5}] [expr {$top + 1.4}]
     }
-    mos $r MBN pmos 5 2 {nbias ibias vdd}
+    tap_strip $r ntap $x1 $x2 $top tail up
+    gap $r 4.0
+
+    # the rest on vdd
+    set x1 [expr {$::row_x($r) - 1.0}]
     foreach i {1 2 3 4 5} {
         mos $r M6P$i pmos 5 2 {x1p ibias vdd}
         mos $r M6N$i pmos 5 2 {x1n ibias vdd}
     }
+    foreach i {1 2 3 4 5 6 7 8} {
+        mos $r MT$i pmos 5 2 {tail ibias vdd}
+    }
+    foreach i {1 2} {
+        mos $r MB$i pmos 5 2 {ibias ibias vdd}
+    }
+    mos $r MBN pmos 5 2 {nbias ibias vdd}
     mos $r MBC pmos 1.25 2 {ncas ibias vdd}
     # CMFB
     mos $r MEA pmos 5 1 {ea ea vdd}
@@ -424,84 +448,83 @@ proc pmos_row {} {
         }
     }
     set x2 [expr {$::row_x($r) - 0.4}]
-    set top [expr {$::row_y($r) + $::row_top_device($r) + 0.6}]
     if {$::drawing} {
         rect nwell [expr {$x1 - 1.0}] [expr {$::row_y($r) + 0.2}] [expr {$x2 + 0.5}] [expr {$top + 1.4}]
     }
     tap_strip $r ntap $x1 $x2 $top vdd up
+}
 
-    # input pair in its own well, tied to the tail, in ABBA order
-    gap $r 4.0
-    set x1 [expr {$::row_x($r) - 1.0}]
-    set index 0
-    foreach pair {{P N} {N P} {P N} {N P} {P N} {N P} {P N} {N P}} {
-        foreach side $pair {
-            incr index
-            if {$side eq "P"} {
-                mos $r M1P$index pmos 8 1 {o1p gatep tail}
-            } else {
-                mos $r M1N$index pmos 8 1 {o1n gaten tail}
-            }
-        }
+# Piece k of a series string through the nets in order: the pieces alternate,
+# so that both ends of a string with an even count of pieces are at the bottom
+# of the row and its inner nets are joined above it or below it.
+proc piece {nets k} {
+    set a [lindex $nets $k]
+    set b [lindex $nets [expr {$k + 1}]]
+    return [expr {$k % 2 == 0 ? [list $b $a] : [list $a $b]}]
+}
+
+proc string_nets {from prefix count to} {
+    set nets [list $from]
+    for {set i 1} {$i < $count} {incr i} {
+        lappend nets ${prefix}_$i
     }
-    set x2 [expr {$::row_x($r) - 0.4}]
-    if {$::drawing} {
-        rect nwell [expr {$x1 - 1.0}] [expr {$::row_y($r) + 0.2}] [expr {$x2 + 0.5}] [expr {$top + 1.4}]
-    }
-    tap_strip $r ntap $x1 $x2 $top tail up
+    lappend nets $to
+    return $nets
 }
 
 # Resistor strings of both banks on one side, interleaved unit by unit with a
 # dummy at each end of each group
 proc rbank_side {r first second vg} {
     res $r D${first}_F0 73.521 {vss vss}
-    foreach i {1 2 3 4} {
+    for {set k 0} {$k < 4} {incr k} {
         foreach bank [list $first $second] {
-            set from [expr {$i == 1 ? $bank : "${bank}_rf[expr {$i - 1}]"}]
-            set to [expr {$i == 4 ? "${bank}_n5" : "${bank}_rf$i"}]
-            res $r ${bank}_RF$i 73.521 [list $from $to]
+            set nets [string_nets $bank ${bank}_rf 4 ${bank}_n5]
+            res $r ${bank}_RF[expr {$k + 1}] 73.521 [piece $nets $k]
         }
     }
     res $r D${first}_F5 73.521 {vss vss}
     gap $r 1.0
     res $r D${first}_U0 14.953 {vss vss}
-    set units {
-        RU0 n1 vg  RUA1 n2 rua1  RUA2 rua1 n1
-        RT01 n3 rt01  RT02 rt01 rt02  RT03 rt02 rt03  RT04 rt03 n2
-        RT11 n4 rt11  RT12 rt11 rt12  RT13 rt12 rt13  RT14 rt13 n3
-        RT21 n5 rt21  RT22 rt21 rt22  RT23 rt22 rt23  RT24 rt23 n4
+    # the one-piece unit RU0 has the virtual ground at the bottom
+    foreach bank [list $first $second] {
+        res $r ${bank}_RU0 14.953 [list ${bank}_n1 $vg]
     }
-    foreach {name a b} $units {
-        foreach bank [list $first $second] {
-            set na [expr {$a eq "vg" ? $vg : "${bank}_$a"}]
-            set nb [expr {$b eq "vg" ? $vg : "${bank}_$b"}]
-            res $r ${bank}_$name 14.953 [list $na $nb]
+    set strings {RUA n2 rua 2 n1  RT0 n3 rt0 4 n2  RT1 n4 rt1 4 n3  RT2 n5 rt2 4 n4}
+    foreach {name from inner count to} $strings {
+        for {set k 0} {$k < $count} {incr k} {
+            foreach bank [list $first $second] {
+                set nets [string_nets ${bank}_$from ${bank}_$inner $count ${bank}_$to]
+                res $r ${bank}_$name[expr {$k + 1}] 14.953 [piece $nets $k]
+            }
         }
     }
     res $r D${first}_U1 14.953 {vss vss}
 }
 
+# The CMFB's 240 um pieces are drawn as four 60 um pieces, and the bias
+# strings' 114.6 um pieces as two of 57.3 um, so that the row is no taller than
+# the trim strings. LVS merges pieces in series.
 proc res_row {} {
-    set r 2
+    set r 3
+    # OTA1 zero resistors, the first stage's output at the bottom
+    res $r RZP 57 {zp o1p} 1.0
+    res $r RZN 57 {zn o1n} 1.0
+    gap $r 2.0
     # CMFB sensing strings
     foreach side {p n} out {x1p x1n} {
-        res $r RS${side}1 240 [list $out rs${side}_1]
-        res $r RS${side}2 240 [list rs${side}_2 rs${side}_1]
-        res $r RS${side}3 240 [list rs${side}_2 rs${side}_3]
-        res $r RS${side}4 240 [list cms rs${side}_3]
+        set nets [string_nets $out rs$side 16 cms]
+        for {set k 0} {$k < 16} {incr k} {
+            res $r RS$side$k 60 [piece $nets $k]
+        }
     }
     gap $r 2.0
     # virtual-ground bias
     foreach side {p n} vg {vg1p vg1n} {
-        res $r RVG${side}1 114.596 [list $vg rvg${side}_1]
-        res $r RVG${side}2 114.596 [list rvg${side}_2 rvg${side}_1]
-        res $r RVG${side}3 114.596 [list rvg${side}_2 rvg${side}_3]
-        res $r RVG${side}4 114.596 [list vss rvg${side}_3]
+        set nets [string_nets $vg rvg$side 8 vss]
+        for {set k 0} {$k < 8} {incr k} {
+            res $r RVG$side$k 57.298 [piece $nets $k]
+        }
     }
-    gap $r 2.0
-    # OTA1 zero resistors
-    res $r RZP 57 {o1p zp} 1.0
-    res $r RZN 57 {o1n zn} 1.0
     gap $r 2.0
     rbank_side $r inp dacp vg1p
     gap $r 2.0
@@ -509,10 +532,10 @@ proc res_row {} {
 }
 
 proc cap_row {} {
-    set r 3
+    set r 2
+    sense_caps $r
     cbank $r p x1p vg1p zp
     cbank $r n x1n vg1n zn
-    sense_caps $r
 }
 
 proc place_all {} {
@@ -523,8 +546,8 @@ proc place_all {} {
     }
     nmos_row
     pmos_row
-    res_row
     cap_row
+    res_row
 }
 
 # PASS 1: rows at zero height give the pins' x and the rows' heights
@@ -570,12 +593,43 @@ foreach p $pins {
         lappend net_channels($net) $c
     }
 }
-set spines {}
+set global {}
 foreach net [lsort [array names net_channels]] {
     if {[llength $net_channels($net)] > 1 || [lsearch $ports $net] >= 0} {
-        lappend spines $net
+        lappend global $net
     }
 }
+
+# Spine order, nearest the rows first: OTA1's own nets, then the rest. Each
+# signal spine is followed by a net that holds still in operation, so that the
+# two halves of a differential pair never run side by side. Their coupling
+# counts twice in the differential loop.
+set quiet {vss vdd r0 r1 r2 r3 c0 c1 c2 c3 s0 s1 t0 t1 t2 ibias nbias vcmo
+           p_k0 p_k1 p_k2 p_k3 n_k0 n_k1 n_k2 n_k3 dec_x0 dec_x1}
+set signal {}
+foreach net {x1p x1n vg1p vg1n o1p o1n zp zn gatep gaten tail cmctl cmgate
+             cms ea eb etail ncas m5p m5n} {
+    if {[lsearch $global $net] >= 0} {
+        lappend signal $net
+    }
+}
+set still {}
+foreach net $global {
+    if {[lsearch $quiet $net] >= 0} {
+        lappend still $net
+    } elseif {[lsearch $signal $net] < 0} {
+        lappend signal $net
+    }
+}
+set spines {}
+foreach net $signal {
+    lappend spines $net
+    if {[llength $still] > 0} {
+        lappend spines [lindex $still 0]
+        set still [lrange $still 1 end]
+    }
+}
+lappend spines {*}$still
 foreach net $ports {
     if {![info exists net_channels($net)]} {
         error "port $net has no pin"
@@ -588,17 +642,28 @@ foreach net $spines {
     incr index
 }
 
-# Tracks by the left-edge rule
+# Tracks. OTA1's own nets come first, on every other track next to the row
+# that most of their stubs come from, so that those stubs are short and no two
+# of these nets are neighbours. The other nets share what is left by the
+# left-edge rule.
+set ota_nets {x1p x1n vg1p vg1n o1p o1n zp zn m5p m5n ncas gatep gaten tail
+              cmctl cmgate cms ea eb etail}
 array set track {}
 array set channel_tracks {}
-foreach c {0 1 2 3} {
+foreach c {0 1 2 3 4} {
     set spans {}
+    set low {}
+    set high {}
     foreach net [array names net_channels] {
         if {[lsearch $net_channels($net) $c] < 0} { continue }
         set xs {}
+        set below 0
         foreach p $pins {
             if {[lindex $p 1] eq $net && [channel_of $p] == $c} {
                 lappend xs [lindex $p 2]
+                if {[lindex $p 4] eq "up"} {
+                    incr below
+                }
             }
         }
         set lo [tcl::mathfunc::min {*}$xs]
@@ -606,11 +671,27 @@ foreach c {0 1 2 3} {
         if {[dict exists $spine_x $net]} {
             set lo [dict get $spine_x $net]
         }
-        lappend spans [list $lo $hi $net]
+        set span($net) [list $lo $hi]
+        if {[lsearch $ota_nets $net] < 0} {
+            lappend spans [list $lo $hi $net]
+        } elseif {2 * $below >= [llength $xs]} {
+            lappend low $net
+        } else {
+            lappend high $net
+        }
     }
+    set low [lsort -command {apply {{a b} {
+        expr {[lsearch $::ota_nets $a] - [lsearch $::ota_nets $b]}}}} $low]
+    set high [lsort -command {apply {{a b} {
+        expr {[lsearch $::ota_nets $b] - [lsearch $::ota_nets $a]}}}} $high]
+
     set ends {}
-    foreach span [lsort -real -index 0 $spans] {
-        lassign $span lo hi net
+    foreach net $low {
+        set track($c,$net) [list [llength $ends] {*}$span($net)]
+        lappend ends 1e9 -1e9
+    }
+    foreach item [lsort -real -index 0 $spans] {
+        lassign $item lo hi net
         set t 0
         while {$t < [llength $ends] && [lindex $ends $t] + 0.9 > $lo} {
             incr t
@@ -622,16 +703,23 @@ foreach c {0 1 2 3} {
         }
         set track($c,$net) [list $t $lo $hi]
     }
-    set channel_tracks($c) [llength $ends]
+    set t [llength $ends]
+    foreach net $high {
+        set track($c,$net) [list [expr {$t + 1}] {*}$span($net)]
+        incr t 2
+    }
+    set channel_tracks($c) $t
 }
 
 # Row heights and channel positions, bottom up
 set y 0.0
-foreach c {0 1 2 3} {
+foreach c {0 1 2 3 4} {
     set channel_y($c) [expr {$y + $channel_margin}]
     set y [expr {$y + 2 * $channel_margin + $channel_tracks($c) * $track_pitch}]
-    set row_y($c) $y
-    set y [expr {$y + $height($c)}]
+    if {$c < 4} {
+        set row_y($c) $y
+        set y [expr {$y + $height($c)}]
+    }
 }
 
 # PASS 2: draw

@@ -16,5 +16,7 @@ view.load_layout(gds, True)
 view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1200)
+box = view.cellview(0).layout().top_cell().dbbox()
+width = 700
+view.save_image(png, width, int(width * box.height() / box.width()) + 20)
 print(f"wrote {png}")

@@ -117,8 +117,10 @@ end, banks and dcomp_os) at six crossings of the supply and temperature ranges,
 set in `benches/crossed.toml`. It is not part of `make test` or CI. Its figures
 are in the design notes, section Crossed corners.
 
-`make corners` runs the same sign-off. `make core`, `make tune` and `make datasheet`
-are not built yet and say so.
+`make corners` runs the same sign-off. `make core` draws the first integrator
+(`layout/int1.tcl` in Magic, into build/gds/int1.gds) and runs
+`signoff run signoff/int1.toml` on it. `make tune` and `make datasheet` are not
+built yet and say so.
 
 ## Pins
 
@@ -143,6 +145,7 @@ Logic pins swing from vss to vdd.
 |---|---|
 | xschem/ | leaf cells (schematics, with the reasons for sizes beside the devices) |
 | spice/ | int1, int2, detector and the top level `mekrctune`, hand-written SPICE |
+| layout/ | int1's Magic script, the EXTBlock fix-up of its GDS and the script for its picture |
 | benches/ | ngspice decks, one per family of rows |
 | rtl/ | detseq, the detector sequencer |
 | measure/ | figure scripts for the benches (sinc² mean, start-up, detector flag) |
