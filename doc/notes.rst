@@ -741,12 +741,17 @@ below it, and the resistors have one above them too. A terminal goes straight up
 on Metal2 to the channel above its row, or straight down on Metal4 to the channel
 below, and lands on its net's Metal3 track there. A net that is met in more than
 one channel, and every port, also has a Metal4 spine left of the rows, which its
-tracks run out to. The ports are labelled on their spines. OTA1's nets have the
-spines nearest the rows, and each is followed by a spine of a net that holds still
-in operation (a supply, a code, a bias), so that no two halves of a differential
-pair run side by side. Tracks are 0.9 um apart and spines 1.2 um. The first cut
-is plain and large (379 um by 328 um), because every net has its own track in
-every channel it meets.
+tracks run out to. The ports are labelled on their spines. The first cut is
+plain and large (379 um by 346 um), because every net has its own track in every
+channel it meets.
+
+OTA1's own nets (x1, vg1, o1, z, m5, ncas, the gates, the tail and the CMFB's
+inner nets) are routed first. Their spines are nearest the rows, and each is
+followed by the spine of a net that holds still in operation (a supply, a code,
+a bias), so that the two halves of a differential pair never run side by side.
+In each channel they take every other track next to the row that most of their
+stubs come from, so those stubs are short. Tracks are 0.9 um apart and spines
+1.2 um.
 
 The resistors sit at the top, so that the nets of OTA1 and its CMFB (x1, o1,
 vg1, cms) reach every row they need without crossing the tallest one. Strings of
@@ -818,3 +823,66 @@ Failures met while drawing, with cause and fix:
   down, and every via pad is 0.31 um square.
 * The zero resistors RZP and RZN were first drawn 0.5 um wide. They are 1 um,
   as in the schematic.
+* The first cut had the rows in the order NMOS, PMOS, resistors, capacitors,
+  spines in alphabetical order, and tracks 0.6 um apart. On its extracted netlist
+  int1_loop read a phase margin of 39.8 degrees and a CM margin of 32.9 degrees at
+  rcode 0 and ccode 15 (sign-off run of 78ebb12 at typical, stopped after that
+  point), against 72.1 and 64.1 on the schematic. The wiring added 408 fF to x1p,
+  326 fF to vg1p and 298 fF to o1p, where the schematic estimated 15 fF and 5 fF,
+  and 119 to 134 fF of that sat between the two halves of each pair, whose spines
+  and tracks ran side by side. The changes below were each
+  measured at the same point with a scratch copy of int1_loop without its lag
+  transient (``signoff sim --corner typ``, 2026-12-20 from 19:36 to 20:05 UTC, one
+  run each).
+
+  =============================================  ========  ======  ======  ======
+  change (each on top of the one before)         PM (deg)  x1p     vg1p    o1p
+  =============================================  ========  ======  ======  ======
+  first cut                                      39.8      408 fF  326 fF  298 fF
+  spines interleaved, tracks 0.9 um, spines 1.2  47.0      325 fF  147 fF  272 fF
+  resistors on top, long pieces split            50.4      246 fF  108 fF  183 fF
+  input pair and sense capacitors moved left     51.5      234 fF  112 fF  157 fF
+  OTA1's nets first, on short stubs              55.7      206 fF  93 fF   82 fF
+  =============================================  ========  ======  ======  ======
+
+  On the netlist of the fourth line, deleting the extracted capacitors of OTA1's
+  inner nets (o1, m5, ncas, z) gave 61.1 degrees, and deleting those of x1 gave
+  53.1, so the inner nets were the lever. The CM margin read 30.9, 32.1 and 41.3
+  degrees on the last three lines.
+
+Sign-off of the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/int1.toml -j 1`` on the layout of 6cded0e (2026-12-20 from
+20:07 UTC) passed drc, lvs and pex, and int1_loop read these figures on the
+extracted netlist (pm_deg is the worse of rcode 0 with ccode 15 and rcode 15
+with ccode 0, which was rcode 0 at every corner):
+
+======  ======  =========  ======  =========================
+corner  pm_deg  cm_pm_deg  lag_ns  schematic pm_deg (README)
+======  ======  =========  ======  =========================
+typ     55.7    41.3       22.7    72.1
+slow    57.1    46.6       23.7    65.4
+fast    50.2    36.6       22.1    66.1
+======  ======  =========  ======  =========================
+
+ota1_pm (at least 55 degrees) is met at typical and slow and missed at fast, and
+the run ends in SIGNOFF FAIL (int1.area_um2 131,170). signoff also holds the row
+to the schematic (ota1_pm/schematic), because the loads in the deck (int2, the
+summer, the comparator and the bench's own kit devices) have no layout, so the
+row stays open until they are drawn even once the margin is met. Open with it:
+
+* The CM margin is below the 45 degrees that ota1_cm_pm asks of the schematic at
+  typical and fast.
+* The lag at rcode 15 rose from 9.4 ns (schematic, typical) to 22.7 ns. Each
+  switch node of the trim strings carries 90 to 180 fF of wiring and junctions in
+  the extraction, which is the likely cause (the switch loading of these nodes
+  set the schematic's lag too, see OTAs and integrators). This adds to the open
+  loop-delay budget.
+* Not measured: every finger is drawn with its own drain and source, so the
+  extracted junctions are likely larger than those of the schematic's fingers
+  with shared diffusion.
+
+The fix we expect to need is a compact OTA1 and CMFB block, with the input pair,
+loads and second stage side by side and wired locally, and the trim-string
+switches beside their strings, instead of every net running out to the spines.

@@ -1,5 +1,3 @@
-"""Adds EXTBlock over the rppd bodies of a GDS that Magic wrote, in place."""
-
 import sys
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-# Run in build/gds: magic -dnull -noconsole -rcfile <kit magicrc> layout/int1.tcl
-
 drc off
 snap internal
 load int1 -force
@@ -116,7 +114,6 @@ proc mos {row name type w l nets} {
     set y [expr {$::row_y($row) + $::row_device_y($row)}]
     lassign [device $name sg13_lv_$type [list w $w l $l nf 1 {*}$::mos_options] $x $y] \
         llx lly urx ury ports
-    if {![dict exists $ports D]} { error "no D in $name: $ports" }
     lassign [dict get $ports D] xd yd
     lassign [dict get $ports S] xs ys
     lassign [dict get $ports G] xg yg
@@ -214,16 +211,15 @@ set row_offsets {-0.9 -0.3 0.3 0.9}
 proc cbank {row side out vg comp_top} {
     set x0 $::row_x($row)
     set y0 [expr {$::row_y($row) + 1.0}]
-    set half [expr {$::unit_pitch_x / 2.0}]
     set sheet_x1 $x0
     set sheet_y1 $y0
     set top_y [expr {$y0 + 5 * $::unit_pitch_y + 2 * 2.57}]
-    # sheet first, holes and islands are cut into it afterwards
     set feedback_x [expr {$x0 + 6 * $::unit_pitch_x + 2.0}]
     set fw 45.266
     set comp_x [expr {$feedback_x + $fw + 1.2 + 2.0}]
     set cw 20.8
     set sheet_x2 [expr {$comp_x + $cw + 1.2}]
+    # the sheet goes first, and the islands are cut out of it afterwards
     if {$::drawing} {
         rect metal5 $sheet_x1 $sheet_y1 $sheet_x2 [expr {$top_y + 3.2}]
     }
@@ -767,13 +763,6 @@ foreach net $spines {
         label $net c metal4
         port make
     }
-}
-
-# PORT ORDER
-set index 1
-foreach net $ports {
-    catch {port $net index $index}
-    incr index
 }
 
 select top cell

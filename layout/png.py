@@ -1,5 +1,3 @@
-"""Writes a PNG of a GDS with the kit's layer colours."""
-
 import os
 import sys
 
