@@ -219,8 +219,19 @@ Whole loop
   ngspice thread each) the unchanged deck stopped again at 22.95 us at
   xclkdrv.net1, while 20 fF at the buffer's input (a 20 ps corner) and the
   resistor cut to 1 Ohm both ran to the end and read 0.400315 (0.031 % FS), in
-  16 to 17 CPU-minutes. The whole-loop decks now have the 20 fF, because it
-  keeps a real edge instead of an ideal one.
+  16 to 17 CPU-minutes. The 20 fF was then put in every whole-loop deck and the
+  sixteen loop_dc runs were started (``signoff sim signoff/mekrctune.toml
+  loop_dc -j 4``, 2026-12-20 from 19:33 UTC). Typical mismatch sample 4, which
+  had finished without it, stopped at 20.51 us at xclkdrv.net1, so the capacitor
+  only moved the stop, and it was taken out again (the runs were stopped once
+  that was seen, after five had read 0.019 to 0.114 % FS). On a scratch copy of
+  that stopped sample, the resistor cut to 1 Ohm (no capacitor) finished and read
+  0.400194 (17 CPU-minutes), and the capacitor with a 2 ns maximum step finished
+  and read 0.400557 (25 CPU-minutes). Both cures have now let two stopped runs
+  finish, but neither has been through a whole sign-off run, whose sixteen
+  loop_dc runs it must pass before the dc_mismatch row can be judged, so the
+  decks keep the bare 1 kOhm and dc_mismatch stays open. These are the first
+  three recorded attempts at the last stop (20 fF, 1 Ohm, 2 ns).
 
 Whole-loop numerics
 -------------------
