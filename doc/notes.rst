@@ -224,10 +224,10 @@ Whole loop
   loop_dc -j 4``, 2026-12-20 from 19:33 UTC). Typical mismatch sample 4, which
   had finished without it, stopped at 20.51 us at xclkdrv.net1, so the capacitor
   only moved the stop, and it was taken out again (the runs were stopped once
-  that was seen, after five had read 0.019 to 0.114 % FS). On a scratch copy of
+  that was seen, after four had read 0.031 to 0.114 % FS). On a scratch copy of
   that stopped sample, the resistor cut to 1 Ohm (no capacitor) finished and read
   0.400194 (17 CPU-minutes), and the capacitor with a 2 ns maximum step finished
-  and read 0.400557 (25 CPU-minutes). Both cures have now let two stopped runs
+  and read 0.400557 (25 CPU-minutes). Each cure has let both stopped runs
   finish, but neither has been through a whole sign-off run, whose sixteen
   loop_dc runs it must pass before the dc_mismatch row can be judged, so the
   decks keep the bare 1 kOhm and dc_mismatch stays open. These are the first
