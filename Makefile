@@ -37,7 +37,9 @@ signoff: netlists rtl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff
+# The drawn core's run is short next to the modulator's, so both run at once.
+test: pytest netlists rtl
+	$(MAKE) -j2 -Oline core signoff
 
 tune datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -33,7 +33,8 @@ plain variance of x1, which depends on the idle pattern.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). These runs made them:
+All figures are from the schematics, except the int1 rows, which come from the drawn
+first integrator and its extracted netlist. These runs made them:
 
 - run D, `.ci/run` in a clean clone of commit e168dde on 2026-12-20 from 14:41 UTC,
   the whole sign-off run `signoff run signoff/mekrctune.toml`, with the whole-loop
@@ -41,7 +42,11 @@ All figures are from the schematic (no block is drawn yet). These runs made them
   ended in SIGNOFF FAIL only because one dc_mismatch run stopped and dc_mismatch had
   no row in `signoff/pending`; the row was added after it;
 - run S, the study runs of 2026-12-20 at typical on scratch copies of the loop_dc and
-  detect decks, listed in the design notes under Whole-loop numerics.
+  detect decks, listed in the design notes under Whole-loop numerics;
+- run L, `signoff run signoff/int1.toml -j 1` on the drawn first integrator (layout
+  of commit 6cded0e) on 2026-12-20 from 20:07 UTC. The script has since changed
+  only in comments and in no longer numbering the ports, and its GDS passed drc, lvs
+  and pex again with the same area at 21:15 UTC.
 
 At typical the whole-loop decks read within 0.012 % FS of reltol=1e-4 at +0.4 and
 −0.4 FS (run S). The run with every tolerance ten times tighter has not been made,
@@ -51,7 +56,7 @@ means the row is in `signoff/pending` with its reason.
 
 | row | limit | typ | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.031 | | | D | met |
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.031 | | | D | met, 0.97 % FS of margin; 0.031 is the floor of the sinc2 window itself |
 | dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.005 to 0.114 | 0.005 to 0.090 | 0.019 to 0.102; sample 4 stopped | D | pending |
 | detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 (RC 0.903 / 1.100) | 225 / 225 (0.902 / 1.097) | 225 / 225 (0.908 / 1.110) | D | met on the schematic; the extracted core is not drawn yet |
 | ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | D | met |
@@ -64,6 +69,8 @@ means the row is in `signoff/pending` with its reason.
 | tune, sndr, agree | | | | | | pending (model not built) |
 | logic_bench, logic_reset, flow_* | | | | | | pending (search logic not built) |
 | sndr_stretch | ≥ 80 dB | | | | | not built (stretch, gates nothing) |
+| int1 ota1_pm, int1_loop.pm_deg on the extracted int1 | ≥ 55° | 55.7 | 57.1 | 50.2 | L | pending; int2, the summer and the comparator in the deck are still schematics |
+| int1 drc, lvs, pex | zero errors, match | pass, 203 devices, 131,170 µm² | | | L | met |
 
 Project rows and printed figures:
 
@@ -96,14 +103,16 @@ sample included.
 Two commands set the project up and check it:
 
     make typ       # whole modulator on transistors at the typical corner
-    make test      # netlists, RTL, the project's own tests and the sign-off run
+    make test      # netlists, RTL, the project's own tests and both sign-off runs
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE code models
-and Icarus's `ivlng` bridge, xschem, Icarus Verilog, Python 3 with pytest, the IHP
-SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `make test` ends
-with `signoff run signoff/mekrctune.toml`, whose last line is the verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which `make test` prints.
+and Icarus's `ivlng` bridge, xschem, Icarus Verilog, Magic, Netgen, KLayout with its
+Python module, Python 3 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command. `make test` ends with two sign-off runs side by
+side, `signoff run signoff/mekrctune.toml` for the modulator and `signoff run
+signoff/int1.toml` for the drawn first integrator (`make core`). The last line of
+each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, which `make test` prints.
 
 The detector's design benches (det_ref, det_seq and dcomp_os) run with
 `signoff sim benches/detector.toml BENCH --corner typ`. They are kept out of the
