@@ -278,9 +278,40 @@ trap, reltol 1e-3, chgtol 1e-14,       detect,    225 cycles, right direction,  
 * The sign-off decks run trap at reltol=1e-3, chgtol=1e-14 and 5 ns, because
   reltol=1e-4 takes about 30 CPU-minutes a loop_dc run and over two hours a
   detect run on a loaded machine, which does not fit the sign-off run's time.
-  A run with all three tolerances ten times tighter (trap, reltol 1e-4, chgtol
-  1e-15, 0.5 ns, +0.4 FS) was started and stopped within a minute to free the
-  machine for the sign-off run, so the study is still open.
+
+The runs with all three tolerances ten times tighter (trap, reltol 1e-4, chgtol
+1e-15, 0.5 ns maximum step) were made at typical on scratch copies of the loop_dc
+run folder of commit f05fdcc (2026-12-20 from 19:06 UTC, one ngspice thread each,
+on a machine running 9 to 17 processes on 8 cores). The sign-off options are the
+base.
+
+==========  =====================  ======================  ===========  =======
+input       base options           ten times tighter       difference   CPU min
+==========  =====================  ======================  ===========  =======
++0.4 FS     0.400315 (run D)       0.400073                0.024 % FS   77
+-0.4 FS     -0.399830 (run S)      -0.399830               0            77
+0 FS        0.005087 (18 CPU min)  0.000242                0.48 % FS    80
+==========  =====================  ======================  ===========  =======
+
+* At +-0.4 FS the base options agree with the tight runs within 0.024 % FS, two
+  steps of the sinc2 window (section Whole loop), so dc_typ and dc_mismatch are
+  converged by the study's rule of 0.1 % FS.
+* At 0 FS they do not. The tight run reads the window's floor (0.024 % FS),
+  while the base run reads 0.51 % FS. Both bitstreams idle in the patterns of a
+  second-order loop at zero input (+-+--++- and +--++-), but the base run's
+  pattern drifts by two extra high bits in the 256-cycle window, as an input of
+  about 5 mV would make it. At zero input the DAC switches in nearly every cycle,
+  so an error made at each DAC edge counts most there. The detector works with
+  the input muted, so the detect figures are not shown converged by this study
+  either.
+* The maximum step is the lever at 0 FS. The sign-off options with a 0.5 ns
+  maximum step (reltol 1e-3, chgtol 1e-14) read 0.000242, the same as the tight
+  run, in 55 CPU-minutes (loaded machine). reltol 1e-4 with chgtol 1e-14 and 5 ns
+  stopped with "timestep too small" at 0.83 us (node inn), in the supply ramp,
+  and with chgtol 1e-15 as well it finished and read 0.000363 (0.036 % FS, within
+  0.012 % FS of the tight run) in 53 CPU-minutes. Either a tighter tolerance or a
+  shorter step therefore brings 0 FS to the window's floor, each at about three
+  times the CPU time of the sign-off options.
 
 Where the time goes was measured on 47-cycle loop_dc runs at typical (reltol
 1e-4, chgtol 1e-14, with ``rusage``):
@@ -917,3 +948,11 @@ row stays open until they are drawn even once the margin is met. Open with it:
 The fix we expect to need is a compact OTA1 and CMFB block, with the input pair,
 loads and second stage side by side and wired locally, and the trim-string
 switches beside their strings, instead of every net running out to the spines.
+
+In the clean-clone ``.ci/run`` of 5b2fb1b (2026-12-20 from 21:16 UTC), which runs
+``make core`` beside the modulator's sign-off, drc, lvs and pex passed again, but
+two of the three int1_loop runs passed ``signoff``'s 30-minute limit for a bench
+without one of its own, on a machine running about 14 processes on 8 cores. The
+extracted netlist needs gmin stepping for its operating point. The bench now has
+a 90-minute limit. A faster operating point (a nodeset from the schematic's) is
+still to be tried.

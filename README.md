@@ -43,15 +43,22 @@ first integrator and its extracted netlist. These runs made them:
   no row in `signoff/pending`; the row was added after it;
 - run S, the study runs of 2026-12-20 at typical on scratch copies of the loop_dc and
   detect decks, listed in the design notes under Whole-loop numerics;
+- run T, the convergence runs of 2026-12-20 from 19:06 UTC at typical on scratch
+  copies of the loop_dc deck, with reltol, chgtol and the maximum step all ten
+  times tighter than the sign-off options, listed in the design notes under
+  Whole-loop numerics;
 - run L, `signoff run signoff/int1.toml -j 1` on the drawn first integrator (layout
   of commit 6cded0e) on 2026-12-20 from 20:07 UTC. The script has since changed
   only in comments and in no longer numbering the ports, and its GDS passed drc, lvs
   and pex again with the same area at 21:15 UTC.
 
-At typical the whole-loop decks read within 0.012 % FS of reltol=1e-4 at +0.4 and
-−0.4 FS (run S). The run with every tolerance ten times tighter has not been made,
-so the whole-loop figures are not yet shown converged (design notes, Whole-loop
-numerics). Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C. "pending"
+At typical the runs with reltol, chgtol and the maximum step all ten times tighter
+agree with the sign-off options within 0.024 % FS at +0.4 and −0.4 FS (run T), so
+dc_typ is converged by the project's rule. At 0 FS they read 0.024 % FS against
+0.51 % FS, so figures made with the input muted, which detect's are, are not shown
+converged, and the slow and fast corners were not compared (design notes,
+Whole-loop numerics). Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
+"pending"
 means the row is in `signoff/pending` with its reason.
 
 | row | limit | typ | slow | fast | run | status |
