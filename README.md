@@ -104,7 +104,7 @@ minutes (run L). Run D took 84 minutes on 8 cores, with other runs sharing the
 machine, and a clean-clone `.ci/run` of commit fa4c551 (2026-12-20 from 16:06 UTC,
 machine otherwise idle) took 81 minutes, against the 30 planned. A clean-clone
 `.ci/run` of commit 5b2fb1b, the first with `make core` beside the modulator's
-run (2026-12-20 from 21:16 UTC, with two to four study runs sharing the machine),
+run (2026-12-20 from 21:16 UTC, with six other runs for its first 3 minutes and two after),
 took 103 minutes and ended in SIGNOFF OPEN for both configurations. It repeated
 every figure of run D exactly, the stopped fast sample included, and two of its
 three int1_loop runs passed the 30-minute limit that the bench had then.
