@@ -312,6 +312,12 @@ input       base options           ten times tighter       difference   CPU min
   0.012 % FS of the tight run) in 53 CPU-minutes. Either a tighter tolerance or a
   shorter step therefore brings 0 FS to the window's floor, each at about three
   times the CPU time of the sign-off options.
+* A 2 ns maximum step with the sign-off tolerances read 0.000121 (0.012 % FS,
+  within 0.012 % FS of the tight run) in 22 CPU-minutes against 18 at 5 ns. The
+  same step also let both stopped loop_dc samples finish (section Whole loop), so
+  it is the next candidate for every whole-loop deck. Its own check by the rule
+  needs runs at 0.2 ns, and all sixteen loop_dc runs, the detect runs and the
+  detect ratio at 0.5 % must be seen with it before the decks change.
 
 Where the time goes was measured on 47-cycle loop_dc runs at typical (reltol
 1e-4, chgtol 1e-14, with ``rusage``):
