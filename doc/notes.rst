@@ -212,10 +212,10 @@ Whole loop
   stops are rarer but not gone. A copy of that run with a 2 ns maximum step
   finished (0.14 % FS, 19.6 CPU-minutes). A 2 ns step in every whole-loop deck
   was not tried in a whole sign-off run, so dc_mismatch stays open.
-* That stop came from the 1 kOhm in front of the clock buffer. With the gate
-  capacitance behind it the node has a time constant of about 3 ps, so trap sees
-  it as stiff and the corner of the 0.1 ns edge rings through the buffer's first
-  stage. On a scratch copy of the stopped run (2026-12-20 from 19:30 UTC, one
+* We first suspected the 1 kOhm in front of the clock buffer. With the gate
+  capacitance behind it the node has a time constant of about 3 ps, which trap
+  may treat as stiff at the corner of the 0.1 ns edge. No run showed this cause,
+  and the runs below do not support it as the whole story. On a scratch copy of the stopped run (2026-12-20 from 19:30 UTC, one
   ngspice thread each) the unchanged deck stopped again at 22.95 us at
   xclkdrv.net1, while 20 fF at the buffer's input (a 20 ps corner) and the
   resistor cut to 1 Ohm both ran to the end and read 0.400315 (0.031 % FS), in
