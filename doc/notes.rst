@@ -960,5 +960,8 @@ In the clean-clone ``.ci/run`` of 5b2fb1b (2026-12-20 from 21:16 UTC), which run
 two of the three int1_loop runs passed ``signoff``'s 30-minute limit for a bench
 without one of its own, on a machine running about 14 processes on 8 cores. The
 extracted netlist needs gmin stepping for its operating point. The bench now has
-a 90-minute limit. A faster operating point (a nodeset from the schematic's) is
-still to be tried.
+a 90-minute limit. With it, ``make core`` in the work tree of c1e6400
+(2026-12-20 from 23:02 UTC, machine otherwise idle) ran all three in 21 minutes,
+read 55.66, 57.08 and 50.17 degrees at typical, slow and fast, and ended in
+SIGNOFF OPEN. A faster operating point (a nodeset from the schematic's) is still
+to be tried.
