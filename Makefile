@@ -41,8 +41,13 @@ signoff: netlists rtl
 test: pytest netlists rtl
 	$(MAKE) -j2 -Oline core signoff
 
-tune datasheet:
+tune:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# Reads the tables and run folders that the last `make test` left in build/signoff.
+DATASHEET_RUN ?= the sign-off run of commit $(shell git rev-parse --short HEAD) in build/signoff
+datasheet:
+	$(PYTHON) -m measure.datasheet --label "$(DATASHEET_RUN)"
 
 # FIRST INTEGRATOR LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -103,7 +103,13 @@ xb7 dac_hold b_dac_hold vdd vss sg13g2_buf_2
 xdut vdd vss vref inp inn clk bs r0 r1 r2 r3 c0 c1 c2 c3
 + det_en ph_hi ph_lo ph_sig gate cmp_clk dac_hold fast slow mekrctune
 
-.save v(rfast) v(rslow) v(half) v(bs) v(xdut.x1p) v(xdut.x1n) vrvg#branch vcvg#branch
+* STOP AFTER THE DECISION
+* The run stops one to two cycles after done rises, so the registered
+* decision is in the record; a run with no decision goes on to tlast.
+rdone done done_late 1meg
+cdone done_late 0 200f
+
+.save v(rfast) v(rslow) v(half) v(bs) v(xdut.x1p) v(xdut.x1n) v(done_late) vrvg#branch vcvg#branch
 
 .control
 set num_threads=1
@@ -172,15 +178,20 @@ alter vn3 dc = $&level
 * the detector samples it), then bs and the registered decisions a quarter
 * period later, when they have settled. start is taken at cycle 10. detseq
 * decides at most 258 cycles after it takes start (32 + 48 + 48 + at most 128
-* + 2), so the record ends 265 cycles after start: a decision missing by then
-* never comes, and the shorter run saves a seventh of its time.
+* + 2), so a decision missing 265 cycles after start never comes.
 let step = 162.76n / 4
 let tfirst = 1n + 0.5 * 162.76n
 let tlast = tfirst + 275 * 162.76n
 let r_ohm = vector(1)
 let c_farad = vector(1)
+stop when v(done_late) > 0.8
 tran $&step $&tlast $&tfirst 5n
 set runplot = $curplot
+
+* linearize fills the time after a stop with zeros, so the record is cut
+* one sample short of the last time point.
+let kept = floor((time[length(time) - 1] - tfirst) / step) - 1
+set last_sample = "$&kept"
 
 * BANKS AT THE CHOSEN CODES
 setplot $runplot
@@ -197,10 +208,10 @@ echo "c_pf = $&c_pf"
 
 * RECORD
 linearize v(rfast) v(rslow) v(half) v(bs) v(xdut.x1p) v(xdut.x1n)
-let x1 = v(xdut.x1p) - v(xdut.x1n)
-let bsn = v(bs) / v(half) / 2
-let fastn = v(rfast) / v(half) / 2
-let slown = v(rslow) / v(half) / 2
+let x1 = v(xdut.x1p)[0,$last_sample] - v(xdut.x1n)[0,$last_sample]
+let bsn = v(bs)[0,$last_sample] / v(half)[0,$last_sample] / 2
+let fastn = v(rfast)[0,$last_sample] / v(half)[0,$last_sample] / 2
+let slown = v(rslow)[0,$last_sample] / v(half)[0,$last_sample] / 2
 let rcs = x1 * 0 + rc_target
 let inc_ref = x1 * 0 + vref_level * 162.76n / (r_ohm * c_farad)
 set wr_singlescale

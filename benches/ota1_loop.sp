@@ -133,6 +133,15 @@ while run < 2
     let gbww = gbwm
   end
 
+  * LOOP GAIN CURVE for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  if run = 0
+    wrdata loop_gain_rcode0.txt tdb tph
+  else
+    wrdata loop_gain_rcode15.txt tdb tph
+  end
+
   * OTA DC GAIN with its loads
   ac dec 5 1 10
   let a = (v(x1ap) - v(x1an)) / (v(gateap) - v(gatean))

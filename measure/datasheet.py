@@ -1,0 +1,270 @@
+import argparse
+import csv
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from .wrdata import RecordError, column, read  # noqa: E402
+
+CORNERS = ("typ", "slow", "fast")
+SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}
+
+
+# SIGN-OFF TABLES
+
+def read_table(path):
+    """Rows of a sign-off table.md as lists of cells, header first."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no sign-off table")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            line = line.strip()
+            if not line:
+                continue
+            if not (line.startswith("|") and line.endswith("|")):
+                raise RecordError(f"{path}:{number}: not a table line")
+            cells = [cell.strip() for cell in line[1:-1].split(" | ")]
+            if set(line) <= set("|- "):
+                continue
+            rows.append(cells)
+    if len(rows) < 2:
+        raise RecordError(f"{path}: table has no rows")
+    width = len(rows[0])
+    for cells in rows:
+        if len(cells) != width:
+            raise RecordError(f"{path}: row '{cells[0]}' has {len(cells)} cells, {width} expected")
+    return rows
+
+
+def read_values(path):
+    """Netlist that each row was judged on: schematic, layout or configured."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no sign-off values")
+    sources = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "netlist"} <= set(reader.fieldnames):
+            raise RecordError(f"{path}: no row and netlist columns")
+        for entry in reader:
+            sources.setdefault(entry["row"], set()).add(entry["netlist"])
+    return sources
+
+
+def markdown_table(rows):
+    lines = ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows[1:]]
+    return "\n".join(lines)
+
+
+# PLOTS
+
+def run_folder(run, bench, corner):
+    path = os.path.join(run, "spec", bench, corner)
+    if not os.path.isdir(path):
+        raise RecordError(f"{path}: no run folder")
+    return path
+
+
+def plot_spectrum(run, corner, out):
+    record = read(os.path.join(run_folder(run, "sndr", corner), "spectrum.txt"))
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.semilogx(column(record, "frequency_hz"), column(record, "power_dbfs"), linewidth=0.6)
+    axes.axvline(24e3, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, out)
+
+
+def plot_levels(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        record = read(os.path.join(run_folder(run, "sndr", corner), "levels.txt"))
+        axes.plot(column(record, "amplitude_dbfs"), column(record, "sndr_db"), marker="o", label=corner)
+    axes.set_xlabel("input amplitude (dBFS)")
+    axes.set_ylabel("SNDR in 24 kHz (dB)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    save(figure, out)
+
+
+def plot_tuning(run, out):
+    figure, panels = plt.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True)
+    for axes, corner in zip(panels, CORNERS):
+        record = read(os.path.join(run_folder(run, "tune", corner), "trace.txt"))
+        starts = column(record, "start")
+        steps = column(record, "step")
+        rcs = column(record, "rc")
+        for start in sorted(set(starts)):
+            points = [(step, rc) for step, rc, first in zip(steps, rcs, starts) if first == start]
+            axes.plot(*zip(*points), linewidth=0.6, marker=".")
+        axes.axhspan(0.97, 1.03, color="grey", alpha=0.2)
+        axes.set_title(corner)
+        axes.set_xlabel("measurement")
+        axes.grid(True, linewidth=0.3)
+    panels[0].set_ylabel("RC / nominal")
+    save(figure, out)
+
+
+def plot_loop_gain(run, out):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner in CORNERS:
+        folder = run_folder(run, "ota1_loop", corner)
+        for code in (0, 15):
+            record = read(os.path.join(folder, f"loop_gain_rcode{code}.txt"))
+            frequency = column(record, "frequency")
+            label = f"{corner}, rcode {code}"
+            magnitude.semilogx(frequency, column(record, "tdb"), linewidth=0.8, label=label)
+            phase.semilogx(frequency, column(record, "tph"), linewidth=0.8, label=label)
+    magnitude.axhline(0, color="grey", linewidth=0.6)
+    magnitude.set_ylabel("|T| (dB)")
+    phase.set_ylabel("phase of T (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(True, which="both", linewidth=0.3)
+    magnitude.legend(fontsize=6, ncol=2)
+    save(figure, out)
+
+
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+# DATASHEET
+
+def worst_corner(rows):
+    """Corner of the lowest peak SNDR, from the sndr row's Where cell."""
+    for cells in rows[1:]:
+        if cells[0].startswith("model after tuning: peak SNDR"):
+            where = cells[4]
+            for corner in CORNERS:
+                if where.startswith(corner):
+                    return corner
+            raise RecordError(f"sndr row names no corner: '{where}'")
+    raise RecordError("no sndr row in the sign-off table")
+
+
+def source_column(rows, sources, names):
+    """The table with a Netlist column, from the values of each row."""
+    out = [rows[0] + ["Netlist"]]
+    for cells, name in zip(rows[1:], names):
+        kinds = sorted(SOURCES.get(kind, kind) for kind in sources.get(name, ()))
+        out.append(cells + [", ".join(kinds) or "not run"])
+    return out
+
+
+def row_names(values_path):
+    with open(values_path, newline="") as handle:
+        names = []
+        for entry in csv.DictReader(handle):
+            if entry["row"] not in names:
+                names.append(entry["row"])
+    return names
+
+
+def write(args):
+    os.makedirs(args.out, exist_ok=True)
+    model = read_table(os.path.join(args.run, "spec", "table.md"))
+    core = read_table(os.path.join(args.core, "spec", "table.md"))
+    model_sources = read_values(os.path.join(args.run, "spec", "values.csv"))
+    core_sources = read_values(os.path.join(args.core, "spec", "values.csv"))
+    corner = worst_corner(model)
+
+    plots = {
+        "spectrum.png": lambda out: plot_spectrum(args.run, corner, out),
+        "sndr_levels.png": lambda out: plot_levels(args.run, out),
+        "tuning.png": lambda out: plot_tuning(args.run, out),
+        "ota1_loop_gain.png": lambda out: plot_loop_gain(args.run, out),
+    }
+    for name, draw in plots.items():
+        draw(os.path.join(args.out, name))
+
+    model_names = row_names(os.path.join(args.run, "spec", "values.csv"))
+    core_names = row_names(os.path.join(args.core, "spec", "values.csv"))
+    if len(model_names) != len(model) - 1 or len(core_names) != len(core) - 1:
+        raise RecordError("values.csv and table.md list different rows")
+    text = TEMPLATE.format(
+        run=args.label,
+        model_table=markdown_table(source_column(model, model_sources, model_names)),
+        core_table=markdown_table(source_column(core, core_sources, core_names)),
+        corner=corner,
+    )
+    with open(os.path.join(args.out, "datasheet.md"), "w") as handle:
+        handle.write(text)
+    print(f"wrote {os.path.join(args.out, 'datasheet.md')}")
+
+
+TEMPLATE = """# mekrctune datasheet
+
+This file is generated by `make datasheet` (measure/datasheet.py) from the
+sign-off tables and run folders of {run}. Edit the generator, not this file.
+
+mekrctune is a second-order, single-bit, continuous-time delta-sigma modulator
+on IHP SG13G2 with in-situ RC time-constant tuning. It samples at 6.144 MHz,
+converts a 24 kHz band at OSR 128 and has a full scale of 1.0 V differential
+from a 1.0 V reference. It runs from 1.08 to 1.32 V between -20 and 100 C.
+
+## Sign-off rows
+
+Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V,
+100 C. The Netlist column says what each row was judged on. Model rows come from
+the real-number model, whose parameters are block simulations of the schematics
+at the same corner; their thermal term is an estimate from .noise.
+
+{model_table}
+
+The drawn first integrator, simulated from its extracted layout:
+
+{core_table}
+
+## Curves
+
+Model output spectrum at peak SNDR, at the corner with the lowest peak SNDR
+({corner}), after tuning from the worst start (model):
+
+![spectrum](spectrum.png)
+
+SNDR in 24 kHz against input amplitude after tuning (model):
+
+![SNDR against level](sndr_levels.png)
+
+RC of the first integrator after each tuning measurement, for every start and
+detector offset combination (model, banks read from the schematics); the band
+is the specification's 3 %:
+
+![tuning](tuning.png)
+
+OTA1 differential loop gain with its integrator load at both extreme codes
+(schematic):
+
+![OTA1 loop gain](ota1_loop_gain.png)
+
+First integrator layout (drawn in Magic, layout/int1.tcl):
+
+![int1 layout](int1.png)
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default="build/signoff/mekrctune")
+    parser.add_argument("--core", default="build/signoff/int1")
+    parser.add_argument("--label", required=True)
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args()
+    try:
+        write(args)
+    except (RecordError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
