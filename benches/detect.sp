@@ -208,6 +208,8 @@ echo "c_pf = $&c_pf"
 
 * RECORD
 linearize v(rfast) v(rslow) v(half) v(bs) v(xdut.x1p) v(xdut.x1n)
+let record_time = time[0,$last_sample]
+setscale record_time
 let x1 = v(xdut.x1p)[0,$last_sample] - v(xdut.x1n)[0,$last_sample]
 let bsn = v(bs)[0,$last_sample] / v(half)[0,$last_sample] / 2
 let fastn = v(rfast)[0,$last_sample] / v(half)[0,$last_sample] / 2
