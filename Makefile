@@ -95,6 +95,9 @@ RTL := $(basename $(notdir $(wildcard rtl/*.sv)))
 .PHONY: rtl
 rtl: $(RTL:%=build/rtl/%.vvp)
 
+# rctune is built with the modules it instantiates, the others alone.
+build/rtl/rctune.vvp: rtl/detseq.sv rtl/rcsearch.sv
+
 build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -Wall -o $@ $^
