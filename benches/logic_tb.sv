@@ -1,0 +1,252 @@
+// Self-checking bench of rctune (detseq and the code search) around the real-number model.
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    localparam real HALF_PERIOD = 81.38;            // 6.144 MHz
+    localparam int SEARCH_CYCLES = 2600;            // eight measurements of at most 257 cycles, and margin
+    localparam real RC_TOLERANCE = 0.03;
+    localparam int SETTLE_CYCLES = 32;
+    localparam int REF_CYCLES = 48;
+    localparam int SIG_MIN_CYCLES = 96;
+    localparam int SIG_MAX_CYCLES = 128;
+    localparam int MIN_GATED = 16;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic start = 1'b0;
+    real vin = 0.0;
+
+    logic bs, fast, slow;
+    logic det_en, ph_hi, ph_lo, ph_sig, gate, cmp_clk, dac_hold, done;
+    logic [3:0] rcode, ccode;
+
+    int failures = 0;
+    int measurements = 0;
+    real rc_die;
+
+    always #(HALF_PERIOD) clk = ~clk;
+
+    rctune dut (
+        .clk, .rst_n, .start, .bs,
+        .cmp_fast (fast),
+        .cmp_slow (slow),
+        .det_en, .ph_hi, .ph_lo, .ph_sig, .gate, .cmp_clk, .dac_hold,
+        .rcode, .ccode, .done
+    );
+
+    mekrctune_model model (
+        .clk, .vin, .rcode, .ccode,
+        .det_en, .ph_hi, .ph_lo, .ph_sig, .gate, .cmp_clk, .dac_hold,
+        .bs, .fast, .slow
+    );
+
+    // Only the first failures of a run are printed.
+    task automatic fail(input string text);
+        failures++;
+        if (failures <= 20)
+            $display("FAIL %.0f ns: %s", $realtime, text);
+    endtask
+
+    // BANK LAW
+    function automatic real bank_rc(input logic [3:0] r, input logic [3:0] c);
+        return rc_die * (0.75 + 0.58 * r / 15.0) * (0.945 + 0.11 * c / 15.0);
+    endfunction
+
+    // EXPECTED CODE ORDER
+    // An independent copy of the search: coarse trials from rcode 8 at ccode 4,
+    // then fine trials from ccode 8, a slow decision clears the bit under
+    // trial, and equal decisions end the search.
+    logic [3:0] expect_r = 4'd8;
+    logic [3:0] expect_c = 4'd4;
+    logic expect_fine = 1'b0;
+    int expect_bit = 3;
+    logic expect_end = 1'b0;
+
+    task automatic next_trial(input logic f, input logic s);
+        logic [3:0] code;
+        if (f == s) begin
+            expect_end = 1'b1;
+            return;
+        end
+        code = expect_fine ? expect_c : expect_r;
+        if (s)
+            code[expect_bit] = 1'b0;
+        if (expect_bit > 0) begin
+            expect_bit--;
+            code[expect_bit] = 1'b1;
+            if (expect_fine) expect_c = code; else expect_r = code;
+        end else if (!expect_fine) begin
+            expect_r = code;
+            expect_c = 4'd8;
+            expect_fine = 1'b1;
+            expect_bit = 3;
+        end else begin
+            expect_c = code;
+            expect_end = 1'b1;
+        end
+    endtask
+
+    // DECISIONS
+    // detseq registers the comparators at the falling edge where cmp_clk is
+    // high, so the bench takes them at the same edge.
+    always @(negedge clk) begin
+        if (rst_n && cmp_clk) begin
+            measurements++;
+            $display("measurement %0d: rcode %0d ccode %0d rc %.4f fast %b slow %b",
+                     measurements, rcode, ccode, bank_rc(rcode, ccode), fast, slow);
+            if (expect_end)
+                fail($sformatf("measurement %0d after the search should have ended", measurements));
+            else if (rcode !== expect_r || ccode !== expect_c)
+                fail($sformatf("wrong code order: measurement %0d at rcode %0d ccode %0d, expected %0d %0d",
+                               measurements, rcode, ccode, expect_r, expect_c));
+            else
+                next_trial(fast, slow);
+        end
+    end
+
+    // CODES HELD
+    logic [7:0] held_codes;
+    always @(posedge clk) begin
+        if (rst_n && det_en && {rcode, ccode} !== held_codes)
+            fail($sformatf("codes changed during a measurement (%h to %h)", held_codes, {rcode, ccode}));
+        held_codes <= {rcode, ccode};
+    end
+
+    // DETECTOR SEQUENCE
+    // Checked half a period after each falling edge, when every output is settled.
+    int settle_count, hi_count, lo_count, sig_count, gated_count, cmp_count;
+    logic [2:0] last_phase = 3'b000;
+    logic last_det_en = 1'b0;
+
+    // Icarus miscounts $countones and $isunknown of a concatenation, so both
+    // work on declared vectors.
+    logic [15:0] outputs;
+    int phase_count;
+    assign outputs = {det_en, ph_hi, ph_lo, ph_sig, gate, cmp_clk, dac_hold, rcode, ccode, done};
+    assign phase_count = int'(ph_hi) + int'(ph_lo) + int'(ph_sig);
+
+    always @(posedge clk) begin
+        if (rst_n) begin
+            if (^outputs === 1'bx)
+                fail($sformatf("unknown output %b", outputs));
+            if (phase_count > 1)
+                fail("two detector phases at once");
+            if ((ph_hi || ph_lo || ph_sig || cmp_clk) && !det_en)
+                fail("detector phase or comparator clock without det_en");
+            if (gate && !(ph_hi || ph_lo || ph_sig))
+                fail("gate outside a phase");
+            if (dac_hold && !ph_sig)
+                fail("dac_hold outside the signal phase");
+
+            if (det_en && !last_det_en) begin
+                settle_count = 0;
+                cmp_count = 0;
+            end
+            if (det_en && {ph_hi, ph_lo, ph_sig} == 3'b000 && last_phase == 3'b000 && cmp_count == 0)
+                settle_count++;
+
+            case ({ph_hi, ph_lo, ph_sig})
+                3'b100: begin
+                    if (last_phase == 3'b000) begin
+                        if (settle_count != SETTLE_CYCLES)
+                            fail($sformatf("alpha_hi phase after %0d settling cycles", settle_count));
+                        hi_count = 0;
+                    end else if (last_phase != 3'b100)
+                        fail("alpha_hi phase out of order");
+                    hi_count++;
+                end
+                3'b010: begin
+                    if (last_phase == 3'b100) begin
+                        if (hi_count != REF_CYCLES)
+                            fail($sformatf("alpha_hi phase of %0d cycles", hi_count));
+                        lo_count = 0;
+                    end else if (last_phase != 3'b010)
+                        fail("alpha_lo phase out of order");
+                    lo_count++;
+                end
+                3'b001: begin
+                    if (last_phase == 3'b010) begin
+                        if (lo_count != REF_CYCLES)
+                            fail($sformatf("alpha_lo phase of %0d cycles", lo_count));
+                        sig_count = 0;
+                        gated_count = 0;
+                    end else if (last_phase != 3'b001)
+                        fail("signal phase out of order");
+                    sig_count++;
+                    if (gate)
+                        gated_count++;
+                end
+                3'b000: begin
+                    if (last_phase == 3'b001) begin
+                        if (sig_count < SIG_MIN_CYCLES || sig_count > SIG_MAX_CYCLES)
+                            fail($sformatf("signal phase of %0d cycles", sig_count));
+                        if (gated_count < MIN_GATED && sig_count < SIG_MAX_CYCLES)
+                            fail($sformatf("signal phase ended with %0d gated periods", gated_count));
+                        if (!cmp_clk)
+                            fail("no comparator clock after the signal phase");
+                    end else if (last_phase != 3'b000)
+                        fail("phase left before the signal phase");
+                end
+                default: ;
+            endcase
+
+            if (cmp_clk) begin
+                cmp_count++;
+                if (cmp_count > 1)
+                    fail("comparator clock longer than one period or fired twice");
+            end
+
+            last_phase <= {ph_hi, ph_lo, ph_sig};
+            last_det_en <= det_en;
+        end
+    end
+
+    // RUN
+    real rc_final;
+
+    initial begin
+        if (!$value$plusargs("rc=%f", rc_die))
+            $fatal(1, "logic_tb: no +rc=VALUE");
+
+        repeat (4) @(posedge clk);
+        rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        start = 1'b1;
+        @(posedge clk);
+        start = 1'b0;
+
+        fork
+            begin
+                @(posedge done);
+                @(posedge clk);
+            end
+            begin
+                repeat (SEARCH_CYCLES) @(posedge clk);
+                fail($sformatf("search did not end in %0d cycles", SEARCH_CYCLES));
+            end
+        join_any
+        disable fork;
+
+        if (done) begin
+            if (!expect_end)
+                fail($sformatf("search ended after %0d measurements, expected more", measurements));
+            else if (rcode !== expect_r || ccode !== expect_c)
+                fail($sformatf("search ended at rcode %0d ccode %0d, expected %0d %0d",
+                               rcode, ccode, expect_r, expect_c));
+            rc_final = bank_rc(rcode, ccode);
+            if (rc_final < 1.0 - RC_TOLERANCE || rc_final > 1.0 + RC_TOLERANCE)
+                fail($sformatf("tuned RC %.4f outside 1 +- %.2f", rc_final, RC_TOLERANCE));
+
+            // The codes must hold once the search is done.
+            repeat (300) @(posedge clk);
+            if (!done || rcode !== expect_r || ccode !== expect_c || det_en)
+                fail("codes or done moved after the search ended");
+        end
+
+        $display("result: rc %.4f rcode %0d ccode %0d measurements %0d tuned_rc %.5f failures %0d",
+                 rc_die, rcode, ccode, measurements, done ? rc_final : 0.0, failures);
+        $finish;
+    end
+
+endmodule
