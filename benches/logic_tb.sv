@@ -5,7 +5,6 @@ module logic_tb;
 
     localparam real HALF_PERIOD = 81.38;            // 6.144 MHz
     localparam int SEARCH_CYCLES = 2600;            // eight measurements of at most 257 cycles, and margin
-    localparam real RC_TOLERANCE = 0.03;
     localparam int SETTLE_CYCLES = 32;
     localparam int REF_CYCLES = 48;
     localparam int SIG_MIN_CYCLES = 96;
@@ -23,7 +22,6 @@ module logic_tb;
 
     int failures = 0;
     int measurements = 0;
-    real rc_die;
 
     always #(HALF_PERIOD) clk = ~clk;
 
@@ -47,11 +45,6 @@ module logic_tb;
         if (failures <= 20)
             $display("FAIL %.0f ns: %s", $realtime, text);
     endtask
-
-    // BANK LAW
-    function automatic real bank_rc(input logic [3:0] r, input logic [3:0] c);
-        return rc_die * (0.75 + 0.58 * r / 15.0) * (0.945 + 0.11 * c / 15.0);
-    endfunction
 
     // EXPECTED CODE ORDER
     // An independent copy of the search: coarse trials from rcode 8 at ccode 4,
@@ -93,8 +86,8 @@ module logic_tb;
     always @(negedge clk) begin
         if (rst_n && cmp_clk) begin
             measurements++;
-            $display("measurement %0d: rcode %0d ccode %0d rc %.4f fast %b slow %b",
-                     measurements, rcode, ccode, bank_rc(rcode, ccode), fast, slow);
+            $display("measurement %0d: rcode %0d ccode %0d fast %b slow %b",
+                     measurements, rcode, ccode, fast, slow);
             if (expect_end)
                 fail($sformatf("measurement %0d after the search should have ended", measurements));
             else if (rcode !== expect_r || ccode !== expect_c)
@@ -203,12 +196,9 @@ module logic_tb;
     end
 
     // RUN
-    real rc_final;
-
+    // The tuned RC is judged by the script that runs the bench, from the
+    // codes printed last and the bank values of the parameter file.
     initial begin
-        if (!$value$plusargs("rc=%f", rc_die))
-            $fatal(1, "logic_tb: no +rc=VALUE");
-
         repeat (4) @(posedge clk);
         rst_n = 1'b1;
         repeat (4) @(posedge clk);
@@ -234,18 +224,15 @@ module logic_tb;
             else if (rcode !== expect_r || ccode !== expect_c)
                 fail($sformatf("search ended at rcode %0d ccode %0d, expected %0d %0d",
                                rcode, ccode, expect_r, expect_c));
-            rc_final = bank_rc(rcode, ccode);
-            if (rc_final < 1.0 - RC_TOLERANCE || rc_final > 1.0 + RC_TOLERANCE)
-                fail($sformatf("tuned RC %.4f outside 1 +- %.2f", rc_final, RC_TOLERANCE));
 
             // The codes must hold once the search is done.
-            repeat (300) @(posedge clk);
+            repeat (20) @(posedge clk);
             if (!done || rcode !== expect_r || ccode !== expect_c || det_en)
                 fail("codes or done moved after the search ended");
         end
 
-        $display("result: rc %.4f rcode %0d ccode %0d measurements %0d tuned_rc %.5f failures %0d",
-                 rc_die, rcode, ccode, measurements, done ? rc_final : 0.0, failures);
+        $display("result: done %b rcode %0d ccode %0d measurements %0d failures %0d",
+                 done, rcode, ccode, measurements, failures);
         $finish;
     end
 

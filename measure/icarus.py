@@ -10,12 +10,13 @@ class SimulationError(Exception):
     pass
 
 
-def compile_bench(sources, output):
+def compile_bench(sources, output, include=()):
     """Compile a bench with iverilog -g2012; any error or missing file raises."""
     for source in sources:
         if not os.path.isfile(source):
             raise SimulationError(f"{source}: no such file")
-    result = subprocess.run(["iverilog", "-g2012", "-o", output, *sources],
+    folders = [f"-I{folder}" for folder in include]
+    result = subprocess.run(["iverilog", "-g2012", *folders, "-o", output, *sources],
                             capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(output):
         raise SimulationError(f"iverilog failed:\n{result.stdout}{result.stderr}")

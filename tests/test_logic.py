@@ -21,53 +21,83 @@ def read_case(name):
 # LOGIC_TB RUNS
 
 def test_run_result_and_failures():
-    result, failures = logic_tb.read_run(read_case("logic_tb_run.txt"), 1.0)
+    result, failures = logic_tb.read_run(read_case("logic_tb_run.txt"))
+    assert result["done"] == 1
     assert result["rcode"] == 7 and result["ccode"] == 5
     assert result["measurements"] == 8
-    assert result["tuned_rc"] == pytest.approx(1.002)
     assert result["failures"] == 1
-    assert failures == ["FAIL 1900000 ns: wrong code order: measurement 3 at rcode 7 ccode 4, expected 6 4"]
-
-
-def test_run_for_another_rc_fails():
-    with pytest.raises(icarus.SimulationError):
-        logic_tb.read_run(read_case("logic_tb_run.txt"), 0.8)
+    assert failures == ["FAIL 1900 ns: wrong code order: measurement 3 at rcode 7 ccode 4, expected 6 4"]
 
 
 def test_run_without_result_or_with_two_fails():
     text = read_case("logic_tb_run.txt")
     result = [line for line in text.splitlines() if line.startswith("result:")][0]
     with pytest.raises(icarus.SimulationError):
-        logic_tb.read_run(text.replace(result, ""), 1.0)
+        logic_tb.read_run(text.replace(result, ""))
     with pytest.raises(icarus.SimulationError):
-        logic_tb.read_run(text + result + "\n", 1.0)
+        logic_tb.read_run(text + result + "\n")
     with pytest.raises(icarus.SimulationError):
-        logic_tb.read_run(text.replace("tuned_rc 1.00200", "tuned_rc l.00200"), 1.0)
+        logic_tb.read_run(text.replace("ccode 5", "ccode S"))
+    with pytest.raises(icarus.SimulationError):
+        logic_tb.read_run(text.replace("done 1", "done x"))
 
 
 def test_counted_failures_must_be_printed():
     text = read_case("logic_tb_run.txt")
     without = "\n".join(line for line in text.splitlines() if not line.startswith("FAIL"))
     with pytest.raises(icarus.SimulationError):
-        logic_tb.read_run(without, 1.0)
+        logic_tb.read_run(without)
 
 
-def summary_runs(tuned_values, failures=(0, 0)):
-    return [((1.0, 0.0, 0.0, 0.0, 0.0),
-             {"tuned_rc": tuned, "failures": count, "measurements": 5})
+def test_tuned_rc_from_the_bank_values():
+    table = logic_tb.read_params(read_case("logic_tb_params.txt"))
+    # 200 kOhm times 3.2 pF on a die at 1.0 against 4 Ts = 640 ns
+    assert logic_tb.tuned_rc(table, 7, 5, 1.0) == pytest.approx(1.0)
+    assert logic_tb.tuned_rc(table, 0, 0, 1.2) == pytest.approx(150e3 * 3.0e-12 * 1.2 / 640e-9)
+    with pytest.raises(icarus.SimulationError):
+        logic_tb.tuned_rc(table, 3, 5, 1.0)
+
+
+def test_rc_outside_tolerance_is_a_failure():
+    table = logic_tb.read_params(read_case("logic_tb_params.txt"))
+    result = {"done": 1, "rcode": 7, "ccode": 5, "measurements": 8, "failures": 0}
+    judged, failures = logic_tb.judge(table, result, 1.0)
+    assert judged["failures"] == 0 and not failures
+    judged, failures = logic_tb.judge(table, result, 1.031)
+    assert judged["failures"] == 1 and len(failures) == 1
+    judged, failures = logic_tb.judge(table, result, 0.969)
+    assert judged["failures"] == 1 and len(failures) == 1
+    judged, failures = logic_tb.judge(table, dict(result, done=0), 1.2)
+    assert "tuned_rc" not in judged and not failures
+
+
+def test_garbled_or_incomplete_parameters_fail():
+    text = read_case("logic_tb_params.txt")
+    with pytest.raises(icarus.SimulationError):
+        logic_tb.read_params(text.replace("r1_7 = 200000", "r1_7 200000"))
+    with pytest.raises(icarus.SimulationError):
+        logic_tb.read_params(text.replace("r1_7 = 200000", "r1_7 = 2OOOOO"))
+    table = logic_tb.read_params(text.replace("ts = 1.6e-07\n", ""))
+    with pytest.raises(icarus.SimulationError):
+        logic_tb.tuned_rc(table, 7, 5, 1.0)
+
+
+def summary(tuned_values, failures=(0, 0)):
+    return [{"tuned_rc": tuned, "failures": count, "measurements": 5}
             for tuned, count in zip(tuned_values, failures)]
 
 
 def test_worst_rc_error_in_both_orders():
     for values in ([0.98, 1.025], [1.025, 0.98]):
-        figures = logic_tb.summarize(summary_runs(values))
-        assert figures["worst_rc_error_pct"] == pytest.approx(2.5)
+        assert logic_tb.summarize(summary(values))["worst_rc_error_pct"] == pytest.approx(2.5)
     for values in ([0.97, 1.01], [1.01, 0.97]):
-        assert logic_tb.summarize(summary_runs(values))["worst_rc_error_pct"] == pytest.approx(3.0)
+        assert logic_tb.summarize(summary(values))["worst_rc_error_pct"] == pytest.approx(3.0)
 
 
 def test_failures_add_up_and_unfinished_runs_are_left_out_of_the_worst():
-    figures = logic_tb.summarize(summary_runs([0.0, 0.99], failures=(1, 2)))
+    results = summary([1.0, 0.99], failures=(1, 2))
+    del results[0]["tuned_rc"]
+    figures = logic_tb.summarize(results)
     assert figures["failures"] == 3
     assert figures["runs"] == 2
     assert figures["worst_rc_error_pct"] == pytest.approx(1.0)
@@ -79,11 +109,18 @@ def test_no_runs_fails():
 
 
 def test_grid_covers_the_spread_and_every_offset_sign():
-    points = logic_tb.grid()
+    points = logic_tb.grid(0.001)
     rc_values = sorted({point[0] for point in points})
     assert rc_values[0] <= 0.80 and rc_values[-1] >= 1.20
-    signs = {(point[1] > 0, point[2] > 0) for point in points if point[1] and point[2]}
+    signs = {(point[1] > 0, point[2] > 0) for point in points}
     assert signs == {(True, True), (True, False), (False, True), (False, False)}
+    assert all(abs(point[1]) == pytest.approx(0.003) for point in points)
+
+
+def test_die_spread_is_shared_by_r_and_c():
+    args = logic_tb.plusargs("p", 1, 0.81, 0.003, -0.003, 0.0, 0.0)
+    assert "+r_scale=0.9" in args and "+c_scale=0.9" in args
+    assert "+offset_fast=0.003" in args and "+offset_slow=-0.003" in args
 
 
 # LOGIC_RESET
