@@ -23,10 +23,12 @@ module rcsearch (
     // decisions that an offset turned.
     localparam logic [3:0] COARSE_CCODE = 4'd4;
     localparam logic [3:0] FIRST_TRIAL = 4'b1000;
+    localparam logic [3:0] RESET_RCODE = 4'd7;      // 0.994 RC with COARSE_CCODE, before any search
 
     typedef enum logic [1:0] {IDLE, WAIT_LOW, WAIT_HIGH} state_t;
 
     state_t state;
+    logic start_last;
     logic fine;                 // ccode under search
     logic [1:0] bit_index;      // code bit under trial
     logic in_window;
@@ -45,23 +47,26 @@ module rcsearch (
     end
 
     // SEARCH
-    // Everything runs on the falling edge, as detseq does. meas_start is held
-    // until meas_done is seen low, so a start that lands while detseq is still
-    // leaving its last measurement is not lost.
+    // Everything runs on the falling edge, as detseq does. A search begins on
+    // a rising edge of start, so a start held high does not tune again and
+    // again. meas_start is held until meas_done is seen low, so a start that
+    // lands while detseq is still leaving its last measurement is not lost.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
+            start_last <= 1'b0;
             fine <= 1'b0;
             bit_index <= 2'd3;
-            rcode <= FIRST_TRIAL;
+            rcode <= RESET_RCODE;
             ccode <= COARSE_CCODE;
             meas_start <= 1'b0;
             busy <= 1'b0;
             done <= 1'b0;
         end else begin
+            start_last <= start;
             case (state)
                 IDLE: begin
-                    if (start) begin
+                    if (start && !start_last) begin
                         state <= WAIT_LOW;
                         fine <= 1'b0;
                         bit_index <= 2'd3;
