@@ -965,3 +965,18 @@ a 90-minute limit. With it, ``make core`` in the work tree of c1e6400
 read 55.66, 57.08 and 50.17 degrees at typical, slow and fast, and ended in
 SIGNOFF OPEN. A faster operating point (a nodeset from the schematic's) is still
 to be tried.
+
+Tuning logic
+------------
+
+* logic_tb reported an unknown output and two detector phases at once on every
+  cycle after reset, while every output was 0 or 1. Icarus 13 returns wrong
+  values for ``$countones`` and ``$isunknown`` of a concatenation
+  (``$countones`` of three zero bits read 5 in one small test program and 1 in
+  another). The bench now applies both checks to declared vectors, and
+  logic_reset uses the reduction XOR.
+* A run of the real-number model in logic_tb takes about 2 CPU-seconds (32
+  integration steps a period, about 2,000 periods for eight measurements), so the
+  first grid of 85 runs would have taken about 3 CPU-minutes against the bench's
+  one minute. The grid is now five die spreads (0.80 to 1.20) with 3 sigma
+  comparator offsets of each sign, 20 runs in about 40 CPU-seconds.
