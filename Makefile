@@ -100,4 +100,10 @@ build/rtl/rctune.vvp: rtl/detseq.sv rtl/rcsearch.sv
 
 build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -o $@ $^
+
+# TUNING LOGIC FLOW
+# The stock OpenROAD flow on rctune, into build/logic_flow (also the bench logic_flow).
+.PHONY: flow
+flow:
+	$(PYTHON) flow/logic_flow.py
