@@ -99,11 +99,13 @@ module logic_tb;
     end
 
     // CODES HELD
-    logic [7:0] held_codes;
+    logic [7:0] codes, held_codes;
+    assign codes = {rcode, ccode};
+
     always @(posedge clk) begin
-        if (rst_n && det_en && {rcode, ccode} !== held_codes)
-            fail($sformatf("codes changed during a measurement (%h to %h)", held_codes, {rcode, ccode}));
-        held_codes <= {rcode, ccode};
+        if (rst_n && det_en && codes !== held_codes)
+            fail($sformatf("codes changed during a measurement (%h to %h)", held_codes, codes));
+        held_codes <= codes;
     end
 
     // DETECTOR SEQUENCE
@@ -196,6 +198,8 @@ module logic_tb;
     end
 
     // RUN
+    logic [7:0] final_codes;
+
     // The tuned RC is judged by the script that runs the bench, from the
     // codes printed last and the bank values of the parameter file.
     initial begin
@@ -226,9 +230,10 @@ module logic_tb;
                                rcode, ccode, expect_r, expect_c));
 
             // The codes must hold once the search is done.
+            final_codes = codes;
             repeat (20) @(posedge clk);
-            if (!done || rcode !== expect_r || ccode !== expect_c || det_en)
-                fail("codes or done moved after the search ended");
+            if (!done || codes !== final_codes || det_en)
+                fail("codes, done or det_en moved after the search ended");
         end
 
         $display("result: done %b rcode %0d ccode %0d measurements %0d failures %0d",
