@@ -17,9 +17,12 @@ RC_TOLERANCE = 0.03
 TS_OVER_TAU1 = 0.25
 
 # GRID
-# A model run takes about 2.4 CPU-seconds, so the grid holds 20 runs.
+# A model run takes about 1.5 to 2.4 CPU-seconds, so the grid holds 22 runs.
+# The last two cross the window with offsets far beyond 3 sigma, so that both
+# comparators flag at once near the target.
 RC_VALUES = [0.80, 0.90, 1.00, 1.10, 1.20]
 OFFSET_SIGNS = list(itertools.product((1, -1), repeat=2))
+CROSSED = [(0.81, 8, 8), (1.00, 8, 8)]
 START_STATES = [(0.01, 0.0), (-0.12, 0.05), (0.2, -0.1)]
 
 RESULT = re.compile(
@@ -59,10 +62,10 @@ def tuned_rc(table, rcode, ccode, rc_spread):
 
 
 def grid(sigma_v):
-    """Every die spread with 3 sigma offsets of every sign, start states in turn."""
-    points = itertools.product(RC_VALUES, OFFSET_SIGNS)
-    return [(rc, 3 * sigma_v * fast, 3 * sigma_v * slow, *START_STATES[k % len(START_STATES)])
-            for k, (rc, (fast, slow)) in enumerate(points)]
+    """Every die spread with 3 sigma offsets of every sign, then the crossed windows; start states in turn."""
+    points = [(rc, 3 * fast, 3 * slow) for rc, (fast, slow) in itertools.product(RC_VALUES, OFFSET_SIGNS)]
+    return [(rc, sigma_v * fast, sigma_v * slow, *START_STATES[k % len(START_STATES)])
+            for k, (rc, fast, slow) in enumerate(points + CROSSED)]
 
 
 def plusargs(params, seed, rc, offset_fast, offset_slow, x1, x2):

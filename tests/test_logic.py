@@ -112,9 +112,11 @@ def test_grid_covers_the_spread_and_every_offset_sign():
     points = logic_tb.grid(0.001)
     rc_values = sorted({point[0] for point in points})
     assert rc_values[0] <= 0.80 and rc_values[-1] >= 1.20
-    signs = {(point[1] > 0, point[2] > 0) for point in points}
+    three_sigma = [point for point in points if abs(point[1]) == pytest.approx(0.003)]
+    signs = {(point[1] > 0, point[2] > 0) for point in three_sigma}
     assert signs == {(True, True), (True, False), (False, True), (False, False)}
-    assert all(abs(point[1]) == pytest.approx(0.003) for point in points)
+    assert len(three_sigma) == 4 * len(logic_tb.RC_VALUES)
+    assert all(abs(point[2]) == pytest.approx(abs(point[1])) for point in points)
 
 
 def test_die_spread_is_shared_by_r_and_c():
