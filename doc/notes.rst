@@ -979,4 +979,5 @@ Tuning logic
   integration steps a period, about 2,000 periods for eight measurements), so the
   first grid of 85 runs would have taken about 3 CPU-minutes against the bench's
   one minute. The grid is now five die spreads (0.80 to 1.20) with 3 sigma
-  comparator offsets of each sign, 20 runs in about 40 CPU-seconds.
+  comparator offsets of each sign and two runs with the window crossed, 22 runs
+  in about 37 CPU-seconds.

@@ -18,7 +18,8 @@ set_load 0.010 [all_outputs]
 # Every register takes the falling edge. bs leaves the loop's latch after the
 # rising edge, once the comparator has decided, and is sampled at the next
 # falling edge. The detector comparators fire with cmp_clk, which leaves this
-# block on a falling edge, and are read one period later.
+# block on a falling edge, and are read one period later. rst_n and start are
+# taken as driven by logic on the same clock's falling edge.
 set logic_inputs [get_ports {rst_n start cmp_fast cmp_slow}]
 set_input_delay -clock clk -clock_fall -max [expr {0.2 * $period}] $logic_inputs
 set_input_delay -clock clk -clock_fall -min 2.0 $logic_inputs

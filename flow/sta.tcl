@@ -3,6 +3,7 @@ read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
 read_db $::env(FINAL_ODB)
 
+# The flow extracts one set of parasitics, which both corners use.
 set ::clock_tree_built 1
 read_sdc $::env(RCTUNE_SDC)
 read_spef $::env(FINAL_SPEF)
