@@ -9,8 +9,6 @@ from .figures import emit, record_path
 
 BENCH = os.path.join(icarus.ROOT, "benches", "logic_tb.sv")
 MODEL_DIR = os.path.join(icarus.ROOT, "model")
-MODEL = [os.path.join(MODEL_DIR, name) for name in
-         ("mekrctune_model.sv", "integrator.sv", "banks.sv", "quantizer.sv", "detector.sv")]
 PARAMS = os.path.join(MODEL_DIR, "nominal.params")
 
 RC_TOLERANCE = 0.03
@@ -29,6 +27,14 @@ RESULT = re.compile(
     r"^result: done (?P<done>\S+) rcode (?P<rcode>\S+) ccode (?P<ccode>\S+) "
     r"measurements (?P<measurements>\S+) failures (?P<failures>\S+)$")
 PARAM_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def model_sources(folder):
+    """The model's modules: every .sv file in its folder but its own benches (tb_*)."""
+    names = sorted(name for name in os.listdir(folder) if name.endswith(".sv") and not name.startswith("tb_"))
+    if "mekrctune_model.sv" not in names:
+        raise icarus.SimulationError(f"{folder}: no mekrctune_model.sv")
+    return [os.path.join(folder, name) for name in names]
 
 
 def read_params(text):
@@ -121,7 +127,8 @@ def main():
         with open(PARAMS) as handle:
             table = read_params(handle.read())
         sigma_v = parameter(table, "dcomp_sigma_mv") * 1e-3
-        icarus.compile_bench([BENCH, *icarus.RTL, *MODEL], vvp, include=[MODEL_DIR])
+        model = model_sources(MODEL_DIR)
+        icarus.compile_bench([BENCH, *icarus.RTL, *model], vvp, include=[MODEL_DIR])
         for seed, point in enumerate(grid(sigma_v), start=1):
             text = icarus.run_bench(vvp, plusargs(PARAMS, seed, *point))
             result, failures = read_run(text)

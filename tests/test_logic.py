@@ -82,6 +82,16 @@ def test_garbled_or_incomplete_parameters_fail():
         logic_tb.tuned_rc(table, 7, 5, 1.0)
 
 
+def test_model_sources_leave_out_its_benches(tmp_path):
+    for name in ("mekrctune_model.sv", "banks.sv", "tb_tune.sv", "params.svh", "tune.py"):
+        (tmp_path / name).write_text("")
+    names = [os.path.basename(path) for path in logic_tb.model_sources(str(tmp_path))]
+    assert names == ["banks.sv", "mekrctune_model.sv"]
+    (tmp_path / "mekrctune_model.sv").unlink()
+    with pytest.raises(icarus.SimulationError):
+        logic_tb.model_sources(str(tmp_path))
+
+
 def summary(tuned_values, failures=(0, 0)):
     return [{"tuned_rc": tuned, "failures": count, "measurements": 5}
             for tuned, count in zip(tuned_values, failures)]
