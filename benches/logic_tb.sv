@@ -205,10 +205,12 @@ module logic_tb;
     initial begin
         repeat (4) @(posedge clk);
         rst_n = 1'b1;
+        // start is a one-period pulse, or with +hold_start held high to the
+        // end of the run, which must not start a second search.
         repeat (4) @(posedge clk);
         start = 1'b1;
         @(posedge clk);
-        start = 1'b0;
+        start = $test$plusargs("hold_start");
 
         fork
             begin

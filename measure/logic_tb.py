@@ -75,11 +75,14 @@ def grid(sigma_v):
 
 
 def plusargs(params, seed, rc, offset_fast, offset_slow, x1, x2):
-    # The die spread is shared by R and C.
+    """The die spread is shared by R and C; every other run holds start high."""
     scale = math.sqrt(rc)
-    return [f"+params={params}", f"+r_scale={scale!r}", f"+c_scale={scale!r}",
+    args = [f"+params={params}", f"+r_scale={scale!r}", f"+c_scale={scale!r}",
             f"+offset_fast={offset_fast!r}", f"+offset_slow={offset_slow!r}",
             f"+x1_init={x1!r}", f"+x2_init={x2!r}", f"+seed={seed}"]
+    if seed % 2 == 0:
+        args.append("+hold_start")
+    return args
 
 
 def read_run(text):

@@ -133,6 +133,8 @@ def test_die_spread_is_shared_by_r_and_c():
     args = logic_tb.plusargs("p", 1, 0.81, 0.003, -0.003, 0.0, 0.0)
     assert "+r_scale=0.9" in args and "+c_scale=0.9" in args
     assert "+offset_fast=0.003" in args and "+offset_slow=-0.003" in args
+    assert "+hold_start" not in args
+    assert "+hold_start" in logic_tb.plusargs("p", 2, 0.81, 0.003, -0.003, 0.0, 0.0)
 
 
 # LOGIC_RESET
