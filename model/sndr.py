@@ -1,0 +1,107 @@
+"""Peak SNDR of the model after tuning from the worst start, with the thermal noise estimated from .noise."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import params as block_params
+from model import spectrum
+from model import tune
+
+ROOT = Path(__file__).resolve().parent.parent
+FS = 1.0 / 162.76e-9
+BAND = 24e3
+COUNT = 32768               # record, 187.5 Hz bins, 131 bins in the band
+SETTLE = 512                # cycles dropped at the start
+AMPLITUDES = [0.5, 0.7, 0.8, 0.9]       # of the 1.0 V differential full scale
+TONE = 3e3
+
+
+def run_tone(vvp, params_path, scale, codes, amplitude, folder):
+    bin_ = spectrum.coherent_bin(TONE, FS, COUNT)
+    record = Path(folder) / f"record_{amplitude:.2f}.txt"
+    run = subprocess.run(
+        ["vvp", "-n", str(vvp), f"+params={params_path}", f"+r_scale={scale:.9f}", f"+c_scale={scale:.9f}",
+         f"+rcode={codes[0]}", f"+ccode={codes[1]}", f"+amplitude={amplitude}",
+         f"+frequency={bin_ * FS / COUNT:.9f}", f"+cycles={COUNT + SETTLE + 4}", f"+record={record}", "+seed=11"],
+        capture_output=True, text=True)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise RuntimeError(f"vvp failed: {run.stdout[-2000:]}{run.stderr}")
+    data = np.loadtxt(record)
+    if data.ndim != 2 or data.shape[0] < COUNT + SETTLE:
+        raise RuntimeError(f"{record} is short")
+    bits = 2.0 * data[SETTLE:SETTLE + COUNT, 2] - 1.0
+    swing = np.abs(data[SETTLE:, :2]).max(axis=0)
+    return spectrum.sndr_db(bits, FS, BAND, bin_), swing
+
+
+def worst_start(table, vvp, params_path):
+    """The start of the 16 tunings whose final RC is furthest from nominal, with its codes."""
+    sigma = table["dcomp_sigma_mv"] * 1e-3
+    rc_start = table[f"r1_{tune.START_CODES[0]}"] * table[f"c1_{tune.START_CODES[1]}"]
+    found = []
+    for start in tune.STARTS:
+        for sign_fast in (1, -1):
+            for sign_slow in (1, -1):
+                scale = math.sqrt(start * tune.TAU1 / rc_start)
+                run = subprocess.run(
+                    ["vvp", "-n", str(vvp), f"+params={params_path}", f"+r_scale={scale:.9f}", f"+c_scale={scale:.9f}",
+                     f"+offset_fast={3 * sign_fast * sigma:.6g}", f"+offset_slow={3 * sign_slow * sigma:.6g}", "+seed=7"],
+                    capture_output=True, text=True)
+                if run.returncode != 0:
+                    raise RuntimeError(f"vvp failed: {run.stderr}")
+                _, codes = tune.parse_run(run.stdout)
+                rc = table[f"r1_{codes[0]}"] * table[f"c1_{codes[1]}"] * scale * scale
+                found.append((abs(tune.rc_error_pct(rc)), start, scale, codes))
+    return max(found)
+
+
+def measure(params_path, rtl, folder):
+    table = block_params.read(params_path)
+    tune_vvp = Path(folder) / "tune.vvp"
+    tune.compile_bench("tb_tune.sv", rtl, tune_vvp)
+    error, start, scale, codes = worst_start(table, tune_vvp, params_path)
+    print(f"worst start {start:.2f}: codes {codes[0]},{codes[1]}, RC error {error:.2f} %")
+
+    sndr_vvp = Path(folder) / "sndr.vvp"
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(sndr_vvp), str(ROOT / "model" / "tb_sndr.sv")]
+    command += [str(ROOT / "model" / name) for name in tune.MODEL]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {result.stdout}{result.stderr}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda a: run_tone(sndr_vvp, params_path, scale, codes, a, folder), AMPLITUDES))
+    for amplitude, (sndr, swing) in zip(AMPLITUDES, results):
+        print(f"amplitude {amplitude:.2f} FS: SNDR {sndr:.2f} dB, x1 peak {swing[0]:.3f} V, x2 peak {swing[1]:.3f} V")
+    return max(sndr for sndr, _ in results)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", help="parameter file; by default the block simulations write one")
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder with rctune.sv and what it instantiates")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sndr"))
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        params_path = args.params
+        if params_path is None:
+            params_path = folder / "model.params"
+            if block_params.main_simulate(params_path) != 0:
+                return 1
+        peak = measure(params_path, args.rtl, folder)
+    except (RuntimeError, KeyError, ValueError, OSError) as problem:
+        print(f"sndr: {problem}", file=sys.stderr)
+        return 1
+    print(f"peak_sndr_db = {peak:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
