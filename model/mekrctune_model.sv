@@ -44,6 +44,7 @@ module mekrctune_model
     real t_last = 0.0;              // s, time up to which the states are advanced
     real dac_time = -1.0;           // s, pending DAC edge, negative if none
     real vin_held = 0.0;
+    logic started = 1'b0;
 
     // SETUP
     initial begin
@@ -130,6 +131,8 @@ module mekrctune_model
     task automatic catch_up;
         real now, h, u;
         now = $realtime * 1e-9;
+        if (!started) vin_held = vin;
+        started = 1'b1;
         h = now - t_last;
         if (h <= 0.0) return;
         u = vin_held;

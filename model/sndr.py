@@ -19,7 +19,7 @@ FS = 1.0 / 162.76e-9
 BAND = 24e3
 COUNT = 32768               # record, 187.5 Hz bins, 131 bins in the band
 SETTLE = 512                # cycles dropped at the start
-AMPLITUDES = [0.5, 0.7, 0.8, 0.9]       # of the 1.0 V differential full scale
+AMPLITUDES = [0.6, 0.75, 0.9]       # of the 1.0 V differential full scale
 TONE = 3e3
 
 
@@ -44,7 +44,7 @@ def run_tone(vvp, params_path, scale, codes, amplitude, folder):
 def worst_start(table, vvp, params_path):
     """The start of the 16 tunings whose final RC is furthest from nominal, with its codes."""
     sigma = table["dcomp_sigma_mv"] * 1e-3
-    rc_start = table[f"r1_{tune.START_CODES[0]}"] * table[f"c1_{tune.START_CODES[1]}"]
+    rc_start = tune.start_rc(table, vvp, params_path)
     found = []
     for start in tune.STARTS:
         for sign_fast in (1, -1):
@@ -60,6 +60,41 @@ def worst_start(table, vvp, params_path):
                 rc = table[f"r1_{codes[0]}"] * table[f"c1_{codes[1]}"] * scale * scale
                 found.append((abs(tune.rc_error_pct(rc)), start, scale, codes))
     return max(found)
+
+
+def map_error_pct(table, params_path, codes, folder, samples=8):
+    """Open-loop pulse response of the model against the impulse-invariant mapping of the same loop."""
+    from model import mapping
+
+    rcode, ccode = codes
+    lag = table["ota1_lag_code0_ns"] + rcode / 15 * (table["ota1_lag_code15_ns"] - table["ota1_lag_code0_ns"])
+    coefficients = {
+        "ts_tau1": table["int1_gain"] * table["ts"] / (table[f"r1_{rcode}"] * table[f"c1_{ccode}"]),
+        "ts_tau2": table["ts"] / (table[f"r2_{rcode}"] * table[f"c2_{ccode}"]),
+        "k1": 0.2,
+        "k2": 0.8,
+        "delay": (table["quant_delay_ns"] + lag) * 1e-9 / table["ts"],
+    }
+    path = Path(folder) / "coefficients.txt"
+    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in coefficients.items()))
+    ideal = mapping.pulse_response(mapping.read_coefficients(path), samples)
+
+    vvp = Path(folder) / "pulse.vvp"
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(vvp), str(ROOT / "model" / "tb_pulse.sv")]
+    command += [str(ROOT / "model" / name) for name in tune.MODEL]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {result.stdout}{result.stderr}")
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+params={params_path}", f"+rcode={rcode}", f"+ccode={ccode}",
+                          f"+samples={samples}", f"+vref={table['vref']}", "+noise=0"], capture_output=True, text=True)
+    found = [line.split() for line in run.stdout.splitlines() if line.startswith("sample ")]
+    if run.returncode != 0 or len(found) != samples:
+        raise RuntimeError(f"pulse run failed: {run.stdout[-1000:]}{run.stderr}")
+    # The DAC steps by 2 vref for one period, and the integrators invert.
+    model = [-float(words[2]) / (2 * table["vref"]) for words in found]
+    print("pulse response, model:   " + " ".join(f"{value:.5f}" for value in model))
+    print("pulse response, mapping: " + " ".join(f"{value:.5f}" for value in ideal))
+    return 100 * max(abs(a - b) for a, b in zip(model, ideal)) / max(abs(value) for value in ideal)
 
 
 def measure(params_path, rtl, folder):
@@ -79,6 +114,7 @@ def measure(params_path, rtl, folder):
         results = list(pool.map(lambda a: run_tone(sndr_vvp, params_path, scale, codes, a, folder), AMPLITUDES))
     for amplitude, (sndr, swing) in zip(AMPLITUDES, results):
         print(f"amplitude {amplitude:.2f} FS: SNDR {sndr:.2f} dB, x1 peak {swing[0]:.3f} V, x2 peak {swing[1]:.3f} V")
+    print(f"map_error_pct = {map_error_pct(table, params_path, codes, folder):.3f}")
     return max(sndr for sndr, _ in results)
 
 
@@ -96,7 +132,7 @@ def main():
             if block_params.main_simulate(params_path) != 0:
                 return 1
         peak = measure(params_path, args.rtl, folder)
-    except (RuntimeError, KeyError, ValueError, OSError) as problem:
+    except (RuntimeError, KeyError, ValueError, OSError, ImportError) as problem:
         print(f"sndr: {problem}", file=sys.stderr)
         return 1
     print(f"peak_sndr_db = {peak:.2f}")

@@ -33,6 +33,7 @@ module tb_tune;
     always @(posedge cmp_clk) #1 $display("decision fast %0b slow %0b at codes %0d %0d", fast, slow, rcode, ccode);
 
     initial begin
+        void'($value$plusargs("limit=%d", limit));
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
         repeat (2) @(negedge clk);

@@ -14,7 +14,6 @@ from model import params as block_params
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ["mekrctune_model.sv", "integrator.sv", "banks.sv", "quantizer.sv", "detector.sv"]
 STARTS = [0.80, 0.90, 1.10, 1.20]
-START_CODES = (8, 8)        # midpoint of both banks, where the search begins
 TAU1 = 4 * 162.76e-9        # Ts / tau1 = 1/4
 
 
@@ -48,16 +47,31 @@ def parse_run(text):
     return codes, (int(final.group(1)), int(final.group(2)))
 
 
+def start_codes(vvp, params_path):
+    """The codes the search holds after reset, where each start's RC is set."""
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+params={params_path}", "+limit=1", "+noise=0"],
+                         capture_output=True, text=True)
+    found = re.search(r"^codes (\d+) (\d+)$", run.stdout, re.M)
+    if run.returncode != 0 or not found:
+        raise RuntimeError(f"no codes after reset: {run.stdout[-1000:]}{run.stderr}")
+    return int(found.group(1)), int(found.group(2))
+
+
+def start_rc(table, vvp, params_path):
+    rcode, ccode = start_codes(vvp, params_path)
+    return table[f"r1_{rcode}"] * table[f"c1_{ccode}"]
+
+
 def tune(params_path, rtl, folder):
     table = block_params.read(params_path)
     sigma = table["dcomp_sigma_mv"] * 1e-3
     vvp = Path(folder) / "tune.vvp"
     compile_bench("tb_tune.sv", rtl, vvp)
-    rc_start = table[f"r1_{START_CODES[0]}"] * table[f"c1_{START_CODES[1]}"]
+    rc_start = start_rc(table, vvp, params_path)
 
     errors = []
     for start, sign_fast, sign_slow in itertools.product(STARTS, (1, -1), (1, -1)):
-        # The die's spread is shared by R and C, so that RC at the start codes is start times nominal.
+        # The die's spread is shared by R and C, so that RC at the reset codes is start times nominal.
         scale = math.sqrt(start * TAU1 / rc_start)
         run = subprocess.run(
             ["vvp", "-n", str(vvp), f"+params={params_path}", f"+r_scale={scale:.9f}", f"+c_scale={scale:.9f}",

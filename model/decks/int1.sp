@@ -75,7 +75,7 @@ echo "noise_in_rms = $&vin_rms"
 
 * GATED INCREMENT: the DAC is held high from 20 ns + ts on; x1 is read
 * 100 ns and 100 ns + ts after that edge, once OTA1's lag has passed.
-tran 0.1n 700n
+tran 0.2n 480n
 let x1 = v(x1p) - v(x1n)
 let ta = 120n + tsv
 let tb = 120n + 2 * tsv

@@ -1,0 +1,79 @@
+# Real-number model
+
+`mekrctune_model` is the modulator and its tuning detector in real-number SystemVerilog
+for Icarus (`iverilog -g2012 -I model`). Every block is a module of its own, and the
+top advances the continuous-time states at 32 steps a clock period. A step that holds
+the DAC edge is split at that edge, so the loop delay is not rounded to a step.
+
+| file | block |
+|---|---|
+| `mekrctune_model.sv` | top level, loop equations, time steps, thermal noise, record |
+| `integrator.sv` | active-RC integrator: leak of the OTA's DC gain, its lag, its output range |
+| `banks.sv` | R and C of every code, from the parameter file, times the die's spread |
+| `quantizer.sv` | summer (x2 four times x1), comparator offset, latch with `dac_hold`, NRZ DAC on vref |
+| `detector.sv` | one-period difference at falling edges, refdiv references, squarer law, gated averagers, two comparators |
+| `params.svh` | parameter file reader; a missing or garbled line stops the run with `$fatal` |
+
+## Equations
+
+With u the input and vdac = ±vref the DAC level,
+
+- dv1/dt = g·(u − vdac)/(R1·C1) − v1/τleak1 and dx1/dt = (v1 − x1)/τlag1, where g is
+  the gated-increment ratio of the transistor int1 and τleak1 = A0·R1·C1/2.86;
+- dv2/dt = x1/(R2·C2) − v2/τleak2 and dx2/dt = (v2 − x2)/τlag2, with x2 clipped at
+  OTA2's range;
+- y = (x1 + 4·x2)/5, and bs = y > offset at the rising edge unless `dac_hold`; the DAC
+  follows the back-end delay later.
+
+τlag1 is interpolated in rcode between the lags that ota1_loop reads at rcode 0 and 15.
+τlag2 is the noise gain of int2 (1.57) over 2π·GBW of OTA2. The detector squares
+the difference of x1 between falling edges (the signal phase), or twice a refdiv tap
+pair (the reference phases), and each gated period moves the averagers of its phase
+by the share of the averager capacitors.
+
+## Plusargs
+
+| plusarg | meaning |
+|---|---|
+| `+params=FILE` | parameter file, "name = value" lines (required) |
+| `+r_scale=X`, `+c_scale=X` | die spread of every R and every C against the corner's banks (1.0) |
+| `+offset_fast=V`, `+offset_slow=V` | input offsets of the detector's two comparators (0) |
+| `+x1_init=V`, `+x2_init=V` | start state, differential (0) |
+| `+seed=N` | seed of the thermal noise (1) |
+| `+noise=X` | scale of the thermal noise, 0 turns it off (1) |
+| `+record=FILE` | one line a clock period at the falling edge: x1 x2 bs |
+
+## Parameter file
+
+`python3 -m model.params FILE` runs the block simulations at the corner that
+`signoff` sets ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) and writes FILE.
+`python3 -m model.params --nominal model/nominal.params` writes the design values of
+the plan, which are not a simulation.
+
+| parameters | source |
+|---|---|
+| `r1_K`, `r2_K`, `c1_K`, `c2_K` for K = 0 to 15 | `model/decks/banks.sp`, DC resistance and C at 1.536 MHz of every code |
+| `avg_share` | averager capacitor from the same deck, against its equal hold capacitor and 5 fF |
+| `alpha_hi`, `alpha_lo`, `squarer_in_K`, `squarer_out_K` | `model/decks/detector.sp`, refdiv operating point and squarer DC sweep |
+| `int1_gain`, `x2_range`, `noise_nv_rthz` | `model/decks/int1.sp`: x1 increment over one period with the DAC held, against vref·Ts/(R·C) of the banks at codes 7 and 7; OTA2 driven hard; `.noise` of int1 and its input resistors, 20 Hz to 24 kHz (an estimate) |
+| `ota1_a0_db`, `ota1_gbw_mhz`, `ota1_lag_code0_ns`, `ota1_lag_code15_ns` | `benches/ota1_loop.sp` |
+| `ota2_a0_db`, `ota2_gbw_mhz` | `benches/ota2_loop.sp` |
+| `quant_delay_ns`, `quant_offset_mv` | `benches/quant.sp` |
+| `det_error_pct`, `dcomp_sigma_mv` | not simulated here: the det_ref figure recorded in the design notes for the corner, and the 1 mV budget of dcomp's offset sigma |
+| `ts`, `vref`, `noise_gain1`, `noise_gain2` | design values |
+
+The command benches keep only the named cell of $SIGNOFF_NETLIST and take the other
+leaves from `build/netlist` (`make netlists`), because a command bench receives the
+netlist of its own cell alone.
+
+## Benches
+
+- `tune` (`python3 -m model.tune`): 16 searches a corner, from RC at 0.80, 0.90, 1.10
+  and 1.20 of nominal at the codes the search holds after reset, with the detector comparators at ±3σ in every
+  sign combination. It prints each search's codes and final RC, and
+  `rc_error_pct`, the largest error of R1·C1 against 4·Ts.
+- `sndr` (`python3 -m model.sndr`): the same searches pick the start with the worst
+  final RC, and a 3 kHz sine at 0.6, 0.75 and 0.9 FS runs at its codes with thermal
+  noise, 32768 cycles after 512, Kaiser window (β = 16). It prints `peak_sndr_db` and
+  `map_error_pct`, the largest difference of the open-loop pulse response from the
+  impulse-invariant mapping of the same coefficients, in % of its peak.
