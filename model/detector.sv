@@ -15,6 +15,7 @@ module detector;
     real offset_slow;
     real law_in[$];         // squarer transfer, input V differential
     real law_out[$];        // squarer output V
+    real law_scale;         // averaged over DC response, from the window of the sampled path
 
     real x1_last;
     real difference;        // of the interval that ended at the last falling edge
@@ -33,6 +34,13 @@ module detector;
             law_in.push_back(get($sformatf("squarer_in_%0d", k)));
             law_out.push_back(get($sformatf("squarer_out_%0d", k)));
         end
+        // The DC law is scaled about its zero-input level, so that alpha_lo
+        // against alpha_hi gives the window that the transistor detector
+        // averages (det_ref), which holds its path gain and settling.
+        law_scale = 1.0;
+        law_scale = get("det_window_mv") * 1e-3
+                    / (squarer(alpha_lo * vref) - squarer(alpha_hi * vref));
+        if (!(law_scale > 0.0)) $fatal(1, "squarer window has the wrong sign");
         hold_hi = squarer(0.0);
         hold_lo = hold_hi;
         hold_sf = hold_hi;
@@ -40,7 +48,7 @@ module detector;
     endtask
 
     // SQUARER LAW, interpolated in the simulated table and held flat past its ends
-    function automatic real squarer(input real vin);
+    function automatic real dc_law(input real vin);
         int last;
         last = law_in.size() - 1;
         if (vin <= law_in[0]) return law_out[0];
@@ -50,6 +58,10 @@ module detector;
                 return law_out[k] + (law_out[k + 1] - law_out[k]) * (vin - law_in[k])
                        / (law_in[k + 1] - law_in[k]);
         return law_out[last];
+    endfunction
+
+    function automatic real squarer(input real vin);
+        return dc_law(0.0) + law_scale * (dc_law(vin) - dc_law(0.0));
     endfunction
 
     // SAMPLE at a falling edge. The reference phases toggle the sampled

@@ -156,22 +156,86 @@ def quant(folder, header, netlist):
     return {"quant_delay_ns": need(found, "delay_ns", "quant"), "quant_offset_mv": need(found, "offset_mv", "quant")}
 
 
-BENCHES = [ota1, int1, quant, ota2, banks, detector]
+def dcomp(folder, header, netlist):
+    """Offset sigma of dcomp from its threshold sensitivity to each pair and the kit's mismatch.
 
-# Not simulated here. The detector's signal error against its reference is
-# the det_ref figure recorded in the design notes (typical after the gated
-# tracking change, slow and fast with the earlier detector), because det_ref
-# takes over 40 CPU-minutes and its short form is not built. dcomp's offset
-# sigma is the 1 mV budget, which the 20-sample dcomp_os runs read 0.91 to
-# 1.00 mV.
-RECORDED = {
-    "typ": {"det_error_pct": 0.91, "dcomp_sigma_mv": 1.0},
-    "slow": {"det_error_pct": -1.54, "dcomp_sigma_mv": 1.0},
-    "fast": {"det_error_pct": 2.55, "dcomp_sigma_mv": 1.0},
-}
+    The threshold shift for a 1 mV gate shift on one device of each pair is
+    simulated, and each device's threshold sigma is the kit's delvto mismatch
+    over sqrt(W L m). Both devices of a pair count, with opposite signs. The
+    current-factor mismatch and the clocked devices are left out.
+    """
+    own = Path(netlist).read_text()
+    source = own if re.search(r"^\.subckt\s+dcomp\b", own, re.M | re.I) else \
+        (ROOT / "build" / "netlist" / "dcomp.spice").read_text()
+    body = re.search(r"^\.subckt\s+dcomp\b(.*?)^\.ends", source, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("dcomp: no subcircuit")
+    lines = body.group(1).splitlines()
+    probe = [".subckt dcomp_probe" + lines[0]]
+    sizes = {}
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].upper() in ("XM1", "XM3", "XM5"):
+            index = words[0][-1]
+            sizes[index] = {k: v for k, v in (w.split("=") for w in words[6:] if "=" in w)}
+            sizes[index]["model"] = words[5]
+            probe.append(f"Vsh{index} g{index} {words[2]} {{sh{index}}}")
+            words[2] = f"g{index}"
+            line = " ".join(words)
+        probe.append(line)
+    probe.append(".ends dcomp_probe")
+    if set(sizes) != {"1", "3", "5"}:
+        raise BenchError("dcomp: devices M1, M3 and M5 not found")
+    (folder / "dcomp_probe.spice").write_text("\n".join(probe) + "\n")
+
+    deck = (DECKS / "dcomp.sp").read_text().splitlines()
+    deck.insert(1, f".include {folder / 'dcomp_probe.spice'}")
+    (folder / "dcomp_deck.sp").write_text("\n".join(deck) + "\n")
+    text = run_deck("dcomp", folder / "dcomp_deck.sp", folder, header, netlist)
+    threshold = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "threshold":
+            threshold[int(float(words[1]))] = float(words[2])
+    if set(threshold) != {0, 1, 2, 3}:
+        raise BenchError("dcomp: thresholds missing")
+
+    mismatch = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+                / "sg13g2_moslv_mismatch.lib").read_text()
+    return {"dcomp_sigma_mv": offset_sigma_mv(threshold, sizes, mismatch)}
 
 
-def simulate(folder, header, netlist, corner, jobs=2):
+def offset_sigma_mv(threshold, sizes, mismatch):
+    """Root sum of squares over the three pairs of sensitivity times device sigma, both devices."""
+    variance = 0.0
+    for index, condition in (("1", 1), ("3", 2), ("5", 3)):
+        size = sizes[index]
+        kind = "nmos" if "nmos" in size["model"] else "pmos"
+        found = re.search(rf"sg13g2_lv_{kind}_delvto_mm\s*=\s*([0-9.eE+-]+)", mismatch)
+        if not found:
+            raise BenchError(f"dcomp: no delvto mismatch for {kind}")
+        area = float(size["w"].rstrip("u")) * float(size["l"].rstrip("u")) * float(size.get("m", "1"))
+        sigma_device = float(found.group(1)) / math.sqrt(area)
+        sensitivity = threshold[condition] - threshold[0]      # mV per 1 mV of gate shift
+        variance += 2 * (sensitivity * sigma_device * 1e3) ** 2
+    return math.sqrt(variance)
+
+
+def det_ref(folder, header, netlist):
+    from model import detref
+
+    detref.write(folder / "det_ref_short.sp")
+    found = figures(run_deck("det_ref_short", folder / "det_ref_short.sp", folder, header, netlist))
+    return {"det_error_pct": need(found, "avg_diff_pct", "det_ref_short"),
+            "det_window_mv": need(found, "window_mv", "det_ref_short"),
+            "det_step_mv": need(found, "step_mv", "det_ref_short")}
+
+
+BENCHES = [det_ref, ota1, int1, quant, ota2, banks, detector, dcomp]
+
+
+
+def simulate(folder, header, netlist, corner, jobs=1):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     params = {}
@@ -184,9 +248,6 @@ def simulate(folder, header, netlist, corner, jobs=2):
     params["int1_gain"] = params.pop("increment") / ideal
     for key in ("ts", "vref", "noise_gain1", "noise_gain2"):
         params[key] = DESIGN[key]
-    if corner not in RECORDED:
-        raise BenchError(f"no recorded detector figures for corner {corner}")
-    params.update(RECORDED[corner])
     return params
 
 
@@ -206,7 +267,7 @@ def nominal():
         "quant_delay_ns": 1.4, "quant_offset_mv": 0.0, "x2_range": 1.0,
         "noise_nv_rthz": 22e-6 / math.sqrt(24e3) * 1e9,
         "alpha_hi": 0.25 * 1.005, "alpha_lo": 0.25 * 0.995, "avg_share": 0.2,
-        "det_error_pct": 0.0, "dcomp_sigma_mv": 1.0,
+        "det_error_pct": 0.0, "det_window_mv": 6.0, "det_step_mv": 300.0, "dcomp_sigma_mv": 1.0,
     })
     points = [k * 0.02 - 0.4 for k in range(41)]
     params["squarer_points"] = len(points)

@@ -40,3 +40,27 @@ def test_reader_rejects_garbled_lines():
     with pytest.raises(ValueError):
         params.read(CASES / "model_garbled_number.params")
     assert "alpha_lo" not in params.read(CASES / "model_missing.params")
+
+
+MISMATCH = """.param sg13g2_lv_nmos_delvto_mm  = 0.004
+.param sg13g2_lv_pmos_delvto_mm  = 0.002
+"""
+
+
+def test_offset_sigma_known_answer():
+    # pair 1 at 4 mV um over 4 um2 (2 mV) with sensitivity 1, latch at 0.5 over 1 um2
+    # (4 mV x 0.5), pmos at 2 mV um over 4 um2 (1 mV) with sensitivity -1
+    sizes = {"1": {"model": "sg13_lv_nmos", "w": "2u", "l": "2u"},
+             "3": {"model": "sg13_lv_nmos", "w": "1u", "l": "1u"},
+             "5": {"model": "sg13_lv_pmos", "w": "1u", "l": "2u", "m": "2"}}
+    threshold = {0: 0.1, 1: 1.1, 2: 0.6, 3: -0.9}
+    expected = (2 * (2.0 ** 2 + 2.0 ** 2 + 1.0 ** 2)) ** 0.5
+    assert params.offset_sigma_mv(threshold, sizes, MISMATCH) == pytest.approx(expected, rel=1e-9)
+    swapped = {0: 0.1, 1: 0.6, 2: 1.1, 3: -0.9}
+    assert params.offset_sigma_mv(swapped, sizes, MISMATCH) != pytest.approx(expected, rel=1e-3)
+
+
+def test_offset_sigma_needs_the_kit_figure():
+    sizes = {k: {"model": "sg13_lv_nmos", "w": "1u", "l": "1u"} for k in "135"}
+    with pytest.raises(params.BenchError):
+        params.offset_sigma_mv({0: 0, 1: 1, 2: 1, 3: 1}, sizes, "nothing here")

@@ -25,7 +25,9 @@ With u the input and vdac = ±vref the DAC level,
 - y = (x1 + 4·x2)/5, and bs = y > offset at the rising edge unless `dac_hold`; the DAC
   follows the back-end delay later.
 
-τlag1 is interpolated in rcode between the lags that ota1_loop reads at rcode 0 and 15.
+The squarer's DC law is scaled about its zero-input level, so that the two
+references give the window that the transistor detector averages in det_ref (its path
+gain and settling). τlag1 is interpolated in rcode between the lags that ota1_loop reads at rcode 0 and 15.
 τlag2 is the noise gain of int2 (1.57) over 2π·GBW of OTA2. The detector squares
 the difference of x1 between falling edges (the signal phase), or twice a refdiv tap
 pair (the reference phases), and each gated period moves the averagers of its phase
@@ -59,7 +61,8 @@ the plan, which are not a simulation.
 | `ota1_a0_db`, `ota1_gbw_mhz`, `ota1_lag_code0_ns`, `ota1_lag_code15_ns` | `benches/ota1_loop.sp` |
 | `ota2_a0_db`, `ota2_gbw_mhz` | `benches/ota2_loop.sp` |
 | `quant_delay_ns`, `quant_offset_mv` | `benches/quant.sp` |
-| `det_error_pct`, `dcomp_sigma_mv` | not simulated here: the det_ref figure recorded in the design notes for the corner, and the 1 mV budget of dcomp's offset sigma |
+| `det_error_pct`, `det_window_mv`, `det_step_mv` | short form of det_ref (`model/detref.py`): the same sequence with 12-cycle reference phases, 16 signal cycles and 12 still cycles |
+| `dcomp_sigma_mv` | `model/decks/dcomp.sp`: the threshold shift that a 1 mV gate shift on one device of each dcomp pair causes, found by bisection over single decisions, times the kit's delvto mismatch of each device (both devices of a pair, root sum of squares); an estimate that leaves out the current-factor mismatch and the clocked devices |
 | `ts`, `vref`, `noise_gain1`, `noise_gain2` | design values |
 
 The command benches keep only the named cell of $SIGNOFF_NETLIST and take the other
