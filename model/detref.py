@@ -3,10 +3,10 @@
 from pathlib import Path
 
 TS = 162.76e-9
-HI = 12             # cycles of each reference phase
-LO = 12
-SIGNAL = 16         # cycles of emulated x1 before the comparators fire, even
-HOLD = 12           # cycles of x1 held still, for the averaged step
+HI = 24             # cycles of each reference phase
+LO = 24
+SIGNAL = 32         # cycles of emulated x1 before the comparators fire, even
+HOLD = 16           # cycles of x1 held still, for the averaged step
 INCREMENT = 0.25    # V differential per period, alpha nominal
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,7 +34,7 @@ def pulse(on, off):
     return [(on, 0), (on + 0.5e-9, "{vdd}"), (off, "{vdd}"), (off + 0.5e-9, 0)]
 
 
-def deck():
+def deck(hold=0.56):
     k_sig = 4 + HI + LO
     k_cmp = k_sig + SIGNAL + 1
     x1_start = rise(k_sig + 1) + 3.5e-9
@@ -97,6 +97,9 @@ xmb1 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 xmb2 ibias nb vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 xdet x1p x1n vref clk det_en ph_hi ph_lo ph_sig gate cmp_clk fast slow ibias vdd vss detector
+* The hold nodes start near their level in operation, so that the short
+* reference phases settle them.
+.ic v(xdet.hold_hi)={hold} v(xdet.hold_lo)={hold} v(xdet.hold_sf)={hold} v(xdet.hold_ss)={hold}
 xlf fload fast vddb vss sg13g2_inv_1
 xls sload slow vddb vss sg13g2_inv_1
 

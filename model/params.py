@@ -100,14 +100,15 @@ def banks(folder, header, netlist):
         if len(words) >= 2 and words[0] == "code":
             code = int(float(words[1]))
             for key, value in zip(words[2::2], words[3::2]):
-                out[f"{key}_{code}" if key != "cav" else "cav"] = float(value)
+                out[f"{key}_{code}" if key not in ("cav", "chold") else key] = float(value)
     for code in range(16):
         for key in ("r1", "r2", "c1", "c2"):
             if f"{key}_{code}" not in out:
                 raise BenchError(f"banks: no {key} at code {code}")
+    if "cav" not in out or "chold" not in out:
+        raise BenchError("banks: no averager capacitances")
     cav = out.pop("cav")
-    # The share capacitor meets the hold capacitor of the same size and its 5 fF wire.
-    out["avg_share"] = cav / (2 * cav + 5e-15)
+    out["avg_share"] = cav / (cav + out.pop("chold"))
     return out
 
 

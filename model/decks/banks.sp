@@ -24,9 +24,15 @@ Vc1 cg1 0 dc 0.35
 Vo2 out2 0 dc 0.55 ac 1
 Vc2 cg2 0 dc 0.35
 
-* AVERAGER CAPACITOR, for the share of one gated period
+* AVERAGER SHARE: its sampling capacitor, and a hold node with its averager
+* switches open and the dcomp input on it, clocked low as between decisions
 Xcav oav 0 cap_cmim w=5.2u l=5.2u m=1
 Vav oav 0 dc 0.5 ac 1
+Xavg sqo hold vss vdd vss vdd vdd vss averager
+Vsq sqo 0 0.56
+Xdc hold holdref vss dout vdd vss dcomp
+Vhold hold 0 dc 0.56 ac 1
+Vhref holdref 0 0.56
 
 .csparam vddv = {vdd}
 
@@ -50,7 +56,8 @@ while code < 16
   let cone = imag(i(vc1)) / (2 * pi * 1.536e6)
   let ctwo = imag(i(vc2)) / (2 * pi * 1.536e6)
   let cav = -imag(i(vav)) / (2 * pi * 1.536e6)
-  echo "code $&code c1 $&cone c2 $&ctwo cav $&cav"
+  let chold = -imag(i(vhold)) / (2 * pi * 1.536e6)
+  echo "code $&code c1 $&cone c2 $&ctwo cav $&cav chold $&chold"
   let code = code + 1
 end
 .endc

@@ -55,13 +55,13 @@ the plan, which are not a simulation.
 | parameters | source |
 |---|---|
 | `r1_K`, `r2_K`, `c1_K`, `c2_K` for K = 0 to 15 | `model/decks/banks.sp`, DC resistance and C at 1.536 MHz of every code |
-| `avg_share` | averager capacitor from the same deck, against its equal hold capacitor and 5 fF |
+| `avg_share` | averager capacitor from the same deck, against the C of a hold node with its open switches and the dcomp input |
 | `alpha_hi`, `alpha_lo`, `squarer_in_K`, `squarer_out_K` | `model/decks/detector.sp`, refdiv operating point and squarer DC sweep |
 | `int1_gain`, `x2_range`, `noise_nv_rthz` | `model/decks/int1.sp`: x1 increment over one period with the DAC held, against vref·Ts/(R·C) of the banks at codes 7 and 7; OTA2 driven hard; `.noise` of int1 and its input resistors, 20 Hz to 24 kHz (an estimate) |
 | `ota1_a0_db`, `ota1_gbw_mhz`, `ota1_lag_code0_ns`, `ota1_lag_code15_ns` | `benches/ota1_loop.sp` |
 | `ota2_a0_db`, `ota2_gbw_mhz` | `benches/ota2_loop.sp` |
 | `quant_delay_ns`, `quant_offset_mv` | `benches/quant.sp` |
-| `det_error_pct`, `det_window_mv`, `det_step_mv` | short form of det_ref (`model/detref.py`): the same sequence with 12-cycle reference phases, 16 signal cycles and 12 still cycles |
+| `det_error_pct`, `det_window_mv`, `det_step_mv` | short form of det_ref (`model/detref.py`): the same sequence with 24-cycle reference phases, 32 signal cycles and 16 still cycles, hold nodes started at 0.56 V |
 | `dcomp_sigma_mv` | `model/decks/dcomp.sp`: the threshold shift that a 1 mV gate shift on one device of each dcomp pair causes, found by bisection over single decisions, times the kit's delvto mismatch of each device (both devices of a pair, root sum of squares); an estimate that leaves out the current-factor mismatch and the clocked devices |
 | `ts`, `vref`, `noise_gain1`, `noise_gain2` | design values |
 
