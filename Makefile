@@ -41,8 +41,16 @@ signoff: netlists rtl
 test: pytest netlists rtl
 	$(MAKE) -j2 -Oline core signoff
 
-tune datasheet:
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# The tune bench at every corner, with the codes of each search
+tune: netlists rtl
+	@for corner in typ slow fast; do \
+	  signoff sim $(CONFIG) tune --corner $$corner -j 1 --out build/tune/$$corner || exit 1; \
+	  echo "corner $$corner:"; \
+	  grep '^start\|^rc_error_pct' build/tune/$$corner/spec/tune/$$corner/command.log || exit 1; \
+	done
 
 # FIRST INTEGRATOR LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -965,3 +965,32 @@ a 90-minute limit. With it, ``make core`` in the work tree of c1e6400
 read 55.66, 57.08 and 50.17 degrees at typical, slow and fast, and ended in
 SIGNOFF OPEN. A faster operating point (a nodeset from the schematic's) is still
 to be tried.
+
+Model
+-----
+
+The real-number model and its benches are described in ``model/README.md``. The
+entries below were met while building them (2026-12-21, ``signoff sim`` of the tune
+and sndr benches and scratch runs of their decks, schematics).
+
+* The averager share read 0.47 from the two equal averager capacitors alone, while
+  detseq assumes about a fifth. The hold node also carries the dcomp input pair's
+  gate and the open switches, 131 fF in all at typical, so the share is 0.24. The
+  banks deck now measures the hold node with dcomp on it.
+* The short form of det_ref did not settle. Started from zero with 12-cycle
+  reference phases and 16 signal cycles, it read the signal 3.9 % of alpha low at
+  typical. With the hold nodes started at 0.56 V it read -0.04 % with 16/16/24
+  cycles and +0.89 % with 24/24/32, and the window rose from 4.6 to 5.4 mV. A share
+  of 0.24 needs about 25 gated periods to settle to 0.1 %, and the reference holds
+  drift once their phase ends (section Detector), so the figure follows the phase
+  lengths. The benches use 24/24/32 (3.5 CPU-minutes at typical), which is closest
+  to the full det_ref (+0.91 %) of those tried. This is open, and it is why tune
+  and sndr exceed their CPU budget of 5 minutes.
+* tune at typical settles RC 1.2 to 2.1 % low from every start. The gated increment
+  of int1 is 0.980 of vref·Ts/(R·C) of its banks at typical (int1 deck, codes 7
+  and 7), and the search makes the increment, not R·C, equal alpha. Re-centring
+  alpha or finding the cause of the ratio is still open.
+* The sndr figure scatters by about ±1.5 dB with the number of model steps a
+  period (78.9, 80.9, 81.4 and 78.5 dB at 16, 32, 64 and 128 steps, 0.75 FS,
+  noise off, typical parameters), because the bit pattern changes. It is taken as
+  the best of three amplitudes, and a change of 1.5 dB in it is not a finding.
