@@ -107,7 +107,9 @@ xls sload slow vddb vss sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 10n {ns(stop)} uic
+* A 2 ns maximum step: with the hold nodes set, the slow corner stopped at the
+* clock input during the supply ramp with the default step.
+tran 10n {ns(stop)} 0 2n uic
 meas tran vhi find v(xdet.hold_hi) at={ns(read)}
 meas tran vlo find v(xdet.hold_lo) at={ns(read)}
 meas tran vsf find v(xdet.hold_sf) at={ns(read)}
