@@ -986,6 +986,10 @@ and sndr benches and scratch runs of their decks, schematics).
   lengths. The benches use 24/24/32 (3.5 CPU-minutes at typical), which is closest
   to the full det_ref (+0.91 %) of those tried. This is open, and it is why tune
   and sndr exceed their CPU budget of 5 minutes.
+* The short det_ref with the hold nodes started at 0.56 V stopped at the slow
+  corner with "timestep too small" at node clk, 19 ns into the supply ramp. With a
+  2 ns maximum step it ran and read +0.36 % of alpha (+0.32 % without the start
+  levels), so the deck now has that step.
 * tune at typical settles RC 1.2 to 2.1 % low from every start. The gated increment
   of int1 is 0.980 of vref·Ts/(R·C) of its banks at typical (int1 deck, codes 7
   and 7), and the search makes the increment, not R·C, equal alpha. Re-centring
