@@ -1,5 +1,3 @@
-"""Short form of benches/det_ref.sp: the same sequence with shorter phases."""
-
 from pathlib import Path
 
 TS = 162.76e-9

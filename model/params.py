@@ -1,5 +1,3 @@
-"""Block simulations at one corner that write the model's parameter file."""
-
 import argparse
 import concurrent.futures
 import math

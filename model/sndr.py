@@ -1,5 +1,3 @@
-"""Peak SNDR of the model after tuning from the worst start, with the thermal noise estimated from .noise."""
-
 import argparse
 import concurrent.futures
 import math

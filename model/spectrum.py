@@ -1,5 +1,3 @@
-"""SNDR of a bitstream record in the signal band."""
-
 import numpy as np
 
 BETA = 16.0         # Kaiser window: leakage far below -120 dB outside the main lobe

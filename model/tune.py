@@ -1,5 +1,3 @@
-"""Tuning of the model from a spread of starting RC and detector offsets, against the search in rtl/."""
-
 import argparse
 import itertools
 import math
