@@ -32,7 +32,7 @@ def pulse(on, off):
     return [(on, 0), (on + 0.5e-9, "{vdd}"), (off, "{vdd}"), (off + 0.5e-9, 0)]
 
 
-def deck(hold=0.56):
+def deck():
     k_sig = 4 + HI + LO
     k_cmp = k_sig + SIGNAL + 1
     x1_start = rise(k_sig + 1) + 3.5e-9
@@ -95,9 +95,6 @@ xmb1 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 xmb2 ibias nb vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 xdet x1p x1n vref clk det_en ph_hi ph_lo ph_sig gate cmp_clk fast slow ibias vdd vss detector
-* The hold nodes start near their level in operation, so that the short
-* reference phases settle them.
-.ic v(xdet.hold_hi)={hold} v(xdet.hold_lo)={hold} v(xdet.hold_sf)={hold} v(xdet.hold_ss)={hold}
 xlf fload fast vddb vss sg13g2_inv_1
 xls sload slow vddb vss sg13g2_inv_1
 
@@ -105,9 +102,7 @@ xls sload slow vddb vss sg13g2_inv_1
 
 .control
 set num_threads=1
-* A 2 ns maximum step: with the hold nodes set, the slow corner stopped at the
-* clock input during the supply ramp with the default step.
-tran 10n {ns(stop)} 0 2n uic
+tran 10n {ns(stop)} uic
 meas tran vhi find v(xdet.hold_hi) at={ns(read)}
 meas tran vlo find v(xdet.hold_lo) at={ns(read)}
 meas tran vsf find v(xdet.hold_sf) at={ns(read)}

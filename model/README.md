@@ -61,7 +61,7 @@ the plan, which are not a simulation.
 | `ota1_a0_db`, `ota1_gbw_mhz`, `ota1_lag_code0_ns`, `ota1_lag_code15_ns` | `benches/ota1_loop.sp` |
 | `ota2_a0_db`, `ota2_gbw_mhz` | `benches/ota2_loop.sp` |
 | `quant_delay_ns`, `quant_offset_mv` | `benches/quant.sp` |
-| `det_error_pct`, `det_window_mv`, `det_step_mv` | short form of det_ref (`model/detref.py`): the same sequence with 24-cycle reference phases, 32 signal cycles and 16 still cycles, hold nodes started at 0.56 V |
+| `det_error_pct`, `det_window_mv`, `det_step_mv` | short form of det_ref (`model/detref.py`): the same sequence with 24-cycle reference phases, 32 signal cycles and 16 still cycles |
 | `dcomp_sigma_mv` | `model/decks/dcomp.sp`: the threshold shift that a 1 mV gate shift on one device of each dcomp pair causes, found by bisection over single decisions, times the kit's delvto mismatch of each device (both devices of a pair, root sum of squares); an estimate that leaves out the current-factor mismatch and the clocked devices |
 | `ts`, `vref`, `noise_gain1`, `noise_gain2` | design values |
 
