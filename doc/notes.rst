@@ -983,17 +983,20 @@ and sndr benches and scratch runs of their decks, schematics).
   cycles and +0.89 % with 24/24/32, and the window rose from 4.6 to 5.4 mV. A share
   of 0.24 needs about 25 gated periods to settle to 0.1 %, and the reference holds
   drift once their phase ends (section Detector), so the figure follows the phase
-  lengths. The benches use 24/24/32 (3.5 CPU-minutes at typical), which is closest
-  to the full det_ref (+0.91 %) of those tried. This is open, and it is why tune
+  lengths. The benches use 24/24/32 (about 4 CPU-minutes), which is closest to the
+  full det_ref (+0.91 %) of those tried. This is open, and it is why tune
   and sndr exceed their CPU budget of 5 minutes.
-* The short det_ref with the hold nodes started at 0.56 V stopped at the slow
-  corner with "timestep too small" at node clk, 19 ns into the supply ramp. With a
-  2 ns maximum step it ran and read +0.36 % of alpha (+0.32 % without the start
-  levels), so the deck now has that step.
+* The short det_ref with the hold nodes started at 0.56 V stopped with "timestep
+  too small" at node clk, at the slow corner 19 ns into the supply ramp, and with a
+  2 ns maximum step at typical 181 ns in. Started from zero with the default step
+  (24/24/32 cycles) it ran at every corner and read +0.96, +0.32 and +1.06 % of
+  alpha with windows of 4.40, 4.74 and 2.43 mV at typical, slow and fast, so the
+  deck now starts from zero.
 * tune at typical settles RC 1.2 to 2.1 % low from every start. The gated increment
   of int1 is 0.980 of vref·Ts/(R·C) of its banks at typical (int1 deck, codes 7
   and 7), and the search makes the increment, not R·C, equal alpha. At the fast
-  corner the ratio is 0.971 and the detector's window (alpha_lo against alpha_hi
+  corner (tune run with the hold nodes started at 0.56 V) the ratio is 0.971 and
+  the detector's window (alpha_lo against alpha_hi
   after averaging) is 2.36 mV against 5.36 mV at typical, so the 3σ comparator
   offset (3 × 0.79 mV) is as large as the window, and tune reads 3.16 % against
   the 3 % row (start 1.10, offsets -3σ and +3σ). Re-centring alpha or finding the
