@@ -995,9 +995,8 @@ and sndr benches and scratch runs of their decks, schematics).
 * tune at typical settles RC 1.2 to 2.1 % low from every start. The gated increment
   of int1 is 0.980 of vref·Ts/(R·C) of its banks at typical (int1 deck, codes 7
   and 7), and the search makes the increment, not R·C, equal alpha. At the fast
-  corner (tune run with the hold nodes started at 0.56 V) the ratio is 0.971 and
-  the detector's window (alpha_lo against alpha_hi
-  after averaging) is 2.36 mV against 5.36 mV at typical, so the 3σ comparator
+  corner the ratio is 0.971 and the detector's window (alpha_lo against alpha_hi
+  after averaging) is 2.43 mV against 4.40 mV at typical, so the 3σ comparator
   offset (3 × 0.79 mV) is as large as the window, and tune reads 3.16 % against
   the 3 % row (start 1.10, offsets -3σ and +3σ). Re-centring alpha or finding the
   cause of the ratio, and a larger averaged step at fast, are open.
