@@ -41,8 +41,13 @@ signoff: netlists rtl
 test: pytest netlists rtl
 	$(MAKE) -j2 -Oline core signoff
 
-tune:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# The tune bench at every corner, with the codes of each search
+tune: netlists rtl
+	@for corner in typ slow fast; do \
+	  signoff sim $(CONFIG) tune --corner $$corner -j 1 --out build/tune/$$corner || exit 1; \
+	  echo "corner $$corner:"; \
+	  grep '^start\|^rc_error_pct' build/tune/$$corner/spec/tune/$$corner/command.log || exit 1; \
+	done
 
 # Reads the tables and run folders that the last `make test` left in build/signoff.
 DATASHEET_RUN ?= the sign-off run of commit $(shell git rev-parse --short HEAD) in build/signoff

@@ -981,3 +981,42 @@ Tuning logic
   one minute. The grid is now five die spreads (0.80 to 1.20) with 3 sigma
   comparator offsets of each sign and two runs with the window crossed, 22 runs
   in about 37 CPU-seconds.
+
+Model
+-----
+
+The real-number model and its benches are described in ``model/README.md``. The
+entries below were met while building them (2026-12-21, ``signoff sim`` of the tune
+and sndr benches and scratch runs of their decks, schematics).
+
+* The averager share read 0.47 from the two equal averager capacitors alone, while
+  detseq assumes about a fifth. The hold node also carries the dcomp input pair's
+  gate and the open switches, 131 fF in all at typical, so the share is 0.24. The
+  banks deck now measures the hold node with dcomp on it.
+* The short form of det_ref did not settle. Started from zero with 12-cycle
+  reference phases and 16 signal cycles, it read the signal 3.9 % of alpha low at
+  typical. With the hold nodes started at 0.56 V it read -0.04 % with 16/16/24
+  cycles and +0.89 % with 24/24/32, and the window rose from 4.6 to 5.4 mV. A share
+  of 0.24 needs about 25 gated periods to settle to 0.1 %, and the reference holds
+  drift once their phase ends (section Detector), so the figure follows the phase
+  lengths. The benches use 24/24/32 (about 4 CPU-minutes), which is closest to the
+  full det_ref (+0.91 %) of those tried. This is open, and it is why tune
+  and sndr exceed their CPU budget of 5 minutes.
+* The short det_ref with the hold nodes started at 0.56 V stopped with "timestep
+  too small" at node clk, at the slow corner 19 ns into the supply ramp, and with a
+  2 ns maximum step at typical 181 ns in. Started from zero with the default step
+  (24/24/32 cycles) it ran at every corner and read +0.96, +0.32 and +1.06 % of
+  alpha with windows of 4.40, 4.74 and 2.43 mV at typical, slow and fast, so the
+  deck now starts from zero.
+* tune at typical settles RC 1.2 to 2.1 % low from every start. The gated increment
+  of int1 is 0.980 of vref·Ts/(R·C) of its banks at typical (int1 deck, codes 7
+  and 7), and the search makes the increment, not R·C, equal alpha. At the fast
+  corner the ratio is 0.971 and the detector's window (alpha_lo against alpha_hi
+  after averaging) is 2.43 mV against 4.40 mV at typical, so the 3σ comparator
+  offset (3 × 0.79 mV) is as large as the window, and tune reads 3.16 % against
+  the 3 % row (start 1.10, offsets -3σ and +3σ). Re-centring alpha or finding the
+  cause of the ratio, and a larger averaged step at fast, are open.
+* The sndr figure scatters by about ±1.5 dB with the number of model steps a
+  period (78.9, 80.9, 81.4 and 78.5 dB at 16, 32, 64 and 128 steps, 0.75 FS,
+  noise off, typical parameters), because the bit pattern changes. It is taken as
+  the best of three amplitudes, and a change of 1.5 dB in it is not a finding.
