@@ -36,7 +36,7 @@ def run_tone(vvp, params_path, scale, codes, amplitude, folder):
         raise RuntimeError(f"{record} is short")
     bits = 2.0 * data[SETTLE:SETTLE + COUNT, 2] - 1.0
     swing = np.abs(data[SETTLE:, :2]).max(axis=0)
-    return spectrum.sndr_db(bits, FS, BAND, bin_), swing
+    return spectrum.sndr_db(bits, FS, BAND, bin_), swing, bits
 
 
 def worst_start(table, vvp, params_path):
@@ -110,10 +110,26 @@ def measure(params_path, rtl, folder):
         raise RuntimeError(f"iverilog failed: {result.stdout}{result.stderr}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda a: run_tone(sndr_vvp, params_path, scale, codes, a, folder), AMPLITUDES))
-    for amplitude, (sndr, swing) in zip(AMPLITUDES, results):
+    for amplitude, (sndr, swing, _) in zip(AMPLITUDES, results):
         print(f"amplitude {amplitude:.2f} FS: SNDR {sndr:.2f} dB, x1 peak {swing[0]:.3f} V, x2 peak {swing[1]:.3f} V")
     print(f"map_error_pct = {map_error_pct(table, params_path, codes, folder):.3f}")
-    return max(sndr for sndr, _ in results)
+    write_curves(folder, results)
+    return max(sndr for sndr, _, _ in results)
+
+
+def write_curves(folder, results):
+    """SNDR against level, and the spectrum at peak SNDR, for the datasheet."""
+    with open(Path(folder) / "levels.txt", "w") as handle:
+        handle.write("amplitude_dbfs sndr_db\n")
+        for amplitude, (sndr, _, _) in zip(AMPLITUDES, results):
+            handle.write(f"{20 * math.log10(amplitude):.3f} {sndr:.3f}\n")
+    _, _, bits = max(results, key=lambda result: result[0])
+    frequency, power = spectrum.power_dbfs(bits, FS)
+    keep = frequency <= 4 * BAND
+    with open(Path(folder) / "spectrum.txt", "w") as handle:
+        handle.write("frequency_hz power_dbfs\n")
+        for f, p in zip(frequency[keep], power[keep]):
+            handle.write(f"{f:.3f} {p:.3f}\n")
 
 
 def main():

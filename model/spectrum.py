@@ -24,6 +24,16 @@ def sndr_db(samples, fs, band, tone_bin):
     return 10.0 * np.log10(signal / rest)
 
 
+def power_dbfs(samples, fs):
+    """Frequencies and Kaiser-windowed power of a +-1 record, in dB of a full-scale sine."""
+    data = np.asarray(samples, dtype=float)
+    window = np.kaiser(len(data), BETA)
+    spectrum = np.abs(np.fft.rfft((data - data.mean()) * window)) ** 2
+    full_scale = (window.sum() / 2) ** 2
+    frequency = np.arange(len(spectrum)) * fs / len(data)
+    return frequency[1:], 10.0 * np.log10(spectrum[1:] / full_scale + 1e-30)
+
+
 def coherent_bin(frequency, fs, count):
     """An odd bin near frequency, so the tone repeats exactly over the record."""
     target = int(round(frequency * count / fs))

@@ -68,7 +68,8 @@ def tune(params_path, rtl, folder):
     rc_start = start_rc(table, vvp, params_path)
 
     errors = []
-    for start, sign_fast, sign_slow in itertools.product(STARTS, (1, -1), (1, -1)):
+    trace = ["start run step rcode ccode rc"]
+    for number, (start, sign_fast, sign_slow) in enumerate(itertools.product(STARTS, (1, -1), (1, -1))):
         # The die's spread is shared by R and C, so that RC at the reset codes is start times nominal.
         scale = math.sqrt(start * TAU1 / rc_start)
         run = subprocess.run(
@@ -81,9 +82,14 @@ def tune(params_path, rtl, folder):
         rc = table[f"r1_{rcode}"] * table[f"c1_{ccode}"] * scale * scale
         error = rc_error_pct(rc)
         errors.append(error)
+        visited = codes if codes and codes[-1] == (rcode, ccode) else codes + [(rcode, ccode)]
+        for step, (r, c) in enumerate(visited):
+            trace.append(f"{start:.2f} {number} {step} {r} {c} {table[f'r1_{r}'] * table[f'c1_{c}'] * scale * scale / TAU1:.5f}")
         path = " ".join(f"{r},{c}" for r, c in codes)
         print(f"start {start:.2f} offsets {3 * sign_fast:+d} {3 * sign_slow:+d} sigma: codes {path} -> "
               f"final {rcode},{ccode} RC {rc / TAU1:.4f} of nominal ({error:+.2f} %)")
+    # RC after each measurement, for the datasheet
+    (Path(folder) / "trace.txt").write_text("\n".join(trace) + "\n")
     return worst(errors)
 
 
