@@ -1,11 +1,12 @@
 det_ref: detector sampling path against its own refdiv reference
 .include spice/detector.spice
 
-* The detector sees alpha_hi for 48 cycles, alpha_lo for 48, then an emulated
-* x1 that idles in ++-- with increments of inc (0.24425 V differential, the
-* centre of the refdiv taps) for 64 cycles, then x1 held still for 48 cycles. Controls come from PWL sources
-* that switch 2 ns after the falling clock edge, as the sequencer would, and
-* gate follows its rule. The signal is compared with the mean of hi and lo.
+* The detector sees alpha_hi for 48 cycles, alpha_lo for 48, then an emulated x1
+* that idles in ++-- with increments of inc (0.24425 V differential, the centre
+* of the refdiv taps) for 64 cycles, then x1 held still for 48 cycles. Controls
+* come from PWL sources that switch 2 ns after the falling clock edge, as the
+* sequencer would, and gate follows its rule. The signal is compared with the
+* mean of hi and lo.
 * Figures are in the sense of the squared increment (the squarer output
 * falls as it grows):
 *   step_mv       output with x1 still minus the mean of hi and lo

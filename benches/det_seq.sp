@@ -3,8 +3,9 @@ det_seq: detector with its sequencer in d_cosim, x1 idling in ++--
 
 * The loop is emulated: bs idles in ++-- from a pulse source and x1 ramps by
 * inc_scale * 0.24425 V differential (the centre of the refdiv taps) in every
-* period, turning 3 ns after the rising edge as the DAC would. inc_scale 0.9 stands for RC 10 % slow (slow
-* must flag), 1.1 for RC 10 % fast (fast must flag).
+* period, turning 3 ns after the rising edge as the DAC would. inc_scale 0.9
+* stands for RC 10 % slow (slow must flag), 1.1 for RC 10 % fast (fast must
+* flag).
 *   flag_cycles  clock cycles from start to done, rounded
 *   fast, slow   the registered decisions
 
