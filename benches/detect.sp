@@ -9,9 +9,11 @@ detect: muted input, banks at rc_scale of nominal RC, cycles until the detector 
 * sheet resistance and MIM capacitance, so that R*C is closest to rc_scale times
 * the nominal 200 kOhm * 3.26 pF. A replica rbank1 and cbank1 on their own supply
 * are read at those codes in the same transient run (R from its current at 0.15 V,
-* C from its current under a 0.3 V ramp in the first microsecond), and the RC
-* they give is printed. No other analysis is run, because the co-simulated
-* sequencer cannot be restarted. The sequencer takes start at cycle 10; every
+* C from its current under a 0.3 V ramp in the first microsecond less the current
+* before the ramp), and the RC they give is printed. The open bank switches leak
+* at the fast corner, and without that subtraction C read 0.3 to 0.6 % low
+* there. No other analysis is run, because the co-simulated sequencer cannot be
+* restarted. The sequencer takes start at cycle 10; every
 * cycle after that its registered fast and slow are recorded, and
 * measure.detect counts the cycles to the first decision (9999 if it is the
 * wrong direction or none comes within the run).
@@ -186,8 +188,9 @@ set runplot = $curplot
 setplot $runplot
 meas tran ireplica avg vrvg#branch from=0.2u to=0.4u
 meas tran icap avg vcvg#branch from=0.4u to=0.9u
+meas tran ileak avg vcvg#branch from=0.1u to=0.2u
 let r_ohm[0] = 0.15 / abs(ireplica)
-let c_farad[0] = abs(icap) / (0.3 / 0.8u)
+let c_farad[0] = abs(icap - ileak) / (0.3 / 0.8u)
 let rc_set = r_ohm * c_farad / rc_nominal
 let r_kohm = r_ohm / 1e3
 let c_pf = c_farad * 1e12
