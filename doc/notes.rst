@@ -965,3 +965,85 @@ a 90-minute limit. With it, ``make core`` in the work tree of c1e6400
 read 55.66, 57.08 and 50.17 degrees at typical, slow and fast, and ended in
 SIGNOFF OPEN. A faster operating point (a nodeset from the schematic's) is still
 to be tried.
+
+Gated increment
+---------------
+
+In a gated period x1 moved 0.970 to 0.982 of vref Ts/(R C) of the replica banks
+in the detect runs of the sign-off run (README, run D), so a search that
+equalises that increment with alpha vref would settle RC 1.8 to 3.0 % low. We
+reproduced the ratio on a short scratch deck, not committed, and took its parts
+in and out one at a time. The deck holds int1 with the loads it has in the loop
+(int2, the summer, the StrongARM with its clock buffer, and the detector's
+sampling capacitors as in ota1_loop), the bias block and cmref. The DAC driver
+is driven from a pattern source through a kit buffer 1 ns after each rising
+clock edge (one high bit, then low, low, high, high repeated, 44 cycles), with
+the input muted, the codes and the replica banks as in detect. A 0 V source in
+series with each branch into vg1p and vg1n gives the charge of every branch over
+the period. The options were trap, reltol 1e-4, chgtol 1e-15 and a 1 ns maximum
+step. Each ratio is the mean over the 14 gated periods from cycle 14 on, which
+lay within 0.1 % of it. The runs went through ``signoff sim`` on a scratch
+configuration that includes signoff/mekrctune.toml (2026-12-21 from 01:45 UTC,
+1 to 3 CPU-minutes each, on the schematics).
+
+======================================  ======  =====  ======  ==========  ========
+variant                                 corner  RC     ratio   vg1 (mV)    detect
+======================================  ======  =====  ======  ==========  ========
+as built                                typ     0.903  0.9795  6.25        0.979
+as built                                slow    0.902  0.9698  8.66        0.970
+as built                                fast    0.908  0.9763  4.95        0.976
+as built                                typ     1.100  0.9824  5.12        0.982
+OTA1 Miller capacitors at half area     typ     0.903  0.9869  3.53
+DAC levels from ideal sources           typ     0.903  0.9804  6.25
+int2, summer, comparator and            typ     0.903  0.9815  5.94
+sampling capacitors removed
+as built                                typ     1.002  0.9813  5.63
+as built                                slow    1.000  0.9727  7.79
+as built                                fast    1.013  0.9797  4.44
+======================================  ======  =====  ======  ==========  ========
+
+vg1 is the mean of vg1p - vg1n over the gated period, against the direction in
+which x1 moves, and detect is the ratio that run D printed at the same corner
+and RC. The short deck repeats those within 0.001, so the loop's own switching
+plays no part in them.
+
+At typical and RC 0.903 the increment falls short of vref Ts/(R C) by 2.05 %,
+made up of these parts:
+
+* 1.72 % from the 6.25 mV at the virtual ground. Rdac carries 0.62 % less
+  current, and Rin and Rvg draw 0.63 % and 0.47 % of it away from C1.
+* 0.11 % from the virtual ground moving within the period.
+* 0.09 % from the DAC driver, whose levels are 0.09 % short of vref.
+* 0.06 % from Rdac, which carries 0.65 V and -0.35 V and reads that much above
+  the replica at 0.15 V (0.25 % at slow).
+* 0.05 % not assigned (wire capacitance and the OTA's gate current).
+
+The charge of the real C1 bank over its voltage equals the replica's C within
+0.002 % at typical and slow. The cause is OTA1's finite gain-bandwidth. While x1
+ramps at vref/(R C), OTA1 needs a differential input of that slope over its
+unity-gain frequency, and it holds for the whole gated period. The resistors at
+the virtual ground (noise gain 2.86) take that voltage off the current into C1,
+so the integrator acts as if C1 were C1 (1 + 2.86/(R C1 wu)). 6.25 mV at
+1.66 V/us is wu = 2 pi 42 MHz. With the Miller capacitors at half area the
+offset fell to 3.53 mV and the loss to 1.31 %. The loads on x1 add 0.2 % and
+the driver 0.09 %.
+
+The increment is therefore right: the loop integrates with exactly this gain,
+and the detector measures it. alpha assumed an ideal integrator. refdiv's trim
+piece (RTRIM) is now 33.2 um long instead of 3.79 um, which moves alpha_hi and
+alpha_lo from 0.25128 and 0.24878 to 0.24547 and 0.24303, a centre of
+0.977 x 0.25, at all three corners (refdiv's operating point in a scratch deck).
+The search then settles RC at the ratio over 0.977 of nominal. With RC near
+nominal and C from the real bank's charge, the ratio is 0.9813 at typical,
+0.9726 at slow and 0.9768 at fast, so RC settles +0.44 %, -0.45 % and -0.02 %
+from nominal. This adds 0.45 % to the RC budget of 2.0 % against the 3 % row.
+det_ref and det_seq now emulate x1 with 0.977 x 0.25 V increments; neither was
+rerun.
+
+The replica read C low at the fast corner, by 0.29 % at ccode 10 and 0.55 % at
+ccode 0 against the real bank's charge over its voltage. Its current under the
+ramp includes what the bank leaks at 100 C (the fast corner), and with the
+current before the ramp subtracted the replica agreed with the real bank within
+0.001 % in the same run. detect now subtracts it, so at the fast corner it will
+print inc_ratio about 0.3 to 0.6 % below run D (0.9709 in place of 0.9763 at RC
+0.908 in the short deck).
