@@ -1000,12 +1000,18 @@ sampling capacitors removed
 as built                                typ     1.002  0.9813  5.63
 as built                                slow    1.000  0.9727  7.79
 as built                                fast    1.013  0.9797  4.44
+bias from the 5 uA bench mirrors of     slow    1.000  0.9800  5.49
+ota1_loop in place of the bias block
+as built, reltol 1e-5, chgtol 1e-16,    typ     0.903  0.9795  6.25
+0.1 ns maximum step
 ======================================  ======  =====  ======  ==========  ========
 
-vg1 is the mean of vg1p - vg1n over the gated period, against the direction in
-which x1 moves, and detect is the ratio that run D printed at the same corner
-and RC. The short deck repeats those within 0.001, so the loop's own switching
-plays no part in them.
+Ratios are against the replica banks, as detect reads them. vg1 is the mean of
+vg1p - vg1n over the gated period, against the direction in which x1 moves, and
+detect is the ratio that run D printed at the same corner and RC. The short deck
+repeats those within 0.001, so the loop's own switching plays no part in them.
+The run with all three tolerances ten times tighter agrees with the base options
+to five digits.
 
 At typical and RC 0.903 the increment falls short of vref Ts/(R C) by 2.05 %,
 made up of these parts:
@@ -1028,22 +1034,30 @@ so the integrator acts as if C1 were C1 (1 + 2.86/(R C1 wu)). 6.25 mV at
 offset fell to 3.53 mV and the loss to 1.31 %. The loads on x1 add 0.2 % and
 the driver 0.09 %.
 
+The slow corner loses most because OTA1 runs from the bias block there, which
+gives about 3.2 uA against 5.1 uA at typical (section Bias). With the 5 uA bench
+mirrors of ota1_loop in its place the slow ratio at RC 1.000 rose from 0.9727 to
+0.9800 and the offset fell from 7.79 to 5.49 mV. ota1_loop's GBW of 46 MHz at
+slow is therefore not what the loop sees there, and a model that takes OTA1's
+gain from a bench with those mirrors reads the slow increment about 0.7 % high.
+
 The increment is therefore right: the loop integrates with exactly this gain,
 and the detector measures it. alpha assumed an ideal integrator. refdiv's trim
-piece (RTRIM) is now 33.2 um long instead of 3.79 um, which moves alpha_hi and
-alpha_lo from 0.25128 and 0.24878 to 0.24547 and 0.24303, a centre of
-0.977 x 0.25, at all three corners (refdiv's operating point in a scratch deck).
-The search then settles RC at the ratio over 0.977 of nominal. With RC near
-nominal and C from the real bank's charge, the ratio is 0.9813 at typical,
-0.9726 at slow and 0.9768 at fast, so RC settles +0.44 %, -0.45 % and -0.02 %
-from nominal. This adds 0.45 % to the RC budget of 2.0 % against the 3 % row.
-det_ref and det_seq now emulate x1 with 0.977 x 0.25 V increments; neither was
-rerun.
+piece (RTRIM) is now 32.3 um long instead of 3.79 um, which moves alpha_hi and
+alpha_lo from 0.25128 and 0.24878 to 0.24565 and 0.24320, a centre of
+0.9776 x 0.25, at all three corners (refdiv's operating point in a scratch
+deck). The search then settles RC at the ratio over 0.9776 of nominal. With RC
+near nominal and C taken from the real bank's charge (see below), the ratio is
+0.9813 at typical, 0.9727 at slow and 0.9825 at fast, so RC settles +0.38 %,
+-0.50 % and +0.50 % from nominal. This adds 0.5 % to the RC budget of 2.0 %
+against the 3 % row. det_ref and det_seq now emulate x1 with increments of
+0.2444 V, the new centre; neither was rerun.
 
 The replica read C low at the fast corner, by 0.29 % at ccode 10 and 0.55 % at
 ccode 0 against the real bank's charge over its voltage. Its current under the
-ramp includes what the bank leaks at 100 C (the fast corner), and with the
-current before the ramp subtracted the replica agreed with the real bank within
-0.001 % in the same run. detect now subtracts it, so at the fast corner it will
-print inc_ratio about 0.3 to 0.6 % below run D (0.9709 in place of 0.9763 at RC
-0.908 in the short deck).
+ramp includes what the bank leaks at 100 C, and with the current before the
+ramp subtracted the replica agreed with the real bank within 0.001 % in the
+same run. detect now subtracts it, so at the fast corner it will print
+inc_ratio 0.3 to 0.6 % above run D (0.9817 in place of 0.9763 at RC 0.908 in the
+short deck). Against the real C the ratios of run D's conditions span 0.970
+(slow) to 0.982 (typical and fast).
