@@ -102,13 +102,23 @@ def compare(transistor, model, window=WINDOW):
 def transistor_run(folder, header, netlist):
     from model import params
     params.spiceinit(folder)
-    params.run_deck("agree", ROOT / "benches" / "agree.sp", folder, header, netlist)
+    source = (ROOT / "benches" / "agree.sp").read_text().splitlines()
+    body = [line for line in source[1:] if not line.lower().startswith(".include spice/")]
+    includes = params.cell_includes(netlist) + [f".include {ROOT / 'spice' / 'mekrctune.spice'}"]
+    deck = folder / "agree.sp"
+    deck.write_text("\n".join([source[0], f".include {Path(header).resolve()}"] + includes + body) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "agree.log").write_text(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"transistor run failed (see {folder / 'agree.log'}): {failed[:3]}")
     return falling_edges(wrdata.read(folder / "cycles.txt"))
 
 
 def model_run(folder, header, netlist, corner, x1_init, x2_init, cycles):
     from model import params
-    table = params.simulate(folder / "params", header, netlist, corner)
+    table = params.simulate(folder / "params", header, netlist, corner, jobs=1)
     params_path = folder / "agree.params"
     params.write(table, params_path, f"block simulations at corner {corner} (measure.agree)")
 
