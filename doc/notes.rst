@@ -1053,6 +1053,23 @@ near nominal and C taken from the real bank's charge (see below), the ratio is
 against the 3 % row. det_ref and det_seq now emulate x1 with increments of
 0.2444 V, the new centre; neither was rerun.
 
+The same deck at rcode 6 and ccode 10 ran at the six crossed corners
+(``signoff sim`` on a scratch configuration that includes
+``benches/crossed.toml``, 2026-12-21 from 02:21 UTC, 102 to 122 CPU-seconds
+each). Against the real bank's C the ratios lie inside the span of the locked
+corners, so the residual of +-0.5 % holds there too:
+
+================  =====  ======  ========
+corner            RC     ratio   vg1 (mV)
+================  =====  ======  ========
+ss_cold_low_bcs   0.999  0.9811  5.45
+ff_hot_low_bcs    1.015  0.9816  4.98
+ff_hot_low_wcs    1.016  0.9764  7.09
+ss_cold_high_wcs  0.994  0.9796  6.51
+tt_hot_low        1.017  0.9794  6.10
+tt_cold_high      0.994  0.9828  5.19
+================  =====  ======  ========
+
 The replica read C low at the fast corner, by 0.29 % at ccode 10 and 0.55 % at
 ccode 0 against the real bank's charge over its voltage. Its current under the
 ramp includes what the bank leaks at 100 C, and with the current before the
