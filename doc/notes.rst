@@ -1056,8 +1056,8 @@ against the 3 % row. det_ref and det_seq now emulate x1 with increments of
 The same deck at rcode 6 and ccode 10 ran at the six crossed corners
 (``signoff sim`` on a scratch configuration that includes
 ``benches/crossed.toml``, 2026-12-21 from 02:21 UTC, 102 to 122 CPU-seconds
-each). Against the real bank's C the ratios lie inside the span of the locked
-corners, so the residual of +-0.5 % holds there too:
+each). Against the real bank's C the ratios lie within the span of the locked
+corners, except tt_cold_high, which would settle RC +0.53 % from nominal:
 
 ================  =====  ======  ========
 corner            RC     ratio   vg1 (mV)
