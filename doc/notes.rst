@@ -1041,7 +1041,7 @@ mirrors of ota1_loop in its place the slow ratio at RC 1.000 rose from 0.9727 to
 slow is therefore not what the loop sees there, and a model that takes OTA1's
 gain from a bench with those mirrors reads the slow increment about 0.7 % high.
 
-The increment is therefore right: the loop integrates with exactly this gain,
+The increment is right: the loop integrates with exactly this gain,
 and the detector measures it. alpha assumed an ideal integrator. refdiv's trim
 piece (RTRIM) is now 32.3 um long instead of 3.79 um, which moves alpha_hi and
 alpha_lo from 0.25128 and 0.24878 to 0.24565 and 0.24320, a centre of
