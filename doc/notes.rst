@@ -1053,6 +1053,14 @@ near nominal and C taken from the real bank's charge (see below), the ratio is
 against the 3 % row. det_ref and det_seq now emulate x1 with increments of
 0.2444 V, the new centre; neither was rerun.
 
+With the new refdiv and detect's leak-free replica (``signoff sim
+signoff/mekrctune.toml detect --corner typ -j 1``, commit d78c26e, 2026-12-21
+from 02:09 UTC, 49 CPU-minutes for both runs on a loaded machine), detect
+flagged the right direction in 225 cycles at RC 0.903 and 1.100 and printed
+inc_ratio 0.9795 and 0.9824, as before the change. The slow and fast corners
+were not run with it, and this ratio has not been checked with tighter
+tolerances in the whole loop (the short deck's has).
+
 The same deck at rcode 6 and ccode 10 ran at the six crossed corners
 (``signoff sim`` on a scratch configuration that includes
 ``benches/crossed.toml``, 2026-12-21 from 02:21 UTC, 102 to 122 CPU-seconds
