@@ -1086,3 +1086,23 @@ same run. detect now subtracts it, so at the fast corner it will print
 inc_ratio 0.3 to 0.6 % above run D (0.9817 in place of 0.9763 at RC 0.908 in the
 short deck). Against the real C the ratios of run D's conditions span 0.970
 (slow) to 0.982 (typical and fast).
+
+Model agreement
+~~~~~~~~~~~~~~~
+
+agree runs the muted modulator on transistors for 128 cycles from the supply
+ramp and records x1, x2 and bs at every falling edge. The model starts from the
+state at the first falling edge after 16 settling cycles at which bs is low,
+because the model starts with its DAC low, and both are compared over the next
+96 cycles. The first run (``signoff sim signoff/mekrctune.toml agree --corner
+typ``, 2026-12-21 from 02:35 UTC, with the model files of that time, 9.8
+CPU-minutes) read a plain sigma of x1 of 0.1119 V on transistors and 0.1168 V in
+the model, so sigma_error_pct was 4.34, and gated increments of 0.2445 V rms
+and 0.2442 V rms. The transistor half with reltol 1e-4, chgtol 1e-15 and a
+0.5 ns maximum step (20 CPU-minutes), with the model rerun from its own start
+state, read 0.1095 V and 0.1139 V (4.03 %) and the same increments to four
+digits. The plain sigma of the two transistor runs is 2.2 % apart, and in the
+tighter run the two halves of the window differ by 4.5 % where the base run's
+agree within 0.01 %, because the idle pattern mixes +-+- and ++-- stretches in a
+proportion that moves with the options. The increment is converged; the plain
+sigma is not, to better than about 2 %. The slow and fast corners were not run.
