@@ -1020,3 +1020,144 @@ and sndr benches and scratch runs of their decks, schematics).
   period (78.9, 80.9, 81.4 and 78.5 dB at 16, 32, 64 and 128 steps, 0.75 FS,
   noise off, typical parameters), because the bit pattern changes. It is taken as
   the best of three amplitudes, and a change of 1.5 dB in it is not a finding.
+
+Gated increment
+---------------
+
+In a gated period x1 moved 0.970 to 0.982 of vref Ts/(R C) of the replica banks
+in the detect runs of the sign-off run (README, run D), so a search that
+equalises that increment with alpha vref would settle RC 1.8 to 3.0 % low. We
+reproduced the ratio on a short scratch deck, not committed, and took its parts
+in and out one at a time. The deck holds int1 with the loads it has in the loop
+(int2, the summer, the StrongARM with its clock buffer, and the detector's
+sampling capacitors as in ota1_loop), the bias block and cmref. The DAC driver
+is driven from a pattern source through a kit buffer 1 ns after each rising
+clock edge (one high bit, then low, low, high, high repeated, 44 cycles), with
+the input muted, the codes and the replica banks as in detect. A 0 V source in
+series with each branch into vg1p and vg1n gives the charge of every branch over
+the period. The options were trap, reltol 1e-4, chgtol 1e-15 and a 1 ns maximum
+step. Each ratio is the mean over the 14 gated periods from cycle 14 on, which
+lay within 0.1 % of it. The runs went through ``signoff sim`` on a scratch
+configuration that includes signoff/mekrctune.toml (2026-12-21 from 01:45 UTC,
+1 to 3 CPU-minutes each, on the schematics).
+
+======================================  ======  =====  ======  ==========  ========
+variant                                 corner  RC     ratio   vg1 (mV)    detect
+======================================  ======  =====  ======  ==========  ========
+as built                                typ     0.903  0.9795  6.25        0.979
+as built                                slow    0.902  0.9698  8.66        0.970
+as built                                fast    0.908  0.9763  4.95        0.976
+as built                                typ     1.100  0.9824  5.12        0.982
+OTA1 Miller capacitors at half area     typ     0.903  0.9869  3.53
+DAC levels from ideal sources           typ     0.903  0.9804  6.25
+int2, summer, comparator and            typ     0.903  0.9815  5.94
+sampling capacitors removed
+as built                                typ     1.002  0.9813  5.63
+as built                                slow    1.000  0.9727  7.79
+as built                                fast    1.013  0.9797  4.44
+bias from the 5 uA bench mirrors of     slow    1.000  0.9800  5.49
+ota1_loop in place of the bias block
+as built, reltol 1e-5, chgtol 1e-16,    typ     0.903  0.9795  6.25
+0.1 ns maximum step
+======================================  ======  =====  ======  ==========  ========
+
+Ratios are against the replica banks, as detect reads them. vg1 is the mean of
+vg1p - vg1n over the gated period, against the direction in which x1 moves, and
+detect is the ratio that run D printed at the same corner and RC. The short deck
+repeats those within 0.001, so the loop's own switching plays no part in them.
+The run with all three tolerances ten times tighter agrees with the base options
+to five digits.
+
+At typical and RC 0.903 the increment falls short of vref Ts/(R C) by 2.05 %,
+made up of these parts:
+
+* 1.72 % from the 6.25 mV at the virtual ground. Rdac carries 0.62 % less
+  current, and Rin and Rvg draw 0.63 % and 0.47 % of it away from C1.
+* 0.11 % from the virtual ground moving within the period.
+* 0.09 % from the DAC driver, whose levels are 0.09 % short of vref.
+* 0.06 % from Rdac, which carries 0.65 V and -0.35 V and reads that much above
+  the replica at 0.15 V (0.25 % at slow).
+* 0.05 % not assigned (wire capacitance and the OTA's gate current).
+
+The charge of the real C1 bank over its voltage equals the replica's C within
+0.002 % at typical and slow. The cause is OTA1's finite gain-bandwidth. While x1
+ramps at vref/(R C), OTA1 needs a differential input of that slope over its
+unity-gain frequency, and it holds for the whole gated period. The resistors at
+the virtual ground (noise gain 2.86) take that voltage off the current into C1,
+so the integrator acts as if C1 were C1 (1 + 2.86/(R C1 wu)). 6.25 mV at
+1.66 V/us is wu = 2 pi 42 MHz. With the Miller capacitors at half area the
+offset fell to 3.53 mV and the loss to 1.31 %. The loads on x1 add 0.2 % and
+the driver 0.09 %.
+
+The slow corner loses most because OTA1 runs from the bias block there, which
+gives about 3.2 uA against 5.1 uA at typical (section Bias). With the 5 uA bench
+mirrors of ota1_loop in its place the slow ratio at RC 1.000 rose from 0.9727 to
+0.9800 and the offset fell from 7.79 to 5.49 mV. ota1_loop's GBW of 46 MHz at
+slow is therefore not what the loop sees there, and a model that takes OTA1's
+gain from a bench with those mirrors reads the slow increment about 0.7 % high.
+
+The increment is right: the loop integrates with exactly this gain,
+and the detector measures it. alpha assumed an ideal integrator. refdiv's trim
+piece (RTRIM) is now 32.3 um long instead of 3.79 um, which moves alpha_hi and
+alpha_lo from 0.25128 and 0.24878 to 0.24565 and 0.24320, a centre of
+0.9776 x 0.25, at all three corners (refdiv's operating point in a scratch
+deck). The search then settles RC at the ratio over 0.9776 of nominal. With RC
+near nominal and C taken from the real bank's charge (see below), the ratio is
+0.9813 at typical, 0.9727 at slow and 0.9825 at fast, so RC settles +0.38 %,
+-0.50 % and +0.50 % from nominal. This adds 0.5 % to the RC budget of 2.0 %
+against the 3 % row. det_ref and det_seq now emulate x1 with increments of
+0.2444 V, the new centre; neither was rerun.
+
+With the new refdiv and detect's leak-free replica (``signoff sim
+signoff/mekrctune.toml detect --corner typ -j 1``, commit d78c26e, 2026-12-21
+from 02:09 UTC, 49 CPU-minutes for both runs on a loaded machine), detect
+flagged the right direction in 225 cycles at RC 0.903 and 1.100 and printed
+inc_ratio 0.9795 and 0.9824, as before the change. The slow and fast corners
+were not run with it, and this ratio has not been checked with tighter
+tolerances in the whole loop (the short deck's has).
+
+The same deck at rcode 6 and ccode 10 ran at the six crossed corners
+(``signoff sim`` on a scratch configuration that includes
+``benches/crossed.toml``, 2026-12-21 from 02:21 UTC, 102 to 122 CPU-seconds
+each). Against the real bank's C the ratios lie within the span of the locked
+corners, except tt_cold_high, which would settle RC +0.53 % from nominal:
+
+================  =====  ======  ========
+corner            RC     ratio   vg1 (mV)
+================  =====  ======  ========
+ss_cold_low_bcs   0.999  0.9811  5.45
+ff_hot_low_bcs    1.015  0.9816  4.98
+ff_hot_low_wcs    1.016  0.9764  7.09
+ss_cold_high_wcs  0.994  0.9796  6.51
+tt_hot_low        1.017  0.9794  6.10
+tt_cold_high      0.994  0.9828  5.19
+================  =====  ======  ========
+
+The replica read C low at the fast corner, by 0.29 % at ccode 10 and 0.55 % at
+ccode 0 against the real bank's charge over its voltage. Its current under the
+ramp includes what the bank leaks at 100 C, and with the current before the
+ramp subtracted the replica agreed with the real bank within 0.001 % in the
+same run. detect now subtracts it, so at the fast corner it will print
+inc_ratio 0.3 to 0.6 % above run D (0.9817 in place of 0.9763 at RC 0.908 in the
+short deck). Against the real C the ratios of run D's conditions span 0.970
+(slow) to 0.982 (typical and fast).
+
+Model agreement
+~~~~~~~~~~~~~~~
+
+agree runs the muted modulator on transistors for 128 cycles from the supply
+ramp and records x1, x2 and bs at every falling edge. The model starts from the
+state at the first falling edge after 16 settling cycles at which bs is low,
+because the model starts with its DAC low, and both are compared over the next
+96 cycles. The first run (``signoff sim signoff/mekrctune.toml agree --corner
+typ``, 2026-12-21 from 02:35 UTC, with the model files of that time, 9.8
+CPU-minutes) read a plain sigma of x1 of 0.1119 V on transistors and 0.1168 V in
+the model, so sigma_error_pct was 4.34, and gated increments of 0.2445 V rms
+and 0.2442 V rms. The transistor half with reltol 1e-4, chgtol 1e-15 and a
+0.5 ns maximum step (20 CPU-minutes), with the model rerun from its own start
+state, read 0.1095 V and 0.1139 V (4.03 %) and the same increments to four
+digits. The plain sigma of the two transistor runs is 2.2 % apart, and in the
+tighter run the two halves of the window differ by 4.5 % where the base run's
+agree within 0.01 %, because the idle pattern mixes +-+- and ++-- stretches in a
+proportion that moves with the options. The increment is converged; the plain
+sigma is not, to better than about 2 %. The slow and fast corners were not run.
