@@ -47,8 +47,9 @@ says whether that run exists and passes in the sign-off configuration today.
      - x2 reached 1.0 V differential at a 0.7 FS sine, beyond OTA2's swing.
      - major
      - Ts/tau2 = 1/6 and x2 weighted four times x1 in the passive summer.
-     - loop_dc prints the x1 and x2 peaks; the sndr row (model not built yet)
-     - partly covered; loop_dc prints the peaks, the sndr row waits for the model
+     - loop_dc prints the x1 and x2 peaks; the sndr row, whose model clips x2 at
+       OTA2's measured range
+     - covered; loop_dc prints the peaks and the sndr row runs at every corner
    * - 5
      - A reference chopped through tap resistance into the sampling capacitor loses
        part of its mean square at every edge, which x1 does not, so RC ends 1.2 to
@@ -72,8 +73,8 @@ says whether that run exists and passes in the sign-off configuration today.
      - major
      - Both detector inputs are two-level, so the law cancels. The fine range covers
        the largest coarse step.
-     - tune row (model not built yet)
-     - not built yet (pending: tune)
+     - tune row
+     - built; the tune row runs at every corner (README for its figures)
    * - 8
      - The DC error budget used a noise gain of 2 for OTA1's offset.
      - minor
@@ -105,8 +106,9 @@ says whether that run exists and passes in the sign-off configuration today.
      - major
      - The agree row compares the plain sigma of x1 with both loops started from the
        same state and offset, and prints the gated increment beside it.
-     - agree row (model not built yet; the rule is in the pending list)
-     - not built yet; the rule stands in the pending row of agree
+     - agree row
+     - built; agree compares the plain sigma of x1 from the same start state and prints
+       the gated increment of both beside it (README for its figures)
    * - R3
      - The direction of rcode was not stated, and a search that assumes R falls with
        the code ends at 0.75 R on a fast die.
@@ -115,8 +117,51 @@ says whether that run exists and passes in the sign-off configuration today.
        the bank schematics and the README. The detect bench reads R and C of the
        transistor banks at every code.
      - rbank_ac (monotonic rise with code); detect bench code table; tune row reads
-       the banks (not built yet)
-     - fixed in the banks; covered by rbank_monotonic, cbank_monotonic and the detect code table; tune not built yet
+       the banks at every code
+     - fixed in the banks; covered by rbank_monotonic, cbank_monotonic and the detect code table; tune reads R and C of the transistor banks at every code at each corner
+   * - 10
+     - In a gated period x1 moves 0.970 to 0.982 of vref Ts/(R C) of the replica
+       banks (detect, run D), so a search that makes the increment equal to alpha
+       vref settles RC 1.8 to 3.0 % low, and the 3 % tune row fails at slow before
+       offsets and code steps.
+     - serious
+     - The increment is right and alpha assumed an ideal integrator. OTA1's finite
+       GBW holds vg1 4.4 to 8.7 mV off while x1 ramps, so the integrator acts as
+       C1 (1 + 2.86/(R C1 wu)); at slow the bias block gives OTA1 less current than
+       the benches' mirrors. refdiv's trim piece is now 32.3 um, which centres
+       alpha on 0.9776 x 0.25, the middle of the corners' ratios. detect's replica
+       C subtracts the bank's leakage, which read C low at the fast corner. The
+       model's int1 deck runs OTA1 from the bias block and carries the measured
+       ratio per corner.
+     - design notes, Gated increment (short int1 decks with every branch into vg1
+       measured, parts taken out one at a time); detect prints inc_ratio; tune row
+       at every corner
+     - fixed in refdiv; RC settles within 0.5 % of nominal from the ratio alone
+       (short decks, schematic); tune figures in the README
+   * - 11
+     - The loop delay is over its budget: OTA1 lag 9.4 ns at rcode 15, 1.4 ns back
+       end and about 3 ns summer lag at typical against 10 ns, and the first drawn
+       int1 lags 22 to 24 ns at rcode 15.
+     - major
+     - None in the circuit yet. The model takes OTA1's lag at rcode 0 and 15 from
+       ota1_loop and the back-end delay from quant at each corner, so the sndr row
+       carries its cost.
+     - sndr row at every corner; loop_delay_budget in the pending list
+     - open; the sndr row is met on the schematic's delay (README), the drawn
+       int1's lag is not in the model until the extracted core joins the
+       modulator's configuration
+   * - 12
+     - CI took 103 minutes on a clean clone against a hard 120, before the model
+       benches and the extracted core join it.
+     - major
+     - Each new bench was measured at one corner before it joined: tune 5.5 to 6.0
+       and sndr 7.2 to 8.1 CPU-minutes a corner (against 5), agree 9.8 at typical
+       (against 12), logic_tb 0.5, logic_reset 0.1 and logic_flow 2.7. detect
+       stops one to two cycles after detseq has decided, which took a typical run
+       from about 25 to 20 CPU-minutes.
+     - the clean-clone CI time and the CPU-minutes of the sign-off run in the
+       README
+     - see README; tune and sndr stay over their budget (pending model_cpu)
 
 Detector control logic in detseq
 --------------------------------

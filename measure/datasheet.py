@@ -97,11 +97,11 @@ def plot_tuning(run, out):
     figure, panels = plt.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True)
     for axes, corner in zip(panels, CORNERS):
         record = read(os.path.join(run_folder(run, "tune", corner), "trace.txt"))
-        runs = column(record, "run")
+        searches = column(record, "run")
         steps = column(record, "step")
         rcs = column(record, "rc")
-        for run in sorted(set(runs)):
-            points = [(step, rc) for step, rc, number in zip(steps, rcs, runs) if number == run]
+        for search in sorted(set(searches)):
+            points = [(step, rc) for step, rc, number in zip(steps, rcs, searches) if number == search]
             axes.plot(*zip(*points), linewidth=0.6, marker=".")
         axes.axhspan(0.97, 1.03, color="grey", alpha=0.2)
         axes.set_title(corner)

@@ -5,7 +5,7 @@ HI = 24             # cycles of each reference phase
 LO = 24
 SIGNAL = 32         # cycles of emulated x1 before the comparators fire, even
 HOLD = 16           # cycles of x1 held still, for the averaged step
-INCREMENT = 0.25    # V differential per period, alpha nominal
+INCREMENT = 0.2444  # V differential per period, the centre of the refdiv taps
 
 ROOT = Path(__file__).resolve().parent.parent
 

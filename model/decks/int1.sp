@@ -8,14 +8,10 @@ Vref vref 0 {vref}
 XRCMT1 vref vcmo vss rppd w=0.5u l=88.340u m=1 b=0
 XRCMB1 vcmo vss vss rppd w=0.5u l=108.032u m=1 b=0
 
-* 5 uA bias currents pulled out of each OTA by long-channel NMOS mirrors
-Iref1 vdd nref1 5u
-XMR1 nref1 nref1 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-XMB1 ib1 nref1 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-Iref2 vdd nref2 5u
-XMR2 nref2 nref2 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-XMB2 ib2 nref2 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-XMB3 ib3 nref2 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
+* BIAS from the modulator's own reference. OTA1's GBW, and with it the gated
+* increment, follows the bias current, which at the slow corner is well below
+* the 5 uA of the OTA benches' mirrors.
+Xbias ib1 ib2 ib3 vdd vss bias
 
 * BANK CODES
 Vr0 r0 0 {vdd*(floor(rc/1)-2*floor(rc/2))}

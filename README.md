@@ -8,12 +8,16 @@ always-on microphone channel. It samples at 6.144 MHz, converts a 24 kHz band
 and 100 °C.
 
 The loop is its own tuning sensor. With the input muted, every clock period in which
-the DAC level does not change moves the first integrator output x1 by exactly
-vref·Ts/(R·C1). The detector samples x1 at falling clock edges, squares the
+the DAC level does not change moves the first integrator output x1 by
+g·vref·Ts/(R·C1), where g is 0.973 to 0.983 over the corners because OTA1's finite
+gain-bandwidth holds its virtual ground a few millivolts off while x1 ramps (design
+notes, Gated increment). The detector samples x1 at falling clock edges, squares the
 one-period difference of those periods, and compares it with the same squarer's
-response to ±0.25·(1 ± 0.5 %)·vref through the same sampling path, so the squarer's
-gain and law cancel. The R and C bank codes are then searched until the increment
-is nominal. This follows the in-situ estimation of "A 0.5 V 90 dB SNDR 24 kHz
+response to ±0.2444·(1 ± 0.5 %)·vref through the same sampling path, so the
+squarer's gain and law cancel. The refdiv taps are centred on 0.9776 × 0.25, the
+middle of g over the corners, so that RC itself, not the increment, is nominal
+when the window is reached. A SAR search on rcode and then ccode (rtl/rcsearch.sv)
+runs one detector measurement for each bit. This follows the in-situ estimation of "A 0.5 V 90 dB SNDR 24 kHz
 Continuous Time Delta-Sigma Modulator & Automatic Tuning of Time Constants in
 Single Bit Continuous Time Delta-Sigma Modulators" (Chapter 6, In-Situ
 Time-Constant Estimation in CTDSMs), with a one-period increment in place of the
@@ -28,7 +32,8 @@ plain variance of x1, which depends on the idle pattern.
    └── DAC driver on vref ◄────────────────────┘
  x1 ─► detector: CDS sampling at falling edges, squarer, gated averagers,
        two clocked comparators ─► fast, slow
- detseq (SystemVerilog) ─► det_en, ph_hi, ph_lo, ph_sig, gate, cmp_clk, dac_hold
+ rctune (SystemVerilog): detseq ─► det_en, ph_hi, ph_lo, ph_sig, gate, cmp_clk, dac_hold
+                         rcsearch ─► rcode, ccode
 ```
 
 ## Results
@@ -118,8 +123,9 @@ Two commands set the project up and check it:
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE code models
 and Icarus's `ivlng` bridge, xschem, Icarus Verilog, Magic, Netgen, KLayout with its
-Python module, Python 3 with pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and
-`signoff`, the sign-off command. `make test` ends with two sign-off runs side by
+Python module, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, Python 3 with
+pytest, numpy and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
+the sign-off command. `make test` ends with two sign-off runs side by
 side, `signoff run signoff/mekrctune.toml` for the modulator and `signoff run
 signoff/int1.toml` for the drawn first integrator (`make core`). The last line of
 each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -139,8 +145,12 @@ are in the design notes, section Crossed corners.
 
 `make corners` runs the same sign-off. `make core` draws the first integrator
 (`layout/int1.tcl` in Magic, into build/gds/int1.gds) and runs
-`signoff run signoff/int1.toml` on it. `make tune` and `make datasheet` are not
-built yet and say so.
+`signoff run signoff/int1.toml` on it. `make tune` runs the tune bench at the three
+corners and prints, for every start and offset combination, the codes that the
+search went through and the RC it settled at. `make datasheet` writes
+doc/datasheet.md and its plots from the tables and run folders that the last
+`make test` left in build/signoff. `make flow` runs the tuning logic through the
+stock OpenROAD flow outside the sign-off run (build/logic_flow).
 
 ## Pins
 
@@ -159,6 +169,20 @@ built yet and say so.
 
 Logic pins swing from vss to vdd.
 
+The tuning logic `rctune` (rtl/rctune.sv) drives these pins. It clocks on the
+falling edge of clk and runs one detector measurement for each code bit, first the
+four bits of rcode with ccode at 4, then the four of ccode.
+
+| port | direction | description |
+|---|---|---|
+| clk, rst_n | input | the modulator's clock, reset low |
+| start | input | a rising edge starts a search |
+| bs | input | bitstream, for the period gate and dac_hold |
+| cmp_fast, cmp_slow | input | the detector's fast and slow |
+| det_en, ph_hi, ph_lo, ph_sig, gate, cmp_clk, dac_hold | output | to the modulator pins of the same names |
+| rcode[3:0], ccode[3:0] | output | bank codes; 7 and 4 after reset, which give 0.994 of nominal RC |
+| done | output | high once the search has ended, inside the window or after the last ccode bit |
+
 ## Files
 
 | folder | contents |
@@ -167,8 +191,10 @@ Logic pins swing from vss to vdd.
 | spice/ | int1, int2, detector and the top level `mekrctune`, hand-written SPICE |
 | layout/ | int1's Magic script, the EXTBlock fix-up of its GDS and the script for its picture |
 | benches/ | ngspice decks, one per family of rows |
-| rtl/ | detseq, the detector sequencer |
-| measure/ | figure scripts for the benches (sinc² mean, start-up, detector flag) |
+| rtl/ | detseq (the detector sequencer), rcsearch (the SAR code search) and rctune, which holds both |
+| model/ | real-number SystemVerilog model of the loop and detector, its parameter decks and scripts, the tune and sndr benches, and the impulse-invariance mapping (model/README.md) |
+| flow/ | the tuning logic's stock OpenROAD flow script, its SDC and its timing script |
+| measure/ | figure scripts for the benches (sinc² mean, start-up, detector flag, agree, logic benches) and the datasheet generator |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the figure scripts, and tb_detseq_idle.sv (detseq against a behavioural loop idling in +-+-, run by test_detseq_idle.py), with their inputs in tests/cases |
+| tests/ | tests of the figure scripts, the model's measurement code, the mapping, the logic benches' parsers and the datasheet generator, and tb_detseq_idle.sv (detseq against a behavioural loop idling in +-+-, run by test_detseq_idle.py), with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | design notes and the design review table |
