@@ -1014,8 +1014,22 @@ and sndr benches and scratch runs of their decks, schematics).
   corner the ratio is 0.971 and the detector's window (alpha_lo against alpha_hi
   after averaging) is 2.43 mV against 4.40 mV at typical, so the 3σ comparator
   offset (3 × 0.79 mV) is as large as the window, and tune reads 3.16 % against
-  the 3 % row (start 1.10, offsets -3σ and +3σ). Re-centring alpha or finding the
-  cause of the ratio, and a larger averaged step at fast, are open.
+  the 3 % row (start 1.10, offsets -3σ and +3σ). The cause of the ratio was
+  found and alpha re-centred (section Gated increment, and the entry below). A
+  larger averaged step at fast, which would widen the window, is still open.
+* After refdiv was re-centred (section Gated increment), tune at the slow corner
+  read 3.86 % with every search ending 1.7 to 3.9 % high (``signoff sim`` of tune
+  at slow, 2026-12-21 from 03:12 UTC). The short det_ref still emulated x1 with
+  increments of 0.25 V, 2.3 % above the new centre of the taps, so it reported
+  a detector error of +2.9 % of alpha where the detector itself reads +0.5 %,
+  and the model carried that into every search. model/detref.py now emulates
+  0.2444 V, as det_ref does. In the same change the int1 deck takes OTA1's bias
+  from the bias block in place of 5 uA mirrors, because the gated increment
+  follows OTA1's current (int1_gain at slow 0.9761 against 0.9822 with the
+  mirrors; the short int1 decks of section Gated increment read 0.9727 in the
+  loop). tune then read 0.97 % at slow and 1.93 % at fast, every search within
+  -0.7 to +1.9 % (runs of 03:17 UTC, 5.9 and 6.6 CPU-minutes). Typical was not
+  rerun before the sign-off run.
 * The sndr figure scatters by about ±1.5 dB with the number of model steps a
   period (78.9, 80.9, 81.4 and 78.5 dB at 16, 32, 64 and 128 steps, 0.75 FS,
   noise off, typical parameters), because the bit pattern changes. It is taken as

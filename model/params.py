@@ -50,16 +50,14 @@ def spiceinit(folder):
 
 
 def cell_includes(netlist):
-    """The bench's own cell from the sign-off netlist, every other leaf from build/netlist."""
+    """Every leaf cell from the sign-off netlist, the SPICE levels above them and the kit's logic cells."""
     text = Path(netlist).read_text()
     own = {m.lower() for m in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    leaves = {path.stem.lower() for path in (ROOT / "xschem").glob("*.sch")}
+    missing = sorted(leaves - own)
+    if missing:
+        raise BenchError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}: list every leaf in the bench's cell")
     lines = [f".include {Path(netlist).resolve()}"]
-    leaves = sorted((ROOT / "build" / "netlist").glob("*.spice"))
-    if not leaves:
-        raise BenchError("no leaf netlists in build/netlist (make netlists)")
-    for leaf in leaves:
-        if leaf.stem.lower() not in own:
-            lines.append(f".include {leaf}")
     for level in ("int1", "int2", "detector"):
         lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
     lines.append(f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}")
@@ -163,9 +161,7 @@ def dcomp(folder, header, netlist):
     over sqrt(W L m). Both devices of a pair count, with opposite signs. The
     current-factor mismatch and the clocked devices are left out.
     """
-    own = Path(netlist).read_text()
-    source = own if re.search(r"^\.subckt\s+dcomp\b", own, re.M | re.I) else \
-        (ROOT / "build" / "netlist" / "dcomp.spice").read_text()
+    source = Path(netlist).read_text()
     body = re.search(r"^\.subckt\s+dcomp\b(.*?)^\.ends", source, re.M | re.S | re.I)
     if not body:
         raise BenchError("dcomp: no subcircuit")
