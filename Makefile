@@ -32,8 +32,11 @@ corners: signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# CPU time of each sign-off run, for the README
+TIMED = /usr/bin/time -f '$@: %U s user, %S s system, %e s elapsed'
+
 signoff: netlists rtl
-	signoff run $(CONFIG)
+	$(TIMED) signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -71,7 +74,7 @@ build/gds/int1.gds: layout/int1.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 core: netlists build/gds/int1.gds
-	signoff run signoff/int1.toml
+	$(TIMED) signoff run signoff/int1.toml
 
 # The picture in the design notes, written by layout/png.py
 doc/int1.png: build/gds/int1.gds layout/png.py
