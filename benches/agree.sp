@@ -65,7 +65,7 @@ set num_threads=1
 let tfirst = 7 * 162.76n + 0.5 * 162.76n + 1n
 let tlast = tfirst + (agree_cycles - 1) * 162.76n + 0.25 * 162.76n
 let step = 162.76n / 4
-tran $&step $&tlast $&tfirst 5n
+tran $&step $&tlast $&tfirst 2n
 linearize v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)

@@ -187,7 +187,7 @@ let tlast = tfirst + 275 * 162.76n
 let r_ohm = vector(1)
 let c_farad = vector(1)
 stop when v(done_late) > 0.8
-tran $&step $&tlast $&tfirst 5n
+tran $&step $&tlast $&tfirst 2n
 set runplot = $curplot
 
 * linearize fills the time after a stop with zeros, so the record is cut

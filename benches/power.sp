@@ -66,7 +66,7 @@ set num_threads=1
 * 16 cycles to settle, then 64 to average over
 let tfrom = 16 * 162.76n
 let tto = 80 * 162.76n
-tran 162.76n $&tto 0 5n
+tran 162.76n $&tto 0 2n
 meas tran idd avg i(vdd) from=$&tfrom to=$&tto
 meas tran iref avg i(vref) from=$&tfrom to=$&tto
 let pdd = -idd * v(vdd)[length(v(vdd)) - 1]

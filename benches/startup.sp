@@ -78,7 +78,7 @@ set num_threads=1
 * reset. bs has long settled by then.
 let tfirst = 7 * 162.76n + 0.5 * 162.76n
 let tlast = tfirst + 79 * 162.76n
-tran 162.76n $&tlast $&tfirst 5n
+tran 162.76n $&tlast $&tfirst 2n
 linearize v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmpp) v(xdut.cmpn)
 let bsn = v(bs) / v(vdd)
 let x1 = v(xdut.x1p) - v(xdut.x1n)

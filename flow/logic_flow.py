@@ -118,7 +118,11 @@ def main():
 
     # The stock flow up to its final report. Its own 'make lvs' fails as
     # installed, so LVS is left out here.
-    environment = dict(os.environ, NUM_CORES="2")
+    # Under 'make test' the outer make's jobserver and -O reach this one through
+    # MAKEFLAGS, and the stock flow's floorplan rules then race, so they are cleared.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment["NUM_CORES"] = "2"
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW_DIR}/config.mk", f"WORK_HOME={work}",
          "finish"], os.path.join(out, "flow.log"), environment)
 

@@ -102,7 +102,9 @@ xls sload slow vddb vss sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 10n {ns(stop)} uic
+* The 2 ns maximum step lets the run through the first clock edges where the
+* default step stopped with a refdiv unit drawn long at the slow corner.
+tran 10n {ns(stop)} 0 2n uic
 meas tran vhi find v(xdet.hold_hi) at={ns(read)}
 meas tran vlo find v(xdet.hold_lo) at={ns(read)}
 meas tran vsf find v(xdet.hold_sf) at={ns(read)}
