@@ -1175,3 +1175,44 @@ tighter run the two halves of the window differ by 4.5 % where the base run's
 agree within 0.01 %, because the idle pattern mixes +-+- and ++-- stretches in a
 proportion that moves with the options. The increment is converged; the plain
 sigma is not, to better than about 2 %. The slow and fast corners were not run.
+
+In the clean-clone run of 701fa08 (run E, 2026-12-21 from 03:31 UTC, 5 ns
+maximum step) agree read 4.30 % at typical and 0.43 % at fast, but 41.4 % at
+slow. There the model's plain sigma was 0.063 V against 0.108 V on transistors,
+while the gated increments agreed within 0.2 % (0.2020 against 0.2024 V rms), and
+the transistor sigma moved 11.9 % between the two halves of its window. The
+model's muted loop settles in a tighter idle pattern than the transistors do at
+that corner. The row is pending; the model's offsets and start state are the
+first things to compare.
+
+Sign-off run of 2026-12-21
+--------------------------
+
+The clean-clone ``.ci/run`` of 701fa08 (run E) took 58 minutes and ended in
+SIGNOFF FAIL. Each failure, its cause and what was changed:
+
+* Seven whole-loop runs stopped with "timestep too small": dc_mismatch slow
+  samples 2 to 5 (nodes xclkdrv.net1, clk_in and xdut.ib2, 21 to 31 us in),
+  detect at slow (RC 0.9 at 29.5 us, node inp, and RC 1.1 at 0.98 us) and power
+  at typical (3.0 us, node inp). Fast sample 4, which stopped in every run
+  before, finished. The only change to those netlists since run D was the
+  longer trim piece of refdiv, which is off in conversion, so the stops move
+  with any change to the netlist, as in the earlier entries of Whole-loop
+  numerics. Every whole-loop deck (loop_dc, detect, startup, power, agree) now
+  takes a 2 ns maximum step, the cure that let both earlier stopped runs finish
+  and that read 0 FS within 0.012 % FS of the tight reference at 1.2 times the
+  CPU time. It has not been checked against 0.2 ns.
+* logic_flow failed in ``make test`` although it ran alone under ``signoff
+  sim``. ``make test`` runs the two sign-offs with ``make -j2 -Oline``, whose
+  MAKEFLAGS reached the stock flow's make through signoff and the script, and
+  the flow's floorplan rules then raced ("No rule to make target
+  2_1_floorplan.sdc"). flow/logic_flow.py now clears MAKEFLAGS, MFLAGS,
+  MAKELEVEL and MAKEOVERRIDES before it calls the flow.
+* The planted refdiv fault was not caught. With the fault, tune read 36.2 % at
+  typical and 41.1 % at fast, but at slow its short det_ref stopped 21.9 ns into
+  the run (node clk), so the tune item was an error at slow and no item went
+  from pass to fail. On a copy of that deck a 200 ns supply ramp stopped at
+  9.4 us, while a 2 ns maximum step and reltol 1e-4 both finished (-24.6 and
+  -24.1 % of alpha, 179 and 220 s). model/detref.py now takes the 2 ns step.
+* agree missed at slow (section Model agreement).
+

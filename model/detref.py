@@ -32,7 +32,7 @@ def pulse(on, off):
     return [(on, 0), (on + 0.5e-9, "{vdd}"), (off, "{vdd}"), (off + 0.5e-9, 0)]
 
 
-def deck():
+def deck(max_step=None):
     k_sig = 4 + HI + LO
     k_cmp = k_sig + SIGNAL + 1
     x1_start = rise(k_sig + 1) + 3.5e-9
@@ -102,9 +102,7 @@ xls sload slow vddb vss sg13g2_inv_1
 
 .control
 set num_threads=1
-* The 2 ns maximum step lets the run through the first clock edges where the
-* default step stopped with a refdiv unit drawn long at the slow corner.
-tran 10n {ns(stop)} 0 2n uic
+tran 10n {ns(stop)}{f" 0 {ns(max_step)}" if max_step else ""} uic
 meas tran vhi find v(xdet.hold_hi) at={ns(read)}
 meas tran vlo find v(xdet.hold_lo) at={ns(read)}
 meas tran vsf find v(xdet.hold_sf) at={ns(read)}
@@ -122,5 +120,5 @@ echo "avg_diff_pct = $&avg_diff_pct"
 """
 
 
-def write(path):
-    Path(path).write_text(deck())
+def write(path, max_step=None):
+    Path(path).write_text(deck(max_step))

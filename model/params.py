@@ -219,8 +219,19 @@ def offset_sigma_mv(threshold, sizes, mismatch):
 def det_ref(folder, header, netlist):
     from model import detref
 
+    # The default step is taken first. Where it stops ("timestep too small"),
+    # which a 2 ns maximum step got through in every case tried while the
+    # 2 ns step alone stopped at typical, the run is made once more with it.
     detref.write(folder / "det_ref_short.sp")
-    found = figures(run_deck("det_ref_short", folder / "det_ref_short.sp", folder, header, netlist))
+    try:
+        text = run_deck("det_ref_short", folder / "det_ref_short.sp", folder, header, netlist)
+    except BenchError as problem:
+        if "timestep too small" not in (folder / "det_ref_short.log").read_text().lower():
+            raise
+        print("det_ref_short stopped, run again with a 2 ns maximum step")
+        detref.write(folder / "det_ref_short_2ns.sp", max_step=2e-9)
+        text = run_deck("det_ref_short_2ns", folder / "det_ref_short_2ns.sp", folder, header, netlist)
+    found = figures(text)
     return {"det_error_pct": need(found, "avg_diff_pct", "det_ref_short"),
             "det_window_mv": need(found, "window_mv", "det_ref_short"),
             "det_step_mv": need(found, "step_mv", "det_ref_short")}

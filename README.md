@@ -38,81 +38,88 @@ plain variance of x1, which depends on the idle pattern.
 
 ## Results
 
-All figures are from the schematics, except the int1 rows, which come from the drawn
-first integrator and its extracted netlist. These runs made them:
+Every figure below comes from the schematics or from the model, except the int1
+rows, which come from the drawn first integrator and its extracted netlist. Model
+rows run the real-number model with its parameters simulated on the schematics at
+the same corner. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
+These runs made them:
 
+- run F, `.ci/run` in a clean clone of commit 383ede2 on 2026-12-21 from 04:34 UTC,
+  with an empty HOME and the machine otherwise idle, the whole of `make test`;
+- run E, the same on commit 701fa08 on 2026-12-21 from 03:31 UTC (58 minutes). It
+  ended in SIGNOFF FAIL with seven whole-loop runs stopped, the flow script broken
+  under `make -j2` and the refdiv fault not caught; each cause and change is in the
+  design notes, section Sign-off run of 2026-12-21;
+- run L, `signoff run signoff/int1.toml -j 1` on the drawn first integrator on
+  2026-12-20 from 20:07 UTC, which runs E and F repeated;
+- runs S and T, the study and convergence runs of 2026-12-20 at typical (design
+  notes, Whole-loop numerics);
 - run D, `.ci/run` in a clean clone of commit e168dde on 2026-12-20 from 14:41 UTC,
-  the whole sign-off run `signoff run signoff/mekrctune.toml`, with the whole-loop
-  decks on trap and a 0.1 ns clock source edge and the CMFB start-up catch in. It
-  ended in SIGNOFF FAIL only because one dc_mismatch run stopped and dc_mismatch had
-  no row in `signoff/pending`; the row was added after it;
-- run S, the study runs of 2026-12-20 at typical on scratch copies of the loop_dc and
-  detect decks, listed in the design notes under Whole-loop numerics;
-- run T, the convergence runs of 2026-12-20 from 19:06 UTC at typical on scratch
-  copies of the loop_dc deck, with reltol, chgtol and the maximum step all ten
-  times tighter than the sign-off options, listed in the design notes under
-  Whole-loop numerics;
-- run L, `signoff run signoff/int1.toml -j 1` on the drawn first integrator (layout
-  of commit 6cded0e) on 2026-12-20 from 20:07 UTC. The script has since changed
-  only in comments and in no longer numbering the ports, and its GDS passed drc, lvs
-  and pex again with the same area at 21:15 UTC.
+  before the model and the refdiv change, which the design notes and review cite.
 
 At typical the runs with reltol, chgtol and the maximum step all ten times tighter
-agree with the sign-off options within 0.024 % FS at +0.4 and −0.4 FS (run T), so
+agree with the 5 ns options within 0.024 % FS at +0.4 and −0.4 FS (run T), so
 dc_typ is converged by the project's rule. At 0 FS they read 0.024 % FS against
-0.51 % FS, so figures made with the input muted, which detect's are, are not shown
-converged, and the slow and fast corners were not compared (design notes,
-Whole-loop numerics). Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
-"pending"
-means the row is in `signoff/pending` with its reason.
+0.51 % FS with 5 ns and 0.012 % FS with the 2 ns step that the decks now take, which
+has not been checked against 0.2 ns, so figures made with the input muted (detect,
+agree) are not shown converged, and the slow and fast corners were not compared.
+"pending" means the row is in `signoff/pending` with its reason.
 
 | row | limit | typ | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.031 | | | D | met, 0.97 % FS of margin; 0.031 is the floor of the sinc2 window itself |
-| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.005 to 0.114 | 0.005 to 0.090 | 0.019 to 0.102; sample 4 stopped | D | pending |
-| detect, detect.flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 (RC 0.903 / 1.100) | 225 / 225 (0.902 / 1.097) | 225 / 225 (0.908 / 1.110) | D | met on the schematic; the extracted core is not drawn yet |
-| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | D | met |
-| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.1 | 69.5 | 58.9 | D | met |
-| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | D | met |
-| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | D | met |
-| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | D | met |
-| startup, valid_cycles | ≤ 20 cycles | 1 (samples 1) | 2 (samples 2 to 5) | 0 (samples 0) | D; samples outside CI | met; valid needs a clean bit, both integrators within swing and CM window, and a decided comparator |
-| power, total_uw | ≤ 300 µW | 165.6 | | | D | met |
-| tune, sndr, agree | | | | | | pending (model not built) |
-| logic_bench, logic_reset, flow_* | | | | | | pending (search logic not built) |
-| sndr_stretch | ≥ 80 dB | | | | | not built (stretch, gates nothing) |
-| int1 ota1_pm, int1_loop.pm_deg on the extracted int1 | ≥ 55° | 55.7 | 57.1 | 50.2 | L | pending; int2, the summer and the comparator in the deck are still schematics |
-| int1 drc, lvs, pex | zero errors, match | pass, 203 devices, 131,170 µm² | | | L | met |
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.031 | | | F | met; 0.031 is the floor of the sinc2 window itself |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.017 to 0.126 | 0.029, 0.092; samples 2, 3 and 5 stopped | 0.019 to 0.114 | F | pending |
+| detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | stopped / 225 | F | pending, the fast run at RC 0.9 stopped |
+| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | F | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.1 | 69.5 | 58.9 | F | met |
+| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | F | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | F | met |
+| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | F | met |
+| startup, valid_cycles | ≤ 20 cycles | 1 | 2 | 0 | F | met |
+| power, total_uw | ≤ 300 µW | 165.9 | | | F | met |
+| tune, worst RC error after tuning (model) | ≤ 3 % | TUNE_TYP | 0.97 | 2.69 | F | met |
+| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | SNDR_TYP | 78.8 | 78.6 | F | met |
+| sndr_stretch (model) | ≥ 80 dB | SNDR_TYP | 78.8 | 78.6 | F | missed (stretch, gates nothing) |
+| agree, plain sigma of x1, model against transistors | ≤ 10 % | AGREE_TYP | 22.0 | 0.39 | F | pending, slow missed |
+| logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | F | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | F | met |
+| flow_route, flow_setup, flow_hold (stock flow, slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0 violations, 68.5 ns, 0.232 ns | | | F | met |
+| int1 ota1_pm, int1_loop.pm_deg on the extracted int1 | ≥ 55° | 55.7 | 57.1 | 50.2 | F | pending; int2, the summer and the comparator in the deck are still schematics |
+| int1 drc, lvs, pex | zero errors, match | pass, 131,170 µm² | | | F | met |
+
+The datasheet (doc/datasheet.md, written by `make datasheet` from run F) carries the
+same table with its curves: the model's spectrum at peak SNDR, SNDR against level,
+the RC after each tuning measurement and OTA1's loop gain.
 
 Project rows and printed figures:
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| loop_dc x1 / x2 peak, V differential | 0.43 / 0.11 (samples 0.43 to 0.48) | 0.36 to 0.40 (samples) | 0.52 to 0.71 (samples) | D |
-| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 | D |
-| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 | D |
-| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | D |
-| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | D |
-| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes | D |
-| detect codes (rcode, ccode) and RC they give, at 0.9 / 1.1 | 3, 13 / 10, 3 | 1, 0 / 4, 8 | 11, 0 / 15, 10 | D |
-| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.979 / 0.982 | 0.970 / 0.977 | 0.976 / 0.982 | D |
+| loop_dc x1 peak, V differential (samples) | 0.44 to 0.48 | 0.36 to 0.41 | 0.57 to 0.76 | F |
+| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 | F |
+| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 | F |
+| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | F |
+| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | F |
+| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes | F |
+| detect RC set at 0.9 / 1.1 | 0.903 / 1.100 | 0.902 / 1.097 | 0.913 / 1.114 | F |
+| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.979 / 0.982 | 0.970 / 0.977 | stopped / 0.985 | F |
+| agree gated increment rms, transistors / model, V | AGREE_INC | 0.2024 / 0.2020 | 0.2973 / 0.2970 | F |
+| sndr map_error_pct, model pulse response against the mapping, % | MAP_TYP | 1.09 | 1.86 | F |
 
 The fast loop_dc runs use the typical codes, so RC is about 0.8 of nominal there and
-x1 swings wider. The blocks' shortest benches were also run at six crossings of the
+x1 swings wider. The gated increment is below vref·Ts/(R·C) because of OTA1's finite
+gain-bandwidth, and the refdiv taps are centred on it (design notes, Gated
+increment). The blocks' shortest benches were also run at six crossings of the
 supply and temperature ranges (`make crossed`), and every row held there (design
 notes, Crossed corners).
 
-CPU time, one ngspice thread: a loop_dc run (295 cycles) takes about 17
-CPU-minutes and a detect run about 42 at typical (run S, trap), against the
-budget of 10 and 15. On the extracted int1 an int1_loop run took about 20
-minutes (run L). Run D took 84 minutes on 8 cores, with other runs sharing the
-machine, and a clean-clone `.ci/run` of commit fa4c551 (2026-12-20 from 16:06 UTC,
-machine otherwise idle) took 81 minutes, against the 30 planned. A clean-clone
-`.ci/run` of commit 5b2fb1b, the first with `make core` beside the modulator's
-run (2026-12-20 from 21:16 UTC, with six other runs for its first 3 minutes and two after),
-took 103 minutes and ended in SIGNOFF OPEN for both configurations. It repeated
-every figure of run D exactly, the stopped fast sample included, and two of its
-three int1_loop runs passed the 30-minute limit that the bench had then.
+CPU time, one ngspice thread: a loop_dc run takes 9 to 17 CPU-minutes and a detect
+run about 20 at typical, against the budget of 10 and 15. tune takes 5.1 to 6.6
+and sndr 7.2 to 8.1 CPU-minutes a corner with their block simulations (budget 5),
+agree 8.7 to 9.8 (budget 12), logic_tb 0.5, logic_reset 0.1 and logic_flow 2.7
+(measured with `signoff sim` at one corner on 2026-12-21). Run E took 58 minutes on
+8 cores: the modulator's sign-off run 304 CPU-minutes in 50 minutes, the drawn
+core's 31 CPU-minutes in 16 minutes. Run F took CI_TIME: SIGNOFF_CPU.
 
 ## Use
 
