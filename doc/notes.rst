@@ -1216,3 +1216,24 @@ SIGNOFF FAIL. Each failure, its cause and what was changed:
   -24.1 % of alpha, 179 and 220 s). model/detref.py now takes the 2 ns step.
 * agree missed at slow (section Model agreement).
 
+The clean-clone ``.ci/run`` of 383ede2 (run F, from 04:34 UTC, 53 minutes) took
+those changes and ended in SIGNOFF FAIL:
+
+* With the 2 ns step the fast stop and the power and startup runs finished, but
+  slow samples 2, 3 and 5 of dc_mismatch stopped (28.6 us at node inp, 22.0 us at
+  clk_in, 1.3 us at inp) and so did detect at fast and RC 0.9 (24.3 us, node
+  xclkdrv.net1). Both rows are pending with these figures. dc_typ read 0.0315 %
+  FS, as with 5 ns in run D.
+* The short det_ref with the 2 ns step stopped at typical ("out of interval" on
+  every measure after the stop) in tune, sndr and agree, so they gave no typical
+  figure, and with tune failing without the fault the refdiv fault could catch
+  nothing. Neither step gets the deck through every case: the default step stops
+  at slow under the fault, the 2 ns step at typical without it. model/params.py
+  now takes the default step, which ran at every corner in run E, and runs the
+  deck once more with 2 ns only where it stops. On a scratch copy with the fault
+  applied, tune at slow was run to show that the second try is taken (see the
+  README for what it read).
+* agree at slow read 22.0 % (0.0762 V in the model against 0.0978 V), with the
+  transistor sigma 31.7 % apart between the two halves of its window, and 0.39 %
+  at fast.
+

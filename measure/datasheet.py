@@ -1,5 +1,4 @@
 import argparse
-import csv
 import os
 import sys
 
@@ -11,7 +10,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 from .wrdata import RecordError, column, read  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
-SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}
 
 
 # SIGN-OFF TABLES
@@ -39,20 +37,6 @@ def read_table(path):
         if len(cells) != width:
             raise RecordError(f"{path}: row '{cells[0]}' has {len(cells)} cells, {width} expected")
     return rows
-
-
-def read_values(path):
-    """Netlist that each row was judged on: schematic, layout or configured."""
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: no sign-off values")
-    sources = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "netlist"} <= set(reader.fieldnames):
-            raise RecordError(f"{path}: no row and netlist columns")
-        for entry in reader:
-            sources.setdefault(entry["row"], set()).add(entry["netlist"])
-    return sources
 
 
 def markdown_table(rows):
@@ -151,30 +135,10 @@ def worst_corner(rows):
     raise RecordError("no sndr row in the sign-off table")
 
 
-def source_column(rows, sources, names):
-    """The table with a Netlist column, from the values of each row."""
-    out = [rows[0] + ["Netlist"]]
-    for cells, name in zip(rows[1:], names):
-        kinds = sorted(SOURCES.get(kind, kind) for kind in sources.get(name, ()))
-        out.append(cells + [", ".join(kinds) or "not run"])
-    return out
-
-
-def row_names(values_path):
-    with open(values_path, newline="") as handle:
-        names = []
-        for entry in csv.DictReader(handle):
-            if entry["row"] not in names:
-                names.append(entry["row"])
-    return names
-
-
 def write(args):
     os.makedirs(args.out, exist_ok=True)
     model = read_table(os.path.join(args.run, "spec", "table.md"))
     core = read_table(os.path.join(args.core, "spec", "table.md"))
-    model_sources = read_values(os.path.join(args.run, "spec", "values.csv"))
-    core_sources = read_values(os.path.join(args.core, "spec", "values.csv"))
     corner = worst_corner(model)
 
     plots = {
@@ -186,14 +150,10 @@ def write(args):
     for name, draw in plots.items():
         draw(os.path.join(args.out, name))
 
-    model_names = row_names(os.path.join(args.run, "spec", "values.csv"))
-    core_names = row_names(os.path.join(args.core, "spec", "values.csv"))
-    if len(model_names) != len(model) - 1 or len(core_names) != len(core) - 1:
-        raise RecordError("values.csv and table.md list different rows")
     text = TEMPLATE.format(
         run=args.label,
-        model_table=markdown_table(source_column(model, model_sources, model_names)),
-        core_table=markdown_table(source_column(core, core_sources, core_names)),
+        model_table=markdown_table(model),
+        core_table=markdown_table(core),
         corner=corner,
     )
     with open(os.path.join(args.out, "datasheet.md"), "w") as handle:
@@ -214,9 +174,10 @@ from a 1.0 V reference. It runs from 1.08 to 1.32 V between -20 and 100 C.
 ## Sign-off rows
 
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V,
-100 C. The Netlist column says what each row was judged on. Model rows come from
+100 C. The Status column says what each row was judged on. Model rows come from
 the real-number model, whose parameters are block simulations of the schematics
-at the same corner; their thermal term is an estimate from .noise.
+at the same corner; their thermal term is an estimate from .noise. Every figure
+below comes from the same run.
 
 {model_table}
 

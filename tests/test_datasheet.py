@@ -24,25 +24,14 @@ def test_worst_corner_follows_the_where_cell():
     assert datasheet.worst_corner(rows) == "fast"
 
 
-def test_netlist_column_from_values():
-    rows = datasheet.read_table(case("table_two_rows.md"))
-    sources = datasheet.read_values(case("values_two_rows.csv"))
-    names = datasheet.row_names(case("values_two_rows.csv"))
-    table = datasheet.source_column(rows, sources, names)
-    assert table[1][-1] == "configured netlist"
-    assert table[2][-1] == "schematic"
-
-
 def test_garbled_table_fails():
     with pytest.raises(RecordError):
         datasheet.read_table(case("table_garbled.md"))
 
 
-def test_missing_table_and_values_fail():
+def test_missing_table_fails():
     with pytest.raises(RecordError):
         datasheet.read_table(case("no_such_table.md"))
-    with pytest.raises(RecordError):
-        datasheet.read_values(case("no_such_values.csv"))
 
 
 def test_table_without_sndr_row_fails():

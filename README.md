@@ -77,9 +77,9 @@ agree) are not shown converged, and the slow and fast corners were not compared.
 | bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | F | met |
 | startup, valid_cycles | ≤ 20 cycles | 1 | 2 | 0 | F | met |
 | power, total_uw | ≤ 300 µW | 165.9 | | | F | met |
-| tune, worst RC error after tuning (model) | ≤ 3 % | TUNE_TYP | 0.97 | 2.69 | F | met |
-| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | SNDR_TYP | 78.8 | 78.6 | F | met |
-| sndr_stretch (model) | ≥ 80 dB | SNDR_TYP | 78.8 | 78.6 | F | missed (stretch, gates nothing) |
+| tune, worst RC error after tuning (model) | ≤ 3 % | 1.94 (run E) | 0.97 | 2.69 | F; typ E | met |
+| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 79.4 (run E) | 78.8 | 78.6 | F; typ E | met |
+| sndr_stretch (model) | ≥ 80 dB | 79.4 (run E) | 78.8 | 78.6 | F; typ E | missed (stretch, gates nothing) |
 | agree, plain sigma of x1, model against transistors | ≤ 10 % | AGREE_TYP | 22.0 | 0.39 | F | pending, slow missed |
 | logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | F | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | F | met |
@@ -87,9 +87,16 @@ agree) are not shown converged, and the slow and fast corners were not compared.
 | int1 ota1_pm, int1_loop.pm_deg on the extracted int1 | ≥ 55° | 55.7 | 57.1 | 50.2 | F | pending; int2, the summer and the comparator in the deck are still schematics |
 | int1 drc, lvs, pex | zero errors, match | pass, 131,170 µm² | | | F | met |
 
-The datasheet (doc/datasheet.md, written by `make datasheet` from run F) carries the
-same table with its curves: the model's spectrum at peak SNDR, SNDR against level,
-the RC after each tuning measurement and OTA1's loop gain.
+In run F the short det_ref of tune, sndr and agree stopped at typical with the
+2 ns maximum step it then had, so those three gave no typical figure there. It now
+takes the default step, as in run E, and runs once more with 2 ns only where that
+stops (design notes, Sign-off run of 2026-12-21), so the typical model figures are
+run E's, made with the same model decks.
+
+The datasheet (doc/datasheet.md, written by `make datasheet` from run E, the last
+run with every model bench at every corner) carries run E's table with its curves:
+the model's spectrum at peak SNDR, SNDR against level, the RC after each tuning
+measurement and OTA1's loop gain.
 
 Project rows and printed figures:
 
@@ -104,7 +111,7 @@ Project rows and printed figures:
 | detect RC set at 0.9 / 1.1 | 0.903 / 1.100 | 0.902 / 1.097 | 0.913 / 1.114 | F |
 | detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.979 / 0.982 | 0.970 / 0.977 | stopped / 0.985 | F |
 | agree gated increment rms, transistors / model, V | AGREE_INC | 0.2024 / 0.2020 | 0.2973 / 0.2970 | F |
-| sndr map_error_pct, model pulse response against the mapping, % | MAP_TYP | 1.09 | 1.86 | F |
+| sndr map_error_pct, model pulse response against the mapping, % | 1.50 (run E) | 1.09 | 1.86 | F; typ E |
 
 The fast loop_dc runs use the typical codes, so RC is about 0.8 of nominal there and
 x1 swings wider. The gated increment is below vref·Ts/(R·C) because of OTA1's finite
@@ -119,7 +126,12 @@ and sndr 7.2 to 8.1 CPU-minutes a corner with their block simulations (budget 5)
 agree 8.7 to 9.8 (budget 12), logic_tb 0.5, logic_reset 0.1 and logic_flow 2.7
 (measured with `signoff sim` at one corner on 2026-12-21). Run E took 58 minutes on
 8 cores: the modulator's sign-off run 304 CPU-minutes in 50 minutes, the drawn
-core's 31 CPU-minutes in 16 minutes. Run F took CI_TIME: SIGNOFF_CPU.
+core's 31 CPU-minutes in 16 minutes. Run F took 53 minutes and
+ended in SIGNOFF FAIL (the stopped det_ref at typical, and the refdiv fault, which
+that made uncatchable): the modulator's sign-off run used 319 CPU-minutes in 53
+minutes, the drawn core's 25 CPU-minutes in 12 minutes. Run G, a clean-clone `.ci/run`
+of commit 5d1dc91 with the short det_ref as it now stands, started at 05:31 UTC;
+its outcome is given here only if it ended in time: RUN_G.
 
 ## Use
 
