@@ -168,7 +168,7 @@ sign-off tables and run folders of {run}. Edit the generator, not this file.
 
 mekrctune is a second-order, single-bit, continuous-time delta-sigma modulator
 on IHP SG13G2 with in-situ RC time-constant tuning. It samples at 6.144 MHz,
-converts a 24 kHz band at OSR 128 and has a full scale of 1.0 V differential
+converts a 24 kHz band at OSR 128 and has a full scale of ±1.0 V differential
 from a 1.0 V reference. It runs from 1.08 to 1.32 V between -20 and 100 C.
 
 ## Sign-off rows
