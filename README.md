@@ -80,7 +80,7 @@ agree) are not shown converged, and the slow and fast corners were not compared.
 | tune, worst RC error after tuning (model) | ≤ 3 % | 1.94 (run E) | 0.97 | 2.69 | F; typ E | met |
 | sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 79.4 (run E) | 78.8 | 78.6 | F; typ E | met |
 | sndr_stretch (model) | ≥ 80 dB | 79.4 (run E) | 78.8 | 78.6 | F; typ E | missed (stretch, gates nothing) |
-| agree, plain sigma of x1, model against transistors | ≤ 10 % | AGREE_TYP | 22.0 | 0.39 | F | pending, slow missed |
+| agree, plain sigma of x1, model against transistors | ≤ 10 % | 4.30 (run E, 5 ns step) | 22.0 | 0.39 | F; typ E | pending, slow missed |
 | logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | F | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | F | met |
 | flow_route, flow_setup, flow_hold (stock flow, slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0 violations, 68.5 ns, 0.232 ns | | | F | met |
@@ -110,7 +110,7 @@ Project rows and printed figures:
 | rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes | F |
 | detect RC set at 0.9 / 1.1 | 0.903 / 1.100 | 0.902 / 1.097 | 0.913 / 1.114 | F |
 | detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.979 / 0.982 | 0.970 / 0.977 | stopped / 0.985 | F |
-| agree gated increment rms, transistors / model, V | AGREE_INC | 0.2024 / 0.2020 | 0.2973 / 0.2970 | F |
+| agree gated increment rms, transistors / model, V | 0.2445 / 0.2441 (run E) | 0.2024 / 0.2020 | 0.2973 / 0.2970 | F |
 | sndr map_error_pct, model pulse response against the mapping, % | 1.50 (run E) | 1.09 | 1.86 | F; typ E |
 
 The fast loop_dc runs use the typical codes, so RC is about 0.8 of nominal there and
@@ -131,7 +131,7 @@ ended in SIGNOFF FAIL (the stopped det_ref at typical, and the refdiv fault, whi
 that made uncatchable): the modulator's sign-off run used 319 CPU-minutes in 53
 minutes, the drawn core's 25 CPU-minutes in 12 minutes. Run G, a clean-clone `.ci/run`
 of commit 5d1dc91 with the short det_ref as it now stands, started at 05:31 UTC;
-its outcome is given here only if it ended in time: RUN_G.
+it had not ended when this text was last written.
 
 ## Use
 
