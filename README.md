@@ -131,7 +131,7 @@ ended in SIGNOFF FAIL (the stopped det_ref at typical, and the refdiv fault, whi
 that made uncatchable): the modulator's sign-off run used 319 CPU-minutes in 53
 minutes, the drawn core's 25 CPU-minutes in 12 minutes. Run G, a clean-clone `.ci/run`
 of commit 5d1dc91 with the short det_ref as it now stands, started at 05:31 UTC;
-it had not ended when this text was last written.
+it had not ended when this text was last written (06:16 UTC, 45 minutes in), and by then it had repeated run F's three stopped slow dc_mismatch samples at the same times.
 
 ## Use
 
