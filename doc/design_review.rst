@@ -24,9 +24,10 @@ says whether that run exists and passes in the sign-off configuration today.
      - The detector senses the one-period increment of x1, sampled at falling clock
        edges and passed to the averager only when the DAC level is the same on both
        sides of the period. It equals (1 +- u) vref Ts/(R C1) for every idle pattern.
-     - detect row at every corner; det_seq bench; model test over start states
-       (model not built yet)
-     - covered by detect at every corner: in the sign-off run of 2026-12-20 all six runs (RC 0.9 and 1.1 at typical, slow and fast) flagged the right direction in 225 cycles, with gated increments 0.970 to 0.982 of vref Ts/(R C), on the schematic and at whole-loop options that the convergence study rejects; the model test is not built yet
+     - detect row at every corner; det_seq bench; tests/test_model_start_states.py
+       (the model with the plan's parameters, muted, from 20 start states at RC 0.9
+       and 1.1 at the codes of the first measurement)
+     - covered by detect at every corner: in the sign-off run of 2026-12-20 all six runs (RC 0.9 and 1.1 at typical, slow and fast) flagged the right direction in 225 cycles, with gated increments 0.970 to 0.982 of vref Ts/(R C), on the schematic and at whole-loop options that the convergence study rejects; the model test flags the right direction from all 20 start states at both RC values (pytest of 2026-12-21), on the plan's parameters, not on a corner's
    * - 2
      - A parallel binary rppd bank needs a 6.4 MOhm LSB branch whose distributed RC
        makes the bank non-monotonic at fs/4, and the kit lumps that capacitance at
