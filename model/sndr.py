@@ -1,7 +1,5 @@
-import argparse
 import concurrent.futures
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +10,6 @@ from model import params as block_params
 from model import spectrum
 from model import tune
 
-ROOT = Path(__file__).resolve().parent.parent
 FS = 1.0 / 162.76e-9
 BAND = 24e3
 COUNT = 32768               # record, 187.5 Hz bins, 131 bins in the band
@@ -78,11 +75,7 @@ def map_error_pct(table, params_path, codes, folder, samples=8):
     ideal = mapping.pulse_response(mapping.read_coefficients(path), samples)
 
     vvp = Path(folder) / "pulse.vvp"
-    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(vvp), str(ROOT / "model" / "tb_pulse.sv")]
-    command += [str(ROOT / "model" / name) for name in tune.MODEL]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {result.stdout}{result.stderr}")
+    tune.compile_model("tb_pulse.sv", vvp)
     run = subprocess.run(["vvp", "-n", str(vvp), f"+params={params_path}", f"+rcode={rcode}", f"+ccode={ccode}",
                           f"+samples={samples}", f"+vref={table['vref']}", "+noise=0"], capture_output=True, text=True)
     found = [line.split() for line in run.stdout.splitlines() if line.startswith("sample ")]
@@ -103,11 +96,7 @@ def measure(params_path, rtl, folder):
     print(f"worst start {start:.2f}: codes {codes[0]},{codes[1]}, RC error {error:.2f} %")
 
     sndr_vvp = Path(folder) / "sndr.vvp"
-    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(sndr_vvp), str(ROOT / "model" / "tb_sndr.sv")]
-    command += [str(ROOT / "model" / name) for name in tune.MODEL]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {result.stdout}{result.stderr}")
+    tune.compile_model("tb_sndr.sv", sndr_vvp)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda a: run_tone(sndr_vvp, params_path, scale, codes, a, folder), AMPLITUDES))
     for amplitude, (sndr, swing, _) in zip(AMPLITUDES, results):
@@ -133,24 +122,7 @@ def write_curves(folder, results):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--params", help="parameter file; by default the block simulations write one")
-    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder with rctune.sv and what it instantiates")
-    args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sndr"))
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        params_path = args.params
-        if params_path is None:
-            params_path = folder / "model.params"
-            if block_params.main_simulate(params_path) != 0:
-                return 1
-        peak = measure(params_path, args.rtl, folder)
-    except (RuntimeError, KeyError, ValueError, OSError, ImportError) as problem:
-        print(f"sndr: {problem}", file=sys.stderr)
-        return 1
-    print(f"peak_sndr_db = {peak:.2f}")
-    return 0
+    return tune.bench_main("sndr", measure, "peak_sndr_db")
 
 
 if __name__ == "__main__":

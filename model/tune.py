@@ -15,15 +15,22 @@ STARTS = [0.80, 0.90, 1.10, 1.20]
 TAU1 = 4 * 162.76e-9        # Ts / tau1 = 1/4
 
 
-def compile_bench(bench, rtl, out):
-    sources = sorted(Path(rtl).glob("*.sv"))
-    if not any(path.name == "rctune.sv" for path in sources):
-        raise RuntimeError(f"no rctune.sv in {rtl}")
+def compile_model(bench, out, rtl=None):
+    """The model under one of its testbenches, with the tuning logic of rtl if given."""
+    sources = []
+    if rtl is not None:
+        sources = sorted(Path(rtl).glob("*.sv"))
+        if not any(path.name == "rctune.sv" for path in sources):
+            raise RuntimeError(f"no rctune.sv in {rtl}")
     command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(out),
                str(ROOT / "model" / bench)] + [str(path) for path in sources] + [str(ROOT / "model" / name) for name in MODEL]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"iverilog failed: {result.stdout}{result.stderr}")
+
+
+def compile_bench(bench, rtl, out):
+    compile_model(bench, out, rtl)
 
 
 def rc_error_pct(rc, tau=TAU1):
@@ -93,12 +100,13 @@ def tune(params_path, rtl, folder):
     return worst(errors)
 
 
-def main():
+def bench_main(name, measure, figure):
+    """Command-bench entry: block simulations at the corner (or --params), then measure(params, rtl, folder)."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--params", help="parameter file; by default the block simulations write one")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder with rctune.sv and what it instantiates")
     args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "tune"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / name))
     folder.mkdir(parents=True, exist_ok=True)
     try:
         params_path = args.params
@@ -106,12 +114,16 @@ def main():
             params_path = folder / "model.params"
             if block_params.main_simulate(params_path) != 0:
                 return 1
-        error = tune(params_path, args.rtl, folder)
-    except (RuntimeError, KeyError, ValueError) as problem:
-        print(f"tune: {problem}", file=sys.stderr)
+        value = measure(params_path, args.rtl, folder)
+    except (RuntimeError, KeyError, ValueError, OSError, ImportError) as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
         return 1
-    print(f"rc_error_pct = {abs(error):.3f}")
+    print(f"{figure} = {value:.3f}")
     return 0
+
+
+def main():
+    return bench_main("tune", lambda params_path, rtl, folder: abs(tune(params_path, rtl, folder)), "rc_error_pct")
 
 
 if __name__ == "__main__":
