@@ -966,6 +966,125 @@ read 55.66, 57.08 and 50.17 degrees at typical, slow and fast, and ended in
 SIGNOFF OPEN. A faster operating point (a nodeset from the schematic's) is still
 to be tried.
 
+Loop bench of the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+int1_loop now holds int1 alone, and a second int1 for the DC gain. The loads
+that int2, the summer and the comparator put on x1 are drawn from kit devices
+with the values of their schematics, so signoff judges ota1_pm on the extracted
+cell and no longer on the schematics of the loads. Per side:
+
+==============  ==========================================  ======================
+load            devices                                     stands for
+==============  ==========================================  ======================
+R2 string       four rppd pieces 0.5 um wide, each          int2's R2 bank at the
+                (147.343 + 7.546 rcode) um, into vg2 held   code being run, into
+                at 0.385 V (rcode 0) or 0.313 V (rcode 15)  its virtual ground
+summer          four 97 um rppd pieces from x1 to y, one    ffsum, with int2's
+                from y to x2, which is held at 0.550 V      output held
+y wire          cparasitic, 5 fF                            ffsum's wire estimate
+comparator      sg13_lv_nmos 8 um by 0.25 um, gate on y,    sacomp's input device
+                the rest on vss (25 fF at 0.55 V)
+detector        cap_cmim 6.3 um by 6.3 um                   sampling capacitor
+                                                            behind closed switches
+==============  ==========================================  ======================
+
+vg2 is where int2's bias string (4 x 344.34 um) divides the CM of x1. x2 may be
+held because int2 moves it by about 0.4 % of x1 at the 40 MHz crossover. The
+comparator's gate presents 9.8 fF in reset (clk low, as the old deck ran it) and
+25.1 fF as an inverted capacitor (scratch deck at typical), and we took the
+larger. The DC-gain copy carries the same resistive loads, each string as one
+piece. The bench has no instance of int2, ffsum, sacomp, rdec or rbank2.
+
+On the schematic at typical the new deck reads within 0.15 degrees of the old one
+(``signoff sim signoff/int1.toml int1_loop --corner typ --schematic``, the old
+deck at 79f85ed and the new one at 2817d6d, 2026-12-21 from 07:29 UTC):
+
+==================================  =============  =============
+figure                              old deck       new deck
+==================================  =============  =============
+pm_deg, rcode 0 / rcode 15          75.72 / 72.67  75.80 / 72.55
+cm_pm_deg, rcode 0 / rcode 15       66.90 / 64.31  66.91 / 64.36
+gbw_mhz                             37.80          37.75
+a0_db                               59.65          59.68
+lag_rcode0_ns / lag_rcode15_ns      5.56 / 9.35    5.58 / 9.36
+vocm_v                              0.5548         0.5548
+==================================  =============  =============
+
+Two scratch copies of the old deck split the change. With the comparator alone
+replaced by the MOS capacitors the margins read 75.77 and 72.70 degrees. With
+int2 then replaced by its rdec and two rbank2 into a held vg2, and x2 held, they
+read 75.80 and 72.70. The last 0.15 degrees at rcode 15 come from the plain
+string, which drops the bank's switches and, at rcode 15, puts a 260 um piece on
+x1 where the bank has 147 um. We did not separate the two. rcode 0 did not move,
+and it is the worse code on the extracted netlist.
+
+Each operating point of the old deck (nine a run) fell back on dynamic gmin
+stepping, on the schematic (run above) as well as on the extracted netlist
+(Sign-off of the drawn cell). The deck now
+seeds x1 (0.555 V), vg1 (0.35 V), the OTA bias port (vdd - 0.5 V) and the gates
+of the bench's bias mirrors (0.47 V) in both copies. These are ports of int1 or
+nets of the bench, so the same seeds serve both netlists. In scratch copies on
+the schematic, the slow corner still stepped without the mirror seed, and with
+it a seed of 0.36 V on cmctl (20 mV above its level at typical) brought stepping
+back at typical and slow, so cmctl is not seeded. No log of the runs below holds
+"gmin" or "singular". int1_adm seeds cmctl and the bias port for the same
+reason.
+
+Run times of int1_loop (``/usr/bin/time``, user CPU):
+
+================================================  =======================
+run                                               CPU
+================================================  =======================
+extracted, typical alone, earlier seeds, 07:31     316 s
+extracted, three corners at once, 07:42 UTC       377 s (typ), 415 s
+                                                  (slow), 387 s (fast)
+schematic, each corner, 08:04 UTC                 20 to 25 s
+old deck, schematic, typical, 07:29 UTC           32 s
+================================================  =======================
+
+The earlier seeds (cmctl 0.34 V, no mirror seed) also ran without stepping at
+typical and gave the same figures. The three extracted runs took 6.6 to 7.2 minutes of wall time on a machine
+running about ten simulations on 8 cores, so the bench's limit is now 21 minutes
+instead of 90. ``signoff run signoff/int1.toml -j 3`` on 2817d6d (2026-12-21
+from 07:52 UTC) ran the spec check, six runs, in 428 s and read:
+
+======  ======  =========  =======  =====  ======  ===========  =========
+corner  pm_deg  cm_pm_deg  gbw_mhz  a0_db  lag_ns  adm_dev_pct  schematic
+                                                                pm_deg
+======  ======  =========  =======  =====  ======  ===========  =========
+typ     55.79   41.38      27.42    59.69  22.75   1.501        72.55
+slow    57.19   46.65      32.47    61.80  23.75   1.789        65.98
+fast    50.38   36.79      20.76    53.44  22.13   1.253        66.52
+======  ======  =========  =======  =====  ======  ===========  =========
+
+pm_deg is the margin at rcode 0 at every corner (63.97, 63.29 and 57.73 degrees
+at rcode 15), and lag_ns the lag at rcode 15 (5.91, 5.21 and 6.79 ns at rcode 0).
+The schematic column is from ``signoff sim ... --schematic`` at 2817d6d
+(2026-12-21, 08:04 UTC). The drawing is that of 6cded0e, and the extracted
+figures are within 0.2 degrees and 0.1 ns of the old deck's (Sign-off of the
+drawn cell). The run ended in
+SIGNOFF FAIL: ota1_pm misses at fast, ota1_cm_pm (at least 45 degrees) misses at
+typical and fast, and rbank_admittance misses at every corner. signoff also
+notes the 42 kit devices of the deck that are in no layout.
+
+int1_adm drives inp and inn (then dacp and dacn) with 1 V differential, holds
+vg1p and vg1n at their level at rcode 15 (0.318 V) and x1 at 0.555 V, and
+compares the admittance of the string current into vg1 at fs/4 (1.536 MHz)
+with its value at 10 Hz. adm_dev_pct is the worse of the input and DAC strings,
+and the row rbank_admittance holds it to 1 %.
+
+* rbank_admittance is missed on the extracted first cut: 1.50 %, 1.79 % and
+  1.25 % at typical, slow and fast, against 0.043, 0.052 and 0.036 % on the
+  schematic (signoff run of 2817d6d above, and ``signoff sim ... --schematic``).
+  The DAC strings are worse than the input strings (1.50 against 1.21 % at
+  typical), and the current lags by 17.2 ns at fs/4 against 4.7 ns on the
+  schematic. Each switch node of the strings carries 90 to 180 fF of wiring.
+  With the wiring capacitance of the ten switch nodes deleted from a scratch
+  copy of the extracted netlist, typical read 0.084 % and 6.2 ns, so those
+  nodes are the cause. The fix is the one expected for the lag (switches beside
+  their strings, wired locally), and it is open.
+
 Tuning logic
 ------------
 
