@@ -1044,7 +1044,8 @@ old deck, schematic, typical, 07:29 UTC           32 s
 ================================================  =======================
 
 The earlier seeds (cmctl 0.34 V, no mirror seed) also ran without stepping at
-typical and gave the same figures. The three extracted runs took 6.6 to 7.2 minutes of wall time on a machine
+typical and gave the same figures. One lag transient on the extracted netlist
+takes about 180 CPU seconds, so the two of them are most of a run. The three extracted runs took 6.6 to 7.2 minutes of wall time on a machine
 running about ten simulations on 8 cores, so the bench's limit is now 21 minutes
 instead of 90. ``signoff run signoff/int1.toml -j 3`` on 2817d6d (2026-12-21
 from 07:52 UTC) ran the spec check, six runs, in 428 s and read:
@@ -1082,8 +1083,12 @@ and the row rbank_admittance holds it to 1 %.
   schematic. Each switch node of the strings carries 90 to 180 fF of wiring.
   With the wiring capacitance of the ten switch nodes deleted from a scratch
   copy of the extracted netlist, typical read 0.084 % and 6.2 ns, so those
-  nodes are the cause. The fix is the one expected for the lag (switches beside
-  their strings, wired locally), and it is open.
+  nodes are the cause. The same deletion in a scratch copy of int1_loop (the
+  lag transient at rcode 15 alone, typical, 2026-12-21 from 08:05 UTC) cut the
+  lag from 22.75 to 11.16 ns, against 9.36 ns on the schematic, so they are also
+  the cause of the longer lag named in Sign-off of the drawn cell. The fix
+  expected for both is the trim-string switches beside their strings, wired
+  locally, and it is open.
 
 Tuning logic
 ------------
