@@ -1073,9 +1073,9 @@ int1_adm drives inp and inn (then dacp and dacn) with 1 V differential, holds
 vg1p and vg1n at their level at rcode 15 (0.318 V) and x1 at 0.555 V, and
 compares the admittance of the string current into vg1 at fs/4 (1.536 MHz)
 with its value at 10 Hz. adm_dev_pct is the worse of the input and DAC strings,
-and the row rbank_admittance holds it to 1 %. Holding x1 keeps the open OTA off
-its rails. With x1 left free in a scratch copy, typical read 1.52 % against
-1.50 %.
+and the row rbank_admittance holds it to 1 %. x1 is held because the OTA's loop
+is open with its gates held. With x1 left free in a scratch copy, typical read
+1.52 % against 1.50 %.
 
 * rbank_admittance is missed on the extracted first cut: 1.50 %, 1.79 % and
   1.25 % at typical, slow and fast, against 0.043, 0.052 and 0.036 % on the
