@@ -127,6 +127,8 @@ def int1(folder, header, netlist):
     rms = need(found, "noise_in_rms", "int1")
     return {
         "increment": abs(need(found, "increment", "int1")),
+        "ota1_lag_code0_ns": need(found, "lag_rcode0_ns", "int1"),
+        "ota1_lag_code15_ns": need(found, "lag_rcode15_ns", "int1"),
         "x2_range": abs(need(found, "x2_range", "int1")),
         # density over 20 Hz to 24 kHz, an estimate from .noise
         "noise_nv_rthz": rms / math.sqrt(24e3 - 20) * 1e9,
@@ -138,8 +140,6 @@ def ota1(folder, header, netlist):
     return {
         "ota1_a0_db": need(found, "a0_db", "ota1_loop"),
         "ota1_gbw_mhz": need(found, "gbw_mhz", "ota1_loop"),
-        "ota1_lag_code0_ns": need(found, "lag_rcode0_ns", "ota1_loop"),
-        "ota1_lag_code15_ns": need(found, "lag_rcode15_ns", "ota1_loop"),
     }
 
 

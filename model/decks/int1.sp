@@ -1,4 +1,4 @@
-int1: gated increment of x1 with the DAC held, input-referred noise, OTA2 range
+int1: gated increment of x1 with the DAC held, OTA1 lag, input-referred noise, OTA2 range
 .param rc=7 cc=7 ts=162.76n
 
 * SUPPLIES AND REFERENCES
@@ -9,8 +9,9 @@ XRCMT1 vref vcmo vss rppd w=0.5u l=88.340u m=1 b=0
 XRCMB1 vcmo vss vss rppd w=0.5u l=108.032u m=1 b=0
 
 * BIAS from the modulator's own reference. OTA1's GBW, and with it the gated
-* increment, follows the bias current, which at the slow corner is well below
-* the 5 uA of the OTA benches' mirrors.
+* increment and the lag, follows the bias current, which is about 3.2 uA at the
+* slow corner and 7.3 uA at the fast corner against the 5 uA of the OTA
+* benches' mirrors.
 Xbias ib1 ib2 ib3 vdd vss bias
 
 * BANK CODES
@@ -79,5 +80,36 @@ meas tran xa find x1 at=$&ta
 meas tran xb find x1 at=$&tb
 let inc = xb - xa
 echo "increment = $&inc"
+
+* LAG at rcode 0 with ccode 15 and at rcode 15 with ccode 0, over the full
+* DAC swing of the loop. The settled ramps of x1 before and after the edge at
+* 20 ns + ts are extended to their crossing, and the lag is the time from the
+* 50 % point of the DAC edge to that crossing.
+foreach rcode 0 15
+  alterparam rc=$rcode
+  if $rcode = 0
+    alterparam cc=15
+  else
+    alterparam cc=0
+  end
+  reset
+  tran 0.1n 360n
+  let x1 = v(x1p) - v(x1n)
+  let dac = v(dacp) - v(dacn)
+  meas tran tdac when dac=0 rise=1 td=100n
+  meas tran xa find x1 at=100n
+  meas tran xb find x1 at=180n
+  meas tran xc find x1 at=250n
+  meas tran xd find x1 at=350n
+  let before = (xb - xa) / 80n
+  let after = (xd - xc) / 100n
+  let cross = (xa - before * 100n - xc + after * 250n) / (after - before)
+  let lag = (cross - tdac) / 1n
+  if $rcode = 0
+    echo "lag_rcode0_ns = $&lag"
+  else
+    echo "lag_rcode15_ns = $&lag"
+  end
+end
 .endc
 .end

@@ -27,7 +27,8 @@ With u the input and vdac = ±vref the DAC level,
 
 The squarer's DC law is scaled about its zero-input level, so that the two
 references give the window that the transistor detector averages in det_ref (its path
-gain and settling). τlag1 is interpolated in rcode between the lags that ota1_loop reads at rcode 0 and 15.
+gain and settling). τlag1 is interpolated in rcode between the lags that the int1
+deck reads at rcode 0 and 15, with OTA1 fed by the bias block as in the loop.
 τlag2 is the noise gain of int2 (1.57) over 2π·GBW of OTA2. The detector squares
 the difference of x1 between falling edges (the signal phase), or twice a refdiv tap
 pair (the reference phases), and each gated period moves the averagers of its phase
@@ -58,7 +59,8 @@ the plan, which are not a simulation.
 | `avg_share` | averager capacitor from the same deck, against the C of a hold node with its open switches and the dcomp input |
 | `alpha_hi`, `alpha_lo`, `squarer_in_K`, `squarer_out_K` | `model/decks/detector.sp`, refdiv operating point and squarer DC sweep |
 | `int1_gain`, `x2_range`, `noise_nv_rthz` | `model/decks/int1.sp`: x1 increment over one period with the DAC held, against vref·Ts/(R·C) of the banks at codes 7 and 7; OTA2 driven hard; `.noise` of int1 and its input resistors, 20 Hz to 24 kHz (an estimate) |
-| `ota1_a0_db`, `ota1_gbw_mhz`, `ota1_lag_code0_ns`, `ota1_lag_code15_ns` | `benches/ota1_loop.sp` |
+| `ota1_lag_code0_ns`, `ota1_lag_code15_ns` | `model/decks/int1.sp`: delay of the settled x1 ramp behind the 50 % point of a full DAC swing, at rcode 0 with ccode 15 and at rcode 15 with ccode 0 |
+| `ota1_a0_db`, `ota1_gbw_mhz` | `benches/ota1_loop.sp` |
 | `ota2_a0_db`, `ota2_gbw_mhz` | `benches/ota2_loop.sp` |
 | `quant_delay_ns`, `quant_offset_mv` | `benches/quant.sp` |
 | `det_error_pct`, `det_window_mv`, `det_step_mv` | short form of det_ref (`model/detref.py`): the same sequence with 24-cycle reference phases, 32 signal cycles and 16 still cycles |
