@@ -134,7 +134,7 @@ def model_run(folder, header, netlist, corner, x1_init, x2_init, cycles):
     run = subprocess.run(
         ["vvp", "-n", str(vvp), f"+params={params_path}", "+amplitude=0", f"+cycles={cycles}",
          f"+rcode={RCODE}", f"+ccode={CCODE}", "+noise=0", f"+x1_init={-x1_init:.9g}",
-         f"+x2_init={-x2_init:.9g}", f"+record={record}"],
+         f"+x2_init={-x2_init:.9g}", "+settled_start", f"+record={record}"],
         capture_output=True, text=True)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
         raise RuntimeError(f"model run failed: {run.stdout[-2000:]}{run.stderr}")

@@ -18,6 +18,12 @@ module integrator;
         x = value;
     endtask
 
+    // Output x kept, v moved ahead of it by the lag of a ramp at this drive, as
+    // a running integrator is a few lags after its last DAC edge.
+    task automatic settle(input real drive);
+        v = x + drive * tau_lag;
+    endtask
+
     // One interval h with a constant drive (V/s). v is exact for a constant
     // drive; x is exact for a v that moves linearly over the interval.
     task automatic advance(input real h, input real drive);

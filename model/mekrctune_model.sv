@@ -45,6 +45,7 @@ module mekrctune_model
     real dac_time = -1.0;           // s, pending DAC edge, negative if none
     real vin_held = 0.0;
     logic started = 1'b0;
+    logic settle_pending = 1'b0;    // start state from a running loop, lags settled once codes are known
 
     // SETUP
     initial begin
@@ -85,6 +86,7 @@ module mekrctune_model
         int2.set_state(0.0);
         if ($value$plusargs("x1_init=%f", value)) int1.set_state(value);
         if ($value$plusargs("x2_init=%f", value)) int2.set_state(value);
+        settle_pending = $test$plusargs("settled_start");
         det.x1_last = int1.x;
         if ($value$plusargs("record=%s", path)) begin
             record_fd = $fopen(path, "w");
@@ -133,6 +135,11 @@ module mekrctune_model
         now = $realtime * 1e-9;
         if (!started) vin_held = vin;
         started = 1'b1;
+        if (settle_pending && !((^{rcode, ccode}) === 1'bx)) begin
+            int1.settle(gain1 * (vin_held - quant.dac()) / (bank.r1() * bank.c1()));
+            int2.settle(int1.x / (bank.r2() * bank.c2()));
+            settle_pending = 1'b0;
+        end
         h = now - t_last;
         if (h <= 0.0) return;
         u = vin_held;

@@ -42,6 +42,7 @@ by the share of the averager capacitors.
 | `+r_scale=X`, `+c_scale=X` | die spread of every R and every C against the corner's banks (1.0) |
 | `+offset_fast=V`, `+offset_slow=V` | input offsets of the detector's two comparators (0) |
 | `+x1_init=V`, `+x2_init=V` | start state, differential (0) |
+| `+settled_start` | the start state is read from a running loop: each integrator's inner state is set ahead of its output by its lag times its drive at the start, as a few lags after a DAC edge (off) |
 | `+seed=N` | seed of the thermal noise (1) |
 | `+noise=X` | scale of the thermal noise, 0 turns it off (1) |
 | `+record=FILE` | one line a clock period at the falling edge: x1 x2 bs |
