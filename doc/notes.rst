@@ -1311,6 +1311,67 @@ model's muted loop settles in a tighter idle pattern than the transistors do at
 that corner. The row is pending; the model's offsets and start state are the
 first things to compare.
 
+At slow the muted loop idles on the edge between two patterns, so its plain
+sigma follows the loop delay closely. With the OTA1 lag of the loop (9.28 ns,
+below) and the model otherwise held, a quant delay of 1.90 ns instead of
+2.06 ns moved sigma_error_pct from 38 % to 1.6 %. We therefore compared the
+loop's delays and offsets one at a time against the record of run F, with
+model runs on its cycles.txt and agree.params.
+
+* OTA1 lag. A scratch copy of the agree deck that saves the clock, the DAC, y
+  and x1 (48 cycles, 2026-12-21 08:10 UTC, 2.7 CPU-minutes at slow and 2.5 at
+  fast) read mostly 1.9 to 2.1 ns (1.6 to 2.6 ns over every edge) from the
+  clkbuf input to the DAC crossing at slow, against the 2.43 ns of quant. The
+  settled x1 ramp lagged the DAC crossing by 9.28 ns, where the model took
+  7.15 ns at rcode 6, and at fast by 6.27 ns against 7.80 ns. A fit of run F's
+  cycle records to the two bits around each increment gave the same total
+  delay, 11.33 ns on transistors against 9.57 ns in the model at slow and 7.02
+  against 8.62 ns at fast. The model took the lag from ota1_loop, which pulls an
+  ideal 5 uA from OTA1, while the bias block gives 3.16 uA at slow and 7.30 uA
+  at fast (operating point of the bias cell with its outputs at 0.53 V). The
+  int1 deck, which is fed by the bias block, read 9.30 ns at slow and 6.26 ns
+  at fast at rcode 6 and ccode 10, the lags of the loop. model/decks/int1.sp now
+  measures the lag at rcode 0 with ccode 15 and at rcode 15 with ccode 0 over
+  the full DAC swing, and the model takes it from there: 7.75 and 11.57 ns at
+  slow (5.50 and 9.64 ns from ota1_loop), 5.73 and 9.46 ns at typical, 4.78 and
+  8.19 ns at fast (6.46 and 9.82 ns). ``signoff sim signoff/mekrctune.toml
+  agree --corner slow`` and ``--corner typ`` (commit dd9e77a, 2026-12-21 from
+  08:28 UTC, 11.5 and 11.6 CPU-minutes) read 10.96 % at slow (0.0871 V in the
+  model against 0.0978 V) and 3.47 % at typical. Both transistor records are
+  identical to run F's.
+* Start state. The model set each integrator's inner state equal to its
+  output, as if its lag had just begun. In the loop the last DAC edge is about
+  79 ns, eight lags, before the falling edge at which the state is read, so x1
+  already trails the ideal integrator by its lag times its slope, 12 mV at
+  slow. From that start the model's bits left the transistor's after 6 cycles.
+  The model now takes ``+settled_start``, which sets the inner states ahead of
+  the outputs by that amount, and measure.agree passes it. The same command at
+  slow (commit ea8b45f, 08:42 UTC, 13.2 CPU-minutes) read 11.91 % (0.0861 V
+  against 0.0978 V), and at typical (08:56 UTC, 12.2 CPU-minutes) 0.19 %. At
+  slow the bits now match the transistor's for the first 40 cycles, and quant
+  delays from 1.9 to 2.6 ns move the figure only between 11.87 and 12.02 %.
+* What remains at slow. The transistor window holds one 0001110 near cycle
+  92, which the model never makes. Without cycles 92 to 97 the transistor
+  sigma is 0.0903 V, 4.6 % from the model's, and the 31.7 % between the halves
+  of the window comes mostly from it. Model runs with the changes above and
+  one parameter moved left the bits and the 11.91 % unchanged for OTA2's GBW at
+  15 MHz (19.6 MHz from ota2_loop, also at 5 uA), int2's gain 2 % low, the A0
+  of either OTA at 50 dB and a comparator offset of +-1 mV (quant reads 0 mV).
+  In the probe above both DAC states sit at +-0.99912 V with the same CM of
+  0.49986 V, and the mean of vg1p - vg1n is -0.01 mV, so neither the driver's
+  levels nor OTA1's offset shift the loop. The transistor DAC does carry a DC
+  error: over cycles 17 to 53 the bits average to zero while dacp - dacn
+  averages -0.84 mV, because the edges out of bs high mostly come from decisions
+  with 1 to 8 mV at y and cross 0.2 to 0.7 ns later than the edges into it
+  (22 to 27 mV). A scratch copy of quant with the overdrive stepped read 2.19
+  and 2.30 ns at 0.5 mV, 2.14 and 2.24 ns at 1 mV, 2.01 and 2.10 ns at 5 mV
+  and 1.70 and 1.80 ns at 50 mV (dacp rising and falling, slow), about 0.11 ns
+  for each factor e of overdrive. The model holds the worst figure of quant at
+  1 mV for every decision. A scratch model whose delay falls by 0.10 to
+  0.15 ns for each factor e read 14.7 to 14.8 % at slow, so it was not taken.
+  A DC input of +0.3 mV, which no block run supports, kept the bits equal up
+  to the transistor's 0001110.
+
 Sign-off run of 2026-12-21
 --------------------------
 
