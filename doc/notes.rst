@@ -1347,7 +1347,8 @@ model runs on its cycles.txt and agree.params.
   The model now takes ``+settled_start``, which sets the inner states ahead of
   the outputs by that amount, and measure.agree passes it. The same command at
   slow (commit ea8b45f, 08:42 UTC, 13.2 CPU-minutes) read 11.91 % (0.0861 V
-  against 0.0978 V), and at typical (08:56 UTC, 12.2 CPU-minutes) 0.19 %. At
+  against 0.0978 V), at typical (08:56 UTC, 12.2 CPU-minutes) 0.19 % and at
+  fast (09:10 UTC, 13.4 CPU-minutes) 0.15 %. At
   slow the bits now match the transistor's for the first 40 cycles, and quant
   delays from 1.9 to 2.6 ns move the figure only between 11.87 and 12.02 %.
 * What remains at slow. The transistor window holds one 0001110 near cycle
