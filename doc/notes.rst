@@ -1338,7 +1338,9 @@ model runs on its cycles.txt and agree.params.
   agree --corner slow`` and ``--corner typ`` (commit dd9e77a, 2026-12-21 from
   08:28 UTC, 11.5 and 11.6 CPU-minutes) read 10.96 % at slow (0.0871 V in the
   model against 0.0978 V) and 3.47 % at typical. Both transistor records are
-  identical to run F's.
+  identical to run F's. ``python3 -m model.sndr --params`` with the slow
+  parameter file of that run read a peak SNDR of 78.40 dB, against 78.77 dB
+  with run F's, from the same worst start (RC error 0.97 %).
 * Start state. The model set each integrator's inner state equal to its
   output, as if its lag had just begun. In the loop the last DAC edge is about
   79 ns, eight lags, before the falling edge at which the state is read, so x1
