@@ -1376,15 +1376,17 @@ model runs on its cycles.txt and agree.params.
   to the transistor's 0001110.
 
 The transistor idle pattern at slow is not converged. A scratch copy of the
-slow agree deck with reltol 1e-4, chgtol 1e-15 and a 0.2 ns maximum step, cut
-to 104 cycles (08:42 UTC, 28.6 CPU-minutes), left the supply ramp in another
-state (bits 000110 where the base run has 111001) and idled in plain +-+- from
-cycle 17 on, with a plain sigma of x1 of 0.0141 V against 0.0971 V over the
-same cycles of the base run. The model with both changes, started from that
-run's state at cycle 17, gave the same bits and 0.0145 V over the 86 cycles
-left (3.2 %). The model follows the transistor loop from either start, but the
-slow figure of agree rests on an idle pattern that the options choose, so the
-row stays pending at slow until the transistor run agrees with its tight copy.
+slow agree deck with reltol 1e-4, chgtol 1e-15 and a 0.2 ns maximum step
+(128 cycles, 2026-12-21 09:25 UTC, 33.0 CPU-minutes) left the supply ramp in
+another state (bits 000110 where the base run has 111001) and idled in plain
++-+- from cycle 17 on. Over the agree window its plain sigma of x1 is
+0.0141 V, against 0.0978 V in the base run, and its halves agree within
+0.24 %. The model with both changes, started from that run's state at cycle
+17, gave the same bits and 0.0145 V (3.2 %). The model follows the transistor
+loop from either start, but the slow figure rests on an idle pattern that the
+options choose, so the row stays pending at slow until the transistor run
+agrees with its tight copy. Note that measure.agree stops on a record like the
+tight one, because plain +-+- has no gated period to take the increment from.
 
 Sign-off run of 2026-12-21
 --------------------------
