@@ -536,14 +536,18 @@ proc join_string {names top_joins_even} {
     }
 }
 
-# A dummy resistor with its two heads joined on its outer side
-proc dummy_res {name l x y outer {w 0.5}} {
-    res $name $l $x $y [list $name $name] {1 1} $w
+# A dummy resistor with its two heads joined on its outer side and tied to vss
+# there (pin <name>.V, a via1 pad at tie_y, by default the bottom head's height).
+# A dummy left floating makes a node with no DC path, and the operating point
+# then needs gmin stepping.
+proc dummy_res {name l x y outer {tie_y ""}} {
+    res $name $l $x $y {vss vss} {1 1}
     set xs [expr {[pin_x $name.T] + $outer * 0.85}]
-    m1_strap $xs $xs [pin_y $name.T]
     rect metal1 [expr {$xs - 0.155}] [pin_y $name.B] [expr {$xs + 0.155}] [pin_y $name.T]
     m1_strap $xs [pin_x $name.B] [pin_y $name.B]
     m1_strap $xs [pin_x $name.T] [pin_y $name.T]
+    if {$tie_y eq ""} { set tie_y [pin_y $name.B] }
+    terminal $name.V vss $xs $tie_y 2
 }
 
 proc bias_string {side s vg} {
@@ -563,6 +567,11 @@ proc bias_string {side s vg} {
     dummy_res RVD${side}1 57.298 [mirror_x -54.0 0.5 $s] 66.0 [expr {-$s}]
     join_string $names 1
     strap $vg 65.3 [list RVG${side}0.B] [list [expr {$s * 73.5}]]
+    foreach dummy [list RVD${side}0 RVD${side}1] {
+        set x [pin_x $dummy.V]
+        rect metal2 [expr {$x - 0.13}] [expr {59.0 - 0.145}] [expr {$x + 0.13}] [expr {[pin_y $dummy.V] + 0.2}]
+        cut via2 $x 59.0
+    }
 }
 bias_string p -1 vg1p
 bias_string n 1 vg1n
@@ -644,7 +653,23 @@ proc trim {side s ox top_a top_b vg} {
         }
         join_string $names 1
     }
-    dummy_res ${side}FD1 $::fixed_l [expr {[{*}$gx 34.25] - 0.25}] $::fixed_y $s
+    dummy_res ${side}FD1 $::fixed_l [expr {[{*}$gx 34.25] - 0.25}] $::fixed_y $s 140.0
+
+    # dummies down to the vss line under the gate straps, past the rows' ends
+    set x [{*}$gx -0.6]
+    rect metal2 [expr {$x - 0.13}] [expr {86.0 - 0.145}] [expr {$x + 0.13}] [expr {[pin_y ${side}FD0.V] + 0.2}]
+    cut via2 $x 86.0
+    set x1 [{*}$gx 63.1]
+    set x [{*}$gx 63.6]
+    rect metal2 [expr {min($x1, $x) - 0.2}] [expr {[pin_y ${side}UD1.V] - 0.13}] [expr {max($x1, $x) + 0.2}] [expr {[pin_y ${side}UD1.V] + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {86.0 - 0.145}] [expr {$x + 0.13}] [expr {[pin_y ${side}UD1.V] + 0.13}]
+    cut via2 $x 86.0
+    set x1 [{*}$gx 35.1]
+    set x [{*}$gx 36.9]
+    rect metal2 [expr {min($x1, $x) - 0.2}] [expr {140.0 - 0.13}] [expr {max($x1, $x) + 0.2}] [expr {140.0 + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {86.0 - 0.145}] [expr {$x + 0.13}] [expr {140.0 + 0.13}]
+    cut via2 $x 86.0
+    set ::trim_ties($side) [list [{*}$gx -0.6] [{*}$gx 63.6] [{*}$gx 36.9]]
 
     # switches: MT2 n5-n4, MT1 n4-n3, MT0 n3-n2, MS1 n2-n1, MS0 n1-vg
     set chain {MT2 t2 n5 n4 8.0 10.5  MT1 t1 n4 n3 22.0 24.5  MT0 t0 n3 n2 38.0 40.5
@@ -805,7 +830,7 @@ strap cms -16.2 [on cms $cmfb] {-38.1 38.1}
 strap vcmo -17.0 [on vcmo $cmfb] [list [expr {[pin_x ME2.G] + 1.0}]]
 label_port vcmo metal3 [pin_x ME2.G] -17.0
 strap nbias -17.8 [on nbias $cmfb] {36.0}
-strap vss -29.4 [concat [on vss [names $cmfb_n]] TCN.T] {-0.6}
+strap vss -29.4 [concat [on vss [names $cmfb_n]] TCN.T] {-0.6 -51.6 51.6}
 strap etail -30.2 [on etail $cmfb]
 
 # sense capacitors: top plate on the output, bottom plate (cms) on its own sheet
@@ -828,7 +853,10 @@ foreach side {p n} s {-1 1} out {x1p x1n} {
     for {set j 1} {$j < 24} {incr j} { lappend nodes rs${side}_$j }
     lappend nodes cms
     set names {}
-    dummy_res RSD$side 40 [mirror_x -51.0 0.5 $s] $sense_y $s
+    dummy_res RSD$side 40 [mirror_x -51.0 0.5 $s] $sense_y $s [expr {$sense_y + 40.71}]
+    set x [pin_x RSD$side.V]
+    rect metal2 [expr {$x - 0.13}] [expr {[pin_y RSD$side.V] - 0.2}] [expr {$x + 0.13}] [expr {-29.4 + 0.145}]
+    cut via2 $x -29.4
     for {set j 0} {$j < 24} {incr j} {
         set layers {1 1}
         if {$j == 0} { set layers {4 1} }
@@ -851,8 +879,10 @@ foreach s {-1 1} out {x1p x1n} {
 }
 
 # SUPPLIES AND VIRTUAL GROUNDS
-strap vss 59.0 [concat [on vss [concat $switches_p $switches_n]] TBp.T TBn.T TCp.T TCn.T RVGp7.B RVGn7.B] {-0.6}
-strap vss 86.0 [on vss [concat $trim_p $trim_n pTT1 pTT2 pTT3 nTT1 nTT2 nTT3]] {-0.6}
+strap vss 59.0 [concat [on vss [concat $switches_p $switches_n]] TBp.T TBn.T TCp.T TCn.T RVGp7.B RVGn7.B] \
+    [list -0.6 [pin_x RVDp0.V] [pin_x RVDp1.V] [pin_x RVDn0.V] [pin_x RVDn1.V]]
+strap vss 86.0 [on vss [concat $trim_p $trim_n pTT1 pTT2 pTT3 nTT1 nTT2 nTT3]] \
+    [concat -0.6 $trim_ties(p) $trim_ties(n)]
 strap vdd 68.8 [concat [on vdd [concat $switches_p $switches_n]] TWp.T TWn.T] {1.35}
 riser 4 -0.6 {-29.4 -10.6 0.6 16.2 59.0 70.4 86.0}
 riser 4 1.35 {-15.4 -1.4 55.6 68.8 84.4}
