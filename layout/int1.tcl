@@ -318,6 +318,15 @@ set o3_end [mos_row $o3_x 18.6 $o3]
 set o2_end [mos_row $o2_x 30.4 $o2]
 set o1_end [mos_row $o1_x 47.2 $o1]
 
+# Zero resistors at the edges, each as two 28.5 um pieces joined at the top:
+# o1 at the inner piece's foot on the o1 strap, z at the outer one's.
+res RZP1 28.5 -48.9 12.9 {rzp o1p} {1 4} 1.0
+res RZP2 28.5 -50.8 12.9 {rzp zp} {1 4} 1.0
+res RZN1 28.5 47.9 12.9 {rzn o1n} {1 4} 1.0
+res RZN2 28.5 49.8 12.9 {rzn zn} {1 4} 1.0
+m1_strap [pin_x RZP1.T] [pin_x RZP2.T] [pin_y RZP1.T]
+m1_strap [pin_x RZN1.T] [pin_x RZN2.T] [pin_y RZN1.T]
+
 # taps and wells
 tap TO4 ptap [expr {$o4_x - 0.5}] [expr {$o4_end - 0.1}] 1.1 vss 4 [expr {$o4_x}]
 tap TO3 ptap [expr {$o3_x - 0.5}] [expr {$o3_end - 0.1}] 16.9 vss 4 [expr {$o3_x}]
@@ -333,17 +342,17 @@ set half_p {M4P1 M4P2 MCP1 MCP2 M5P1 M5P2}
 set half_n {M5N1 M5N2 MCN1 MCN2 M4N1 M4N2}
 strap m5p 12.2 [on m5p $half_p]
 strap m5n 12.2 [on m5n $half_n]
-strap o1p 13.0 [on o1p $half_p] {-47.0}
-strap o1n 13.0 [on o1n $half_n] {47.0}
+strap o1p 13.0 [concat [on o1p $half_p] RZP1.B] {-46.6}
+strap o1n 13.0 [concat [on o1n $half_n] RZN1.B] {46.6}
 strap x1p 13.8 [on x1p $half_p] {-51.5}
 strap x1n 13.8 [on x1n $half_n] {51.5}
 strap ncas 14.6 [on ncas [names $o4]] {-36.0}
 strap cmgate 15.4 [on cmgate [names $o4]]
 strap vss 16.2 [concat [on vss [names $o3]] TO3.T] {-0.6}
 # channel between o3 and o2
-strap o1p 27.8 [concat [on o1p [names $o3]] [on o1p [names $o2]]] {-47.0}
-strap o1n 28.6 [concat [on o1n [names $o3]] [on o1n [names $o2]]] {47.0}
-strap nbias 29.4 [on nbias [names $o3]] {36.0}
+strap o1p 27.8 [concat [on o1p [names $o3]] [on o1p [names $o2]]] {-46.6}
+strap nbias 28.6 [on nbias [names $o3]] {36.0}
+strap o1n 29.4 [concat [on o1n [names $o3]] [on o1n [names $o2]]] {46.6}
 # channel between o2 and o1
 strap gatep 42.6 [on gatep [names $o2]]
 strap gaten 43.4 [on gaten [names $o2]]
@@ -356,15 +365,10 @@ strap nbias 45.8 [on nbias [names $o1]] {36.0}
 strap vdd 55.6 [concat [on vdd [names $o1]] TO1.T] {1.35}
 strap ibias 56.4 [on ibias [names $o1]]
 
-# zero resistors at the edges, the first stage's output at the top
-res RZP 57 -50.0 -2.0 {o1p zp} {2 4} 1.0
-res RZN 57 49.0 -2.0 {o1n zn} {2 4} 1.0
-strap o1p 57.2 {RZP.T} {-47.0}
-strap o1n 57.2 {RZN.T} {47.0}
-riser 4 -47.0 {13.0 27.8 57.2}
-riser 4 47.0 {13.0 28.6 57.2}
+riser 4 -46.6 {13.0 27.8}
+riser 4 46.6 {13.0 29.4}
 riser 4 -36.0 {14.6 45.8}
-riser 4 36.0 {-17.8 29.4 45.8}
+riser 4 36.0 {-17.8 28.6 45.8}
 label_port gatep metal3 [expr {[pin_x M1P1.G]}] 42.6
 label_port gaten metal3 [expr {[pin_x M1N2.G]}] 43.4
 label_port cmgate metal3 [pin_x M4P1.G] 15.4
@@ -462,8 +466,8 @@ foreach s {-1 1} {
 }
 
 # zero resistor to compensation capacitor, under the sheet
-strap zp -3.0 {RZP.B CCp.T} 
-strap zn -3.0 {RZN.B CCn.T}
+strap zp [pin_y RZP2.B] {RZP2.B CCp.T}
+strap zn [pin_y RZN2.B] {RZN2.B CCn.T}
 
 # Lower left corner of a device drawn at xp on the P side, on side s
 proc mirror_x {xp width s} {
