@@ -379,7 +379,7 @@ label_port ibias metal3 [pin_x MB1.G] 56.4
 # capacitor. An active plate lands on an island cut out of the bottom-plate
 # sheet, with a metal4 pin under it. A dummy lands on the sheet itself, so both
 # its plates are on the bottom-plate net.
-proc top_plate {key net xi top} {
+proc top_plate {key net xi top {layer 4}} {
     set y5 [expr {$top + 2.19}]
     set y4 [expr {$top + 0.73}]
     # the hole goes first, because erasing Metal5 also removes a via on it
@@ -388,7 +388,14 @@ proc top_plate {key net xi top} {
         rect metal5 [expr {$xi - 0.5}] [expr {$top + 0.3}] [expr {$xi + 0.5}] [expr {$y5 + 0.5}]
         cut via4 $xi $y4
         rect metal4 [expr {$xi - 0.15}] [expr {$y4 - 0.15}] [expr {$xi + 0.15}] [expr {$y4 + 0.15}]
-        set ::pins($key) [list $net $xi $y4 4]
+        # a unit's pin goes on down to metal2, whose risers couple far less to the sheet
+        if {$layer == 2} {
+            rect metal4 [expr {$xi - 0.2}] [expr {$y4 - 0.2}] [expr {$xi + 0.2}] [expr {$y4 + 0.2}]
+            cut via3 $xi $y4
+            rect metal3 [expr {$xi - 0.11}] [expr {$y4 - 0.35}] [expr {$xi + 0.11}] [expr {$y4 + 0.35}]
+            cut via2 $xi $y4
+        }
+        set ::pins($key) [list $net $xi $y4 $layer]
     }
     rect metal6 [expr {$xi - 0.82}] [expr {$top - 1.6}] [expr {$xi + 0.82}] [expr {$y5 + 0.63}]
     rect via5 [expr {$xi - 0.31}] [expr {$y5 - 0.31}] [expr {$xi + 0.31}] [expr {$y5 + 0.31}]
@@ -401,7 +408,7 @@ set bank_codes {
     {2 3 0 3}
     {3 2 3 1}
 }
-# Pins of one column are offset by row, so that their metal4 risers pass each
+# Pins of one column are offset by row, so that their metal2 risers pass each
 # other. The TopMetal1 strips stay inside the units' own plates (TM1.a).
 set row_offsets {-0.9 -0.3 0.3 0.9}
 
@@ -433,7 +440,7 @@ proc bank {side s out vg comp_top} {
             if {$code eq "D"} {
                 top_plate {} "" $xc [expr {$yc + 2.57}]
             } else {
-                top_plate U$side$r$c.T ${side}_b$code [expr {$xc + $dx}] [expr {$yc + 2.57}]
+                top_plate U$side$r$c.T ${side}_b$code [expr {$xc + $dx}] [expr {$yc + 2.57}] 2
             }
         }
     }
@@ -486,9 +493,9 @@ proc bank_switches {side s vg} {
     foreach bit {0 1 2 3} w {0.5 0.5 1 2} {
         set xg [expr {-104.0 + 6.045 * $bit}]
         mos MS$side$bit nmos $w 0.13 [mirror_x $xg 0.81 $s] 55.6 \
-            [list ${side}_b$bit c$bit $vg] {2 2 2}
+            [list ${side}_b$bit c$bit $vg] {4 2 2}
         mos MK$side$bit nmos 0.5 0.13 [mirror_x [expr {$xg + 2.015}] 0.81 $s] 55.6 \
-            [list ${side}_b$bit ${side}_k$bit vss] {2 2 2}
+            [list ${side}_b$bit ${side}_k$bit vss] {4 2 2}
         mos MIN$side$bit nmos 0.5 0.13 [mirror_x [expr {$xg + 4.03}] 0.81 $s] 55.6 \
             [list ${side}_k$bit c$bit vss] {2 2 2}
         mos MIP$side$bit pmos 1 0.13 [mirror_x [expr {$xg + 2.0}] 1.43 $s] 64.8 \
