@@ -129,11 +129,25 @@ proc mos {name type w l x y nets layers} {
     }
     set yd [expr {min($yd, $yg - 0.415)}]
     set ys [expr {min($ys, $yg - 0.415)}]
+    # On a wide finger the drain and source pads sit at the end of the contact
+    # column that faces their strap, which shortens the stubs. A layer given as
+    # 4u is a metal4 stub that goes up.
+    if {$w >= 2.0} {
+        set ends {}
+        foreach y [list $yd $ys] spec [list [lindex $layers 0] [lindex $layers 2]] {
+            if {$spec eq "2" || $spec eq "4u"} {
+                lappend ends [expr {min($y + $w / 2.0 - 0.5, $yg - 0.415)}]
+            } else {
+                lappend ends [expr {$y - $w / 2.0 + 0.5}]
+            }
+        }
+        lassign $ends yd ys
+    }
     set xv [expr {$xs + 0.6}]
     rect metal1 $xg [expr {$yg + [lindex $band 0]}] [expr {$xv + 0.155}] [expr {$yg + [lindex $band 1]}]
     foreach term {D G S} net [list $drain $gate $source] px [list $xd $xv $xs] \
             py [list $yd $yj $ys] layer $layers {
-        terminal $name.$term $net $px $py $layer
+        terminal $name.$term $net $px [on_grid $py] [string index $layer 0]
     }
     return [expr {max($urx + 0.6, $xv + 0.755)}]
 }
@@ -692,7 +706,7 @@ proc trim {side s ox top_a top_b vg} {
             set r [expr {$right eq "vg" ? $vg : "${side}${tag}_$right"}]
             set nets [expr {$s > 0 ? [list $l $gate $r] : [list $r $gate $l]}]
             set x [expr {$s > 0 ? [{*}$gx $lx] : [{*}$gx $lx] - 0.81}]
-            mos ${side}${tag}$name nmos 8 0.13 $x $::trim_switch_y $nets {4 4 4}
+            mos ${side}${tag}$name nmos 8 0.13 $x $::trim_switch_y $nets {4u 4 4u}
             lappend switches ${side}${tag}$name
         }
     }
