@@ -795,55 +795,81 @@ First integrator layout
 -----------------------
 
 int1 is drawn by ``layout/int1.tcl``, a Magic script that places the kit's
-generated devices and joins them with straight wires, and ``make core`` builds
-it into build/gds/int1.gds and runs ``signoff run signoff/int1.toml``. The
-picture is doc/int1.png, written by ``layout/png.py`` (``make doc/int1.png``).
+generated devices by hand and wires every net with straps at coordinates written
+in the script. ``make core`` builds it into build/gds/int1.gds and runs
+``signoff run signoff/int1.toml``. The picture is doc/int1.png, written by
+``layout/png.py`` (``make doc/int1.png``).
 
 .. image:: int1.png
    :width: 60 %
 
-The floorplan is four rows, from the bottom up: every NMOS over one substrate tap
-strip, every PMOS in two wells (the input pair's own well on the tail at the left,
-then vdd), the MIM capacitors, and every rppd. Each row has a routing channel
-below it, and the resistors have one above them too. A terminal goes straight up
-on Metal2 to the channel above its row, or straight down on Metal4 to the channel
-below, and lands on its net's Metal3 track there. A net that is met in more than
-one channel, and every port, also has a Metal4 spine left of the rows, which its
-tracks run out to. The ports are labelled on their spines. The first cut is
-plain and large (379 um by 346 um), because every net has its own track in every
-channel it meets.
+The first cut (sign-off run of 6cded0e, 2026-12-20) placed every device in four
+rows and joined the nets with a left-edge track allocator in channels and Metal4
+spines, which is a channel router. It was 379 um by 346 um, and its long tracks
+cost OTA1 most of its margin. On the extracted netlist int1_loop read a phase
+margin of 55.7, 57.1 and 50.2 degrees and a CM margin of 41.3, 46.6 and 36.6
+degrees at typical, slow and fast, an OTA GBW of 27.5, 32.5 and 21.0 MHz and a
+lag at rcode 15 of 22.7, 23.7 and 22.1 ns. x1p carried 206 fF of wiring, vg1p
+93 fF and each switch node of the trim strings 90 to 180 fF. It was replaced by
+the compact cell below.
 
-OTA1's own nets (x1, vg1, o1, z, m5, ncas, the gates, the tail and the CMFB's
-inner nets) are routed first. Their spines are nearest the rows, and each is
-followed by the spine of a net that holds still in operation (a supply, a code,
-a bias), so that the two halves of a differential pair never run side by side.
-In each channel they take every other track next to the row that most of their
-stubs come from, so those stubs are short. Tracks are 0.9 um apart and spines
-1.2 um.
+Floorplan
+~~~~~~~~~
 
-The resistors sit at the top, so that the nets of OTA1 and its CMFB (x1, o1,
-vg1, cms) reach every row they need without crossing the tallest one. Strings of
-an even count of pieces alternate in direction, so both of their ends are at the
-bottom of the row and their inner nets stay in one channel. The CMFB's 240 um
-pieces are drawn as four 60 um pieces and the bias strings' 114.6 um pieces as
-two of 57.3 um, which keeps the row as low as the 73.5 um trim pieces. LVS merges
-pieces in series.
+The cell is 321 um by 232 um (74,389 um²) and is mirrored about the input pair's
+axis, with the P half on the left:
 
-Matching in the first cut:
+* OTA1 is in the middle, in four rows from the bottom: the second stage with
+  its cascodes, the CM adjust loads and the cascode bias diode (o4), the
+  long-channel loads with the NMOS bias diode (o3), the input pair in its own
+  well on the tail (o2), and the PMOS mirrors on vdd (o1). Each row runs P half,
+  centre devices, N half.
+* Between two rows each net has a Metal3 strap at a height written in the
+  script. A pin reaches a strap above it on Metal2 and a strap below it on Metal4,
+  so the two rows of a channel never share a stub layer. Nets that need more than
+  one channel rise on Metal4 at the rows' ends or over the middle of a
+  long-channel load, where no pin is.
+* Each zero resistor stands at the core's edge as two 28.5 um pieces joined at
+  the top, the inner piece's foot on o1's strap and the outer one's on z. Beside
+  it rises x1, which lands on the bank's sheet through five vias.
+* Each output's bank is one Metal5 sheet, from the core outwards: the
+  compensation capacitor, the 6 by 6 units and the feedback capacitor. The bank
+  switches and inverters sit over the units, then the virtual-ground bias string,
+  then the trim strings at the top, with the vg1 riser at their inner end.
+* The CMFB is under OTA1: its PMOS, its NMOS and the two sense strings (24 pieces
+  of 40 um a side) with cms joined in the middle. The sense capacitors stand at
+  the edges next to the x1 risers, each on its own cms sheet.
+* The decoder is in the middle above OTA1, between the banks' code lines (c0 to
+  c3) and the trim switches' gate lines (s0 to t2). Both sets of lines cross the
+  cell over the bias strings, clear of OTA1.
 
-* Every multi-finger device is drawn as separate one-finger devices of w/ng,
-  which LVS merges back. Copies made with ``m`` would share one mismatch draw in
-  simulation, so units are never drawn as ``m``.
-* The OTA1 input pair is 16 fingers of 8 um by 1 um in one row, in the order
-  ABBA four times (A for M1P, B for M1N), so both halves share one centroid.
-* On each side, the Rin and Rdac strings are interleaved unit by unit, in two
-  groups: the four 73.5 um pieces and the fifteen 15.0 um units. Each group has a
-  dummy of its own length at each end, with both ends on vss.
-* Each capacitor bank is a 4 by 4 array of 3.94 um units in common centroid,
-  with the codes placed as below (bottom row first, D a dummy), inside a ring of
-  20 dummies. Every unit sits on one Metal5 sheet, the bank's output. A dummy's
-  top plate lands on that sheet, so both of its plates are on the output net,
-  and LVS drops it as shorted.
+vg1 runs from the trim switches' straps down its riser to the bank switches'
+strap and on to the feedback capacitor's pin, which sits on the units' side of
+that capacitor. o1p and o1n, x1p and x1n and the two gate straps run side by
+side at the same length. The NMOS bias (nbias) strap runs between o1p and o1n,
+so the two halves see the same neighbour and no longer couple to each other.
+
+Matching:
+
+* The input pair is ABBA four times in one row with a dummy at each end. Every
+  terminal of a dummy is on the tail, and LVS drops it as shorted.
+* The loads are placed P N N B P P N (B the bias diode), which gives both halves
+  one centroid on the bias diode.
+* The second stage, cascodes and adjust loads of the two halves are mirrored
+  about the cascode bias diode.
+* On each side the Rin and Rdac strings are interleaved unit by unit in two rows
+  with a dummy at each end: the fifteen 15.0 um units, and above them the fixed
+  part as eight pieces of 36.8 um (two for each 73.5 um resistor). Rdac stands
+  1 um higher than Rin, so Rin's Metal1 joints pass under Rdac's heads at the
+  bottom and Rdac's pass over Rin's at the top, and neither string needs another
+  layer to join its pieces.
+* The ten trim switches are in one row right under the units, Rin and Rdac
+  alternating. Each switch node drops on Metal2 from the middle of its joint to a
+  short strap that reaches the two switches on that node.
+* Each capacitor bank is a 4 by 4 array of 3.94 um units in common centroid
+  inside a ring of 20 dummies, as in the first cut (codes below, bottom row first,
+  D a dummy). The pins of one column are offset by row, so their Metal2 risers
+  pass each other up to the code straps over the sheet.
 
   ====  ====  ====  ====
   1     3     2     3
@@ -852,119 +878,136 @@ Matching in the first cut:
   3     2     3     1
   ====  ====  ====  ====
 
-* The feedback capacitor CF (45.3 um) is painted as one plate beside the array,
-  because Magic's generator stops at 30 um. OTA1's compensation capacitor sits on
-  the same sheet, since its bottom plate is the same output.
+* Every multi-finger device is drawn as separate one-finger devices of w/ng,
+  which LVS merges back, and never as ``m``, because copies made with ``m``
+  share one mismatch draw in simulation. Every dummy resistor has both heads on
+  vss.
 
-Not done in the first cut: the long-channel loads (M3P and M3N) and the output
-devices are only alternated in one row, the rows carry no guard rings, and the
-CMFB sense strings and the virtual-ground bias strings have no dummies.
+Not done: the fingers have no shared diffusion, the two sense strings are not
+interleaved, and the rows carry no guard rings. With every extracted wiring
+capacitor deleted, GBW came back to the schematic's (scratch runs in Sign-off of
+the drawn cell), so the junctions of the separate fingers are not what costs GBW.
 
-Failures met while drawing, with cause and fix:
+Extracted figures
+~~~~~~~~~~~~~~~~~
 
-* Magic's MOS generator with its default vias leaves the Metal2 gate pad 0.195 um
-  from the drain and source Metal2 (M2.b in the kit's deck), and its rppd's
-  Metal2 pads are under the minimum area (M2.d). Devices are now generated
-  without vias (``viasrc``, ``viadrn`` and ``viagate`` 0, and ``vias`` 0 on
-  rppd), and the script places its own vias.
-* The script places every device twice: once to learn the pins' x positions
-  and the rows' heights, and again at the final rows. ``select area`` followed
-  by ``delete`` removed no instances in batch mode, so the first placement stayed
-  under the second, and the kit's deck reported 8,926 errors on that GDS. Each
-  instance is now deleted by name.
-* Erasing Metal5 under a TopVia1 removes the via as well. The holes for the top
-  plates' islands were cut after the vias, so every active unit and both large
-  capacitors were left open (LVS found 36 cap_cmim against 14). The holes are now
-  cut first.
-* Magic writes rppd without EXTBlock, and signoff then finds no resistor.
-  ``layout/extblock.py`` adds it to the GDS. Our first version put the layer in
-  the top cell only, and around the contact heads only, and both were refused.
-  It now adds EXTBlock in each resistor cell, over the whole resistor grown by
-  0.18 um, which is Magic's own rule for that layer.
-* A TopMetal1 strip from a unit's top plate that stuck out 0.25 um past the plate
-  made a notch under the minimum width (TM1.a). The strips' offsets are now at
-  most 0.9 um, which keeps them on the plate.
-* On the 0.15 um wide PMOS of the CMFB's start-up catch (MCU1, MCU2), the gate's
-  Metal1 run passed 0.15 um from the source contact (M1.b), and a via pad that
-  covered the whole contact was under the minimum area (M1.d). On such narrow
-  devices the gate run is now lifted and widened, the drain and source pads move
-  down, and every via pad is 0.31 um square.
-* The zero resistors RZP and RZN were first drawn 0.5 um wide. They are 1 um,
-  as in the schematic.
-* The first cut had the rows in the order NMOS, PMOS, resistors, capacitors,
-  spines in alphabetical order, and tracks 0.6 um apart. On its extracted netlist
-  int1_loop read a phase margin of 39.8 degrees and a CM margin of 32.9 degrees at
-  rcode 0 and ccode 15 (sign-off run of 78ebb12 at typical, stopped after that
-  point), against 72.1 and 64.1 on the schematic. The wiring added 408 fF to x1p,
-  326 fF to vg1p and 298 fF to o1p, where the schematic estimated 15 fF and 5 fF,
-  and 119 to 134 fF of that sat between the two halves of each pair, whose spines
-  and tracks ran side by side. The changes below were each
-  measured at the same point with a scratch copy of int1_loop without its lag
-  transient (``signoff sim --corner typ``, 2026-12-20 from 19:36 to 20:05 UTC, one
-  run each).
+Wiring capacitance of the layout of fffe8da from ``signoff extract
+signoff/int1.toml int1`` (each net's sum over its extracted capacitors). Of x1's
+134 fF, 61 fF is its bank's Metal5 sheet to the substrate.
 
-  =============================================  ========  ======  ======  ======
-  change (each on top of the one before)         PM (deg)  x1p     vg1p    o1p
-  =============================================  ========  ======  ======  ======
-  first cut                                      39.8      408 fF  326 fF  298 fF
-  spines interleaved, tracks 0.9 um, spines 1.2  47.0      325 fF  147 fF  272 fF
-  resistors on top, long pieces split            50.4      246 fF  108 fF  183 fF
-  input pair and sense capacitors moved left     51.5      234 fF  112 fF  157 fF
-  OTA1's nets first, on short stubs              55.7      206 fF  93 fF   82 fF
-  =============================================  ========  ======  ======  ======
+=========================  =========  ==========
+net                        first cut  compact
+=========================  =========  ==========
+x1p, x1n                   206 fF     134 fF
+vg1p, vg1n                 93 fF      37 fF
+o1p, o1n                   82 fF      34 fF
+trim switch nodes          90-180 fF  5-8 fF
+=========================  =========  ==========
 
-  On the netlist of the fourth line, deleting the extracted capacitors of OTA1's
-  inner nets (o1, m5, ncas, z) gave 61.1 degrees, and deleting those of x1 gave
-  53.1, so the inner nets were the lever. The CM margin read 30.9, 32.1 and 41.3
-  degrees on the last three lines.
+The compact cell has 137 MOS (the first cut's 135 and the pair's two
+dummies), 174 rppd, 78 cap_cmim and 2,009 extracted capacitors
+(first cut 3,563).
+
+Failures met while drawing the compact cell, with cause and fix:
+
+* Metal2 runs that ended on a via1 pad (the ports, the virtual-ground runs, the
+  dummies' ties) left less than the endcap enclosure (M2.c1). They now run
+  0.2 um past the pad.
+* A stub onto a strap at its own height (the sense capacitors' top plates, the
+  first sense piece) and the one-pin vcmo strap were under the minimum area
+  (M3.d, M4.d). Every stub is now at least 0.6 um long, and the vcmo strap runs
+  1 um past its pin.
+* The cms via of each sense capacitor sat 0.1 um outside its sheet (M5.c1). The
+  sheets are wider.
+* The bank switches' inner NMOS were 25 um from the one substrate tap at the
+  row's outer end, more than LU.b allows (20 um). A second tap sits at the inner
+  end.
+* The fourth bank inverter's PMOS stuck out of the well drawn for the four, and
+  Magic extracted two pnpmpa in place of MIP3 (LVS: port c3 lacked two PMOS
+  gates). The well now covers the row.
+* The N half's o1 riser had its middle via at the P half's strap height, which
+  left a via3 on no Metal3 (V3.c1, M3.d). It now lands on o1n's strap.
+* The two zero-resistor pieces were first 0.5 um apart, and their EXTBlock
+  (grown 0.18 um by ``layout/extblock.py``) was 0.14 um apart (EXTB.b). They
+  are 0.9 um apart.
+* The dummy resistors were first joined end to end but left floating. ngspice
+  found such a node singular and fell back from dynamic gmin stepping to true
+  gmin and source stepping, and one int1_loop run took 16 to 19 CPU-minutes
+  (run c1 below). The dummies are now tied to vss, and a run took 780 to 995
+  CPU-seconds (run c2).
+* Bank code risers on Metal4 ran up to 45 um right under the output sheet, and
+  x1p carried 32 fF to b3 alone (151 fF in all). On Metal2 it carries 23 fF to b3
+  and 135 fF in all.
+
+The kit and tool idioms that the first cut found are kept:
+
+* Devices are generated without vias (``viasrc``, ``viadrn`` and ``viagate`` 0,
+  and ``vias`` 0 on rppd), and the script places its own. The kit's default vias
+  break M2.b and M2.d.
+* rppd is generated with ``bar 0``.
+* A hole in a Metal5 sheet is cut before the vias on it, because erasing Metal5
+  also removes a via.
+* ``layout/extblock.py`` adds EXTBlock to each resistor cell, over the whole
+  resistor grown by 0.18 um, because Magic writes rppd without it.
+* A unit's TopMetal1 strip stays on its own plate (TM1.a).
+* On the 0.15 um PMOS of the start-up catch the gate run is lifted and the drain
+  and source pads move down (M1.b, M1.d).
 
 Sign-off of the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/int1.toml -j 1`` on the layout of 6cded0e (2026-12-20 from
-20:07 UTC) passed drc, lvs and pex, and int1_loop read these figures on the
-extracted netlist (pm_deg is the worse of rcode 0 with ccode 15 and rcode 15
-with ccode 0, which was rcode 0 at every corner):
+``signoff run signoff/int1.toml --only drc,lvs,pex`` on the layout of fffe8da
+(2026-12-21 08:48 UTC) passed drc, lvs and pex, with int1.area_um2 74,389 and
+int1.wiring_fF 1,884. A full ``make core`` was not run on this layout.
 
-======  ======  =========  ======  =========================
-corner  pm_deg  cm_pm_deg  lag_ns  schematic pm_deg (README)
-======  ======  =========  ======  =========================
-typ     55.7    41.3       22.7    72.1
-slow    57.1    46.6       23.7    65.4
-fast    50.2    36.6       22.1    66.1
-======  ======  =========  ======  =========================
+int1_loop on the extracted netlist of fffe8da (``signoff sim signoff/int1.toml
+int1_loop --corner C --out build/sim/c3_C``, 2026-12-21 from 08:47 UTC), and on
+the schematic (the same with ``--schematic``, runs sch_C, 2026-12-21 from 08:00
+UTC). Each cell gives the extracted figure and, in parentheses, the schematic's.
+pm_deg, cm_pm_deg and gbw_mhz are the worse of rcode 0 with ccode 15 and rcode
+15 with ccode 0.
 
-ota1_pm (at least 55 degrees) is met at typical and slow and missed at fast, and
-the run ends in SIGNOFF FAIL (int1.area_um2 131,170). signoff also holds the row
-to the schematic (ota1_pm/schematic), because the loads in the deck (int2, the
-summer, the comparator and the bench's own kit devices) have no layout, so the
-row stays open until they are drawn even once the margin is met. Open with it:
+__C3TABLE__
 
-* The CM margin is below the 45 degrees that ota1_cm_pm asks of the schematic at
-  typical and fast.
-* The lag at rcode 15 rose from 9.4 ns (schematic, typical) to 22.7 ns. Each
-  switch node of the trim strings carries 90 to 180 fF of wiring and junctions in
-  the extraction, which is the likely cause (the switch loading of these nodes
-  set the schematic's lag too, see OTAs and integrators). This adds to the open
-  loop-delay budget.
-* Not measured: every finger is drawn with its own drain and source, so the
-  extracted junctions are likely larger than those of the schematic's fingers
-  with shared diffusion.
+Against the targets for the drawn cell (a phase margin of at least 58 degrees, a
+CM margin of at least 48 degrees, GBW within 15 % of the schematic's and the lag
+within 2 ns of the schematic's at rcode 0 and 15) __VERDICT__
 
-The fix we expect to need is a compact OTA1 and CMFB block, with the input pair,
-loads and second stage side by side and wired locally, and the trim-string
-switches beside their strings, instead of every net running out to the spines.
+The two runs before this one, on the same benches and corners:
 
-In the clean-clone ``.ci/run`` of 5b2fb1b (2026-12-20 from 21:16 UTC), which runs
-``make core`` beside the modulator's sign-off, drc, lvs and pex passed again, but
-two of the three int1_loop runs passed ``signoff``'s 30-minute limit for a bench
-without one of its own, on a machine running about 14 processes on 8 cores. The
-extracted netlist needs gmin stepping for its operating point. The bench now has
-a 90-minute limit. With it, ``make core`` in the work tree of c1e6400
-(2026-12-20 from 23:02 UTC, machine otherwise idle) ran all three in 21 minutes,
-read 55.66, 57.08 and 50.17 degrees at typical, slow and fast, and ended in
-SIGNOFF OPEN. A faster operating point (a nodeset from the schematic's) is still
-to be tried.
+* c1, the first compact cell (6bf4de9, 2026-12-21 from 07:47 UTC): pm_deg 66.3,
+  62.3 and 60.1, gbw_mhz 32.8, 39.8 and 24.3 at typical, slow and fast, the
+  slow GBW 14.6 % under the schematic's.
+* c2, with the zero resistors in two pieces at o1's strap, nbias between o1p and
+  o1n, and the dummy resistors tied to vss (09fb7b5, 2026-12-21 from 08:29 UTC): pm_deg 66.9, 62.6 and
+  60.7, gbw_mhz 33.1, 40.2 and 24.4.
+
+On scratch copies of the c1 slow run (rcode 15 and ccode 0 only, ngspice run in
+the copy), deleting the extracted capacitors of one group of nets showed where
+the GBW went (the run itself read 39.8 MHz and 63.2 degrees):
+
+=======================================  ========  =========
+capacitors deleted                       gbw_mhz   pm_deg
+=======================================  ========  =========
+all wiring                               46.7      65.5
+o1p and o1n                              42.5      66.2
+x1p and x1n                              42.5      64.8
+o1, m5, ncas, z and tail                 43.0      65.2
+x1 to the bank code nets only            40.9      63.5
+tail only                                40.5      62.4
+=======================================  ========  =========
+
+So o1 and x1 were the levers, and the changes of c2 and c3 went after them.
+
+signoff also holds the ota1_pm row to the schematic (ota1_pm/schematic),
+because the loads in the deck (int2, the summer, the comparator and the bench's
+own kit devices) have no layout, so the row stays open until they are drawn even
+once the margin is met.
+
+An int1_loop run on the extracted netlist took 950 to 1,170 CPU-seconds with the
+floating dummies (c1) and __CPU3__ with the dummies tied (c3), against about
+57 s on the schematic. The operating point still starts with dynamic gmin
+stepping, which now completes.
 
 Tuning logic
 ------------

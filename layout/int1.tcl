@@ -360,12 +360,12 @@ strap o1p 13.0 [concat [on o1p $half_p] RZP1.B] {-46.6}
 strap o1n 13.0 [concat [on o1n $half_n] RZN1.B] {46.6}
 strap x1p 13.8 [on x1p $half_p] {-51.5}
 strap x1n 13.8 [on x1n $half_n] {51.5}
-strap ncas 14.6 [on ncas [names $o4]] {-36.0}
+strap ncas 14.6 [on ncas [names $o4]] {-35.25 35.25}
 strap cmgate 15.4 [on cmgate [names $o4]]
 strap vss 16.2 [concat [on vss [names $o3]] TO3.T] {-0.6}
 # channel between o3 and o2
 strap o1p 27.8 [concat [on o1p [names $o3]] [on o1p [names $o2]]] {-46.6}
-strap nbias 28.6 [on nbias [names $o3]] {36.0}
+strap nbias 28.6 [on nbias [names $o3]] {-36.0 36.0}
 strap o1n 29.4 [concat [on o1n [names $o3]] [on o1n [names $o2]]] {46.6}
 # channel between o2 and o1
 strap gatep 42.6 [on gatep [names $o2]]
@@ -373,16 +373,19 @@ strap gaten 43.4 [on gaten [names $o2]]
 strap tail 44.2 [concat [on tail [names $o2]] [on tail [names $o1]] TO2.T]
 strap x1p 45.0 [on x1p [names $o1]] {-51.5}
 strap x1n 45.0 [on x1n [names $o1]] {51.5}
-strap ncas 45.8 [on ncas [names $o1]] {-36.0}
-strap nbias 45.8 [on nbias [names $o1]] {36.0}
+strap ncas 45.8 [on ncas [names $o1]] {-35.25 35.25}
+strap nbias 46.5 [on nbias [names $o1]] {-36.0 36.0}
 # channel over o1
 strap vdd 55.6 [concat [on vdd [names $o1]] TO1.T] {1.35}
 strap ibias 56.4 [on ibias [names $o1]]
 
 riser 4 -46.6 {13.0 27.8}
 riser 4 46.6 {13.0 29.4}
-riser 4 -36.0 {14.6 45.8}
-riser 4 36.0 {-17.8 28.6 45.8}
+# the bias risers come in mirrored pairs, so both halves pass the same ones
+foreach s {-1 1} {
+    riser 4 [expr {$s * 35.25}] {14.6 45.8}
+    riser 4 [expr {$s * 36.0}] {-17.8 28.6 46.5}
+}
 label_port gatep metal3 [expr {[pin_x M1P1.G]}] 42.6
 label_port gaten metal3 [expr {[pin_x M1N2.G]}] 43.4
 label_port cmgate metal3 [pin_x M4P1.G] 15.4
@@ -854,7 +857,7 @@ strap vdd -15.4 [on vdd [names $cmfb_n]] {1.35}
 strap cms -16.2 [on cms $cmfb] {-38.1 38.1}
 strap vcmo -17.0 [on vcmo $cmfb] [list [expr {[pin_x ME2.G] + 1.0}]]
 label_port vcmo metal3 [pin_x ME2.G] -17.0
-strap nbias -17.8 [on nbias $cmfb] {36.0}
+strap nbias -17.8 [on nbias $cmfb] {-36.0 36.0}
 strap vss -29.4 [concat [on vss [names $cmfb_n]] TCN.T] {-0.6 -51.6 51.6}
 strap etail -30.2 [on etail $cmfb]
 
