@@ -891,21 +891,21 @@ the drawn cell), so the junctions of the separate fingers are not what costs GBW
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-Wiring capacitance of the layout of fffe8da from ``signoff extract
+Wiring capacitance of the layout of ab598e5 from ``signoff extract
 signoff/int1.toml int1`` (each net's sum over its extracted capacitors). Of x1's
 134 fF, 61 fF is its bank's Metal5 sheet to the substrate.
 
 =========================  =========  ==========
 net                        first cut  compact
 =========================  =========  ==========
-x1p, x1n                   206 fF     134 fF
+x1p, x1n                   206 fF     134-135 fF
 vg1p, vg1n                 93 fF      37 fF
-o1p, o1n                   82 fF      34 fF
+o1p, o1n                   82 fF      34-35 fF
 trim switch nodes          90-180 fF  5-8 fF
 =========================  =========  ==========
 
 The compact cell has 137 MOS (the first cut's 135 and the pair's two
-dummies), 174 rppd, 78 cap_cmim and 2,009 extracted capacitors
+dummies), 174 rppd, 78 cap_cmim and 2,010 extracted capacitors
 (first cut 3,563).
 
 Failures met while drawing the compact cell, with cause and fix:
@@ -938,6 +938,9 @@ Failures met while drawing the compact cell, with cause and fix:
 * Bank code risers on Metal4 ran up to 45 um right under the output sheet, and
   x1p carried 32 fF to b3 alone (151 fF in all). On Metal2 it carries 23 fF to b3
   and 135 fF in all.
+* The cascode bias (ncas) rose on the P side only and the NMOS bias on the N side
+  only, so x1p carried 3.2 fF to ncas and x1n 1.1 fF. Both biases now rise in
+  mirrored pairs, and x1p and x1n carry 3.0 and 3.4 fF to ncas.
 
 The kit and tool idioms that the first cut found are kept:
 
@@ -956,12 +959,12 @@ The kit and tool idioms that the first cut found are kept:
 Sign-off of the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/int1.toml --only drc,lvs,pex`` on the layout of fffe8da
-(2026-12-21 08:48 UTC) passed drc, lvs and pex, with int1.area_um2 74,389 and
-int1.wiring_fF 1,884. A full ``make core`` was not run on this layout.
+``signoff run signoff/int1.toml --only drc,lvs,pex`` on the layout of ab598e5
+(2026-12-21 09:09 UTC) passed drc, lvs and pex, with int1.area_um2 74,389 and
+int1.wiring_fF 1,906. A full ``make core`` was not run on this layout.
 
-int1_loop on the extracted netlist of fffe8da (``signoff sim signoff/int1.toml
-int1_loop --corner C --out build/sim/c3_C``, 2026-12-21 from 08:47 UTC), and on
+int1_loop on the extracted netlist of ab598e5 (``signoff sim signoff/int1.toml
+int1_loop --corner C --out build/sim/c4_C``, 2026-12-21 from 09:06 UTC), and on
 the schematic (the same with ``--schematic``, runs sch_C, 2026-12-21 from 08:00
 UTC). Each cell gives the extracted figure and, in parentheses, the schematic's.
 pm_deg, cm_pm_deg and gbw_mhz are the worse of rcode 0 with ccode 15 and rcode
@@ -973,17 +976,22 @@ Against the targets for the drawn cell (a phase margin of at least 58 degrees, a
 CM margin of at least 48 degrees, GBW within 15 % of the schematic's and the lag
 within 2 ns of the schematic's at rcode 0 and 15) __VERDICT__
 
-The two runs before this one, on the same benches and corners:
+The runs before this one, on the same bench and corners:
 
 * c1, the first compact cell (6bf4de9, 2026-12-21 from 07:47 UTC): pm_deg 66.3,
   62.3 and 60.1, gbw_mhz 32.8, 39.8 and 24.3 at typical, slow and fast, the
   slow GBW 14.6 % under the schematic's.
 * c2, with the zero resistors in two pieces at o1's strap, nbias between o1p and
-  o1n, and the dummy resistors tied to vss (09fb7b5, 2026-12-21 from 08:29 UTC): pm_deg 66.9, 62.6 and
-  60.7, gbw_mhz 33.1, 40.2 and 24.4.
+  o1n, and the dummy resistors tied to vss (09fb7b5, 2026-12-21 from 08:29
+  UTC): pm_deg 66.9, 62.6 and 60.7, gbw_mhz 33.1, 40.2 and 24.4.
+* c3, with the bank code risers on Metal2 and the drain and source pads at the
+  end facing their strap (fffe8da, 2026-12-21 from 08:47 UTC): pm_deg 67.4,
+  62.8 and 61.3, cm_pm_deg 58.8, 64.4 and 53.5, gbw_mhz 33.6, 40.8 and 24.7
+  (11.2, 12.5 and 8.7 % under the schematic's), lag at rcode 15 10.0, 10.4 and
+  10.9 ns.
 
-On scratch copies of the c1 slow run (rcode 15 and ccode 0 only, ngspice run in
-the copy), deleting the extracted capacitors of one group of nets showed where
+On scratch copies of the c1 slow run (rcode 15 and ccode 0 only, ngspice 45 run
+in each copy under build/diag, 2026-12-21 from 08:05 to 08:22 UTC), deleting the extracted capacitors of one group of nets showed where
 the GBW went (the run itself read 39.8 MHz and 63.2 degrees):
 
 =======================================  ========  =========
@@ -997,7 +1005,8 @@ x1 to the bank code nets only            40.9      63.5
 tail only                                40.5      62.4
 =======================================  ========  =========
 
-So o1 and x1 were the levers, and the changes of c2 and c3 went after them.
+So o1 and x1 were the levers, and the changes of c2 and c3 went after them. c4
+only makes the bias risers symmetric.
 
 signoff also holds the ota1_pm row to the schematic (ota1_pm/schematic),
 because the loads in the deck (int2, the summer, the comparator and the bench's

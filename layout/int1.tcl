@@ -251,10 +251,6 @@ proc riser {layer x ys {half 0.13}} {
     }
 }
 
-proc m3 {x1 x2 y} {
-    rect metal3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.13}]
-}
-
 # A metal1 strap between resistor heads at one height
 proc m1_strap {x1 x2 y} {
     rect metal1 [expr {min($x1, $x2) - 0.155}] [expr {$y - 0.155}] [expr {max($x1, $x2) + 0.155}] [expr {$y + 0.155}]
@@ -394,7 +390,7 @@ label_port ibias metal3 [pin_x MB1.G] 56.4
 # MIM CAPACITORS
 # A top plate is taken up on TopMetal1 to a via onto Metal5 above the
 # capacitor. An active plate lands on an island cut out of the bottom-plate
-# sheet, with a metal4 pin under it. A dummy lands on the sheet itself, so both
+# sheet, with a pin under it. A dummy lands on the sheet itself, so both
 # its plates are on the bottom-plate net.
 proc top_plate {key net xi top {layer 4}} {
     set y5 [expr {$top + 2.19}]
@@ -405,7 +401,7 @@ proc top_plate {key net xi top {layer 4}} {
         rect metal5 [expr {$xi - 0.5}] [expr {$top + 0.3}] [expr {$xi + 0.5}] [expr {$y5 + 0.5}]
         cut via4 $xi $y4
         rect metal4 [expr {$xi - 0.15}] [expr {$y4 - 0.15}] [expr {$xi + 0.15}] [expr {$y4 + 0.15}]
-        # a unit's pin goes on down to metal2, whose risers couple far less to the sheet
+        # a unit's pin goes on down to metal2, whose risers couple less to the sheet
         if {$layer == 2} {
             rect metal4 [expr {$xi - 0.2}] [expr {$y4 - 0.2}] [expr {$xi + 0.2}] [expr {$y4 + 0.2}]
             cut via3 $xi $y4
@@ -496,10 +492,6 @@ strap zn [pin_y RZN2.B] {RZN2.B CCn.T}
 # Lower left corner of a device drawn at xp on the P side, on side s
 proc mirror_x {xp width s} {
     return [expr {$s < 0 ? $xp : -$xp - $width}]
-}
-
-proc box_width {type l} {
-    return [expr {$l + ($type eq "nmos" ? 0.68 : 1.3)}]
 }
 
 # BANK SWITCHES
