@@ -963,18 +963,27 @@ Sign-off of the drawn cell
 (2026-12-21 09:09 UTC) passed drc, lvs and pex, with int1.area_um2 74,389 and
 int1.wiring_fF 1,906. A full ``make core`` was not run on this layout.
 
-int1_loop on the extracted netlist of ab598e5 (``signoff sim signoff/int1.toml
-int1_loop --corner C --out build/sim/c4_C``, 2026-12-21 from 09:06 UTC), and on
-the schematic (the same with ``--schematic``, runs sch_C, 2026-12-21 from 08:00
-UTC). Each cell gives the extracted figure and, in parentheses, the schematic's.
-pm_deg, cm_pm_deg and gbw_mhz are the worse of rcode 0 with ccode 15 and rcode
-15 with ccode 0.
+int1_loop was run on the extracted netlist of ab598e5 (``signoff sim
+signoff/int1.toml int1_loop --corner C --out build/sim/c4_C``, 2026-12-21 from
+09:06 UTC) and on the schematic (the same with ``--schematic``, runs sch_C,
+2026-12-21 from 08:03 UTC), both with benches/int1_loop.sp as in 79f85ed. Each
+cell gives the extracted figure and, in parentheses, the schematic's. pm_deg,
+cm_pm_deg and gbw_mhz are the worse of rcode 0 with ccode 15 and rcode 15 with
+ccode 0.
 
-__C3TABLE__
+======  =============  =============  =============  ===============  ===============
+corner  pm_deg         cm_pm_deg      gbw_mhz        lag, rcode 0     lag, rcode 15
+======  =============  =============  =============  ===============  ===============
+typ     67.4 (72.7)    58.8 (64.3)    33.5 (37.8)    5.85 (5.56) ns   10.03 (9.35) ns
+slow    62.8 (65.9)    64.4 (69.7)    40.8 (46.6)    5.75 (5.47) ns   10.41 (9.63) ns
+fast    61.3 (66.7)    53.4 (59.0)    24.7 (27.0)    6.76 (6.46) ns   10.94 (9.79) ns
+======  =============  =============  =============  ===============  ===============
 
 Against the targets for the drawn cell (a phase margin of at least 58 degrees, a
 CM margin of at least 48 degrees, GBW within 15 % of the schematic's and the lag
-within 2 ns of the schematic's at rcode 0 and 15) __VERDICT__
+within 2 ns of the schematic's at rcode 0 and 15) every figure is met at every
+corner. The closest are the GBW at slow (12.5 % under the schematic's) and the
+lag at rcode 15 at fast (1.15 ns over). OTA1's compensation was not resized.
 
 The runs before this one, on the same bench and corners:
 
@@ -991,8 +1000,9 @@ The runs before this one, on the same bench and corners:
   10.9 ns.
 
 On scratch copies of the c1 slow run (rcode 15 and ccode 0 only, ngspice 45 run
-in each copy under build/diag, 2026-12-21 from 08:05 to 08:22 UTC), deleting the extracted capacitors of one group of nets showed where
-the GBW went (the run itself read 39.8 MHz and 63.2 degrees):
+in each copy under build/diag, 2026-12-21 from 08:05 to 08:22 UTC), deleting
+the extracted capacitors of one group of nets showed where the GBW went (the
+run itself read 39.8 MHz and 63.2 degrees):
 
 =======================================  ========  =========
 capacitors deleted                       gbw_mhz   pm_deg
@@ -1014,9 +1024,9 @@ own kit devices) have no layout, so the row stays open until they are drawn even
 once the margin is met.
 
 An int1_loop run on the extracted netlist took 950 to 1,170 CPU-seconds with the
-floating dummies (c1) and __CPU3__ with the dummies tied (c3), against about
-57 s on the schematic. The operating point still starts with dynamic gmin
-stepping, which now completes.
+floating dummies (c1) and 770 to 1,045 CPU-seconds with the dummies tied (c4),
+against about 57 s on the schematic. The operating point still starts with
+dynamic gmin stepping, which now completes.
 
 Tuning logic
 ------------
