@@ -895,14 +895,14 @@ Wiring capacitance of the layout of ab598e5 from ``signoff extract
 signoff/int1.toml int1`` (each net's sum over its extracted capacitors). Of x1's
 134 fF, 61 fF is its bank's Metal5 sheet to the substrate.
 
-=========================  =========  ==========
-net                        first cut  compact
-=========================  =========  ==========
-x1p, x1n                   206 fF     134-135 fF
-vg1p, vg1n                 93 fF      37 fF
-o1p, o1n                   82 fF      34-35 fF
-trim switch nodes          90-180 fF  5-8 fF
-=========================  =========  ==========
+=================  =============  ==============
+net                first cut      compact
+=================  =============  ==============
+x1p, x1n           206 fF         134 to 135 fF
+vg1p, vg1n         93 fF          37 fF
+o1p, o1n           82 fF          34 to 35 fF
+trim switch nodes  90 to 180 fF   5 to 8 fF
+=================  =============  ==============
 
 The compact cell has 137 MOS (the first cut's 135 and the pair's two
 dummies), 174 rppd, 78 cap_cmim and 2,010 extracted capacitors
