@@ -1018,10 +1018,11 @@ tail only                                40.5      62.4
 So o1 and x1 were the levers, and the changes of c2 and c3 went after them. c4
 only makes the bias risers symmetric.
 
-signoff also holds the ota1_pm row to the schematic (ota1_pm/schematic),
-because the loads in the deck (int2, the summer, the comparator and the bench's
-own kit devices) have no layout, so the row stays open until they are drawn even
-once the margin is met.
+The extracted cell meets ota1_pm (at least 55 degrees) at every corner, so the
+pending row for the extracted margin (ota1_pm/schematic) was removed. The
+ota1_pm row itself stays open, because the loads in the deck (int2, the summer,
+the comparator and the bench's own kit devices) have no layout and signoff
+judges the row on their schematic.
 
 An int1_loop run on the extracted netlist took 950 to 1,170 CPU-seconds with the
 floating dummies (c1) and 770 to 1,045 CPU-seconds with the dummies tied (c4),

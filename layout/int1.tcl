@@ -157,7 +157,7 @@ proc pitch {type l} {
     return [expr {$l + ($type eq "nmos" ? 1.885 : 2.195)}]
 }
 
-# A row of MOS from x, each spec {name type w l nets layers}; returns the end
+# A row of MOS from x, each spec {name type w l nets layers}. Returns the end.
 proc mos_row {x y specs} {
     foreach spec $specs {
         lassign $spec name type w l nets layers
@@ -174,7 +174,7 @@ proc row_width {specs} {
     return [expr {$width - 0.6}]
 }
 
-# An rppd standing at x y; R1 (top) on the first net, R2 (bottom) on the second
+# An rppd standing at x y, R1 (top) on the first net and R2 (bottom) on the second
 proc res {name l x y nets layers {w 0.5}} {
     lassign [device $name rppd [list w $w l $l {*}$::res_options] $x $y] llx lly urx ury ports
     lassign [dict get $ports R1] x1 y1
@@ -603,7 +603,7 @@ bias_string n 1 vg1n
 # resistor). B stands 1 um higher than A, so that A's metal1 straps pass under
 # B's heads at the bottom and B's over A's at the top. The node of each switch
 # is dropped on metal2 from the middle of its strap to the switch below.
-# Local x runs from the outer end; s is +1 on the P side, -1 on the N side.
+# Local x runs from the outer end, and s is +1 on the P side and -1 on the N side.
 set trim_switch_y 91.0
 set unit_y 102.7
 set fixed_y 120.7
@@ -620,7 +620,6 @@ proc trim {side s ox top_a top_b vg} {
     set banks [list [list A $top_a 0.0] [list B $top_b 1.0]]
 
     # unit row: A at positions 1, 3 .. 29, B at 2, 4 .. 30, dummies at 0 and 31
-    set unit_names {U0 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14}
     dummy_res ${side}UD0 $::unit_l [expr {[{*}$gx 0.25] - 0.25}] $::unit_y [expr {-$s}]
     foreach bank $banks {
         lassign $bank tag top lift
