@@ -961,7 +961,9 @@ Sign-off of the drawn cell
 
 ``signoff run signoff/int1.toml --only drc,lvs,pex`` on the layout of ab598e5
 (2026-12-21 09:09 UTC) passed drc, lvs and pex, with int1.area_um2 74,389 and
-int1.wiring_fF 1,906. A full ``make core`` was not run on this layout.
+int1.wiring_fF 1,906. ``make core`` on 557132a (same layout, 2026-12-21 from
+09:48 UTC) passed drc, lvs and pex again and ended in SIGNOFF OPEN, with only
+ota1_pm open (2,371 CPU-seconds, 883 s elapsed).
 
 int1_loop was run on the extracted netlist of ab598e5 (``signoff sim
 signoff/int1.toml int1_loop --corner C --out build/sim/c4_C``, 2026-12-21 from
