@@ -23,7 +23,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: typ corners test pytest signoff core tune datasheet
 
-typ: netlists rtl
+typ: netlists rtl build/gds/int1.gds
 	for bench in loop_dc detect startup power; do \
 	  signoff sim $(CONFIG) $$bench --corner typ || exit 1; done
 
@@ -35,7 +35,8 @@ pytest:
 # CPU time of each sign-off run, for the README
 TIMED = /usr/bin/time -f '$@: %U s user, %S s system, %e s elapsed'
 
-signoff: netlists rtl
+# The modulator simulates the extracted int1, so its GDS comes first.
+signoff: netlists rtl build/gds/int1.gds
 	$(TIMED) signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -45,7 +46,7 @@ test: pytest netlists rtl
 	$(MAKE) -j2 -Oline core signoff
 
 # The tune bench at every corner, with the codes of each search
-tune: netlists rtl
+tune: netlists rtl build/gds/int1.gds
 	@for corner in typ slow fast; do \
 	  signoff sim $(CONFIG) tune --corner $$corner -j 1 --out build/tune/$$corner || exit 1; \
 	  echo "corner $$corner:"; \
@@ -87,7 +88,7 @@ CROSSED_CORNERS := ss_cold_low_bcs ff_hot_low_bcs ff_hot_low_wcs ss_cold_high_wc
 CROSSED_BENCHES := ota1_loop ota2_loop bias_start quant rbank_ac dcomp_os
 
 .PHONY: crossed
-crossed: netlists rtl
+crossed: netlists rtl build/gds/int1.gds
 	@mkdir -p build/crossed
 	@failed=""; \
 	for bench in $(CROSSED_BENCHES); do \

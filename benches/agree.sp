@@ -1,5 +1,4 @@
 agree: muted modulator on transistors, x1 at every falling clock edge
-.include spice/int1.spice
 .include spice/int2.spice
 .include spice/detector.spice
 .include spice/mekrctune.spice

@@ -1,5 +1,4 @@
 detect: muted input, banks at rc_scale of nominal RC, cycles until the detector decides
-.include spice/int1.spice
 .include spice/int2.spice
 .include spice/detector.spice
 .include spice/mekrctune.spice

@@ -1,5 +1,4 @@
 loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
-.include spice/int1.spice
 .include spice/int2.spice
 .include spice/detector.spice
 .include spice/mekrctune.spice

@@ -1,5 +1,4 @@
 ota1_loop: OTA1 loop gains in the first integrator with its real loads
-.include spice/int1.spice
 .include spice/int2.spice
 .param rc=0 cc=15
 
@@ -41,10 +40,6 @@ XRDN1 dacn0 dacn vss rppd w=0.5u l=0.709u m=1 b=0
 * A series source at a gate is exact, because the gate draws no current.
 Xint1 inp inn dacp dacn x1p x1n vcmo ib1 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
 + vg1p vg1n gatep gaten cmctl cmgate int1
-XWvgp vg1p vss cparasitic C=5f
-XWvgn vg1n vss cparasitic C=5f
-XWxp x1p vss cparasitic C=15f
-XWxn x1n vss cparasitic C=15f
 Vinjp gatep vg1n dc 0 ac 0.5
 Vinjn gaten vg1p dc 0 ac 0.5 180
 Vinjc cmgate cmctl dc 0 ac 0
@@ -68,10 +63,6 @@ XRDAP1 daca0 dacap vss rppd w=0.5u l=0.709u m=1 b=0
 XRDAN1 daca0 dacan vss rppd w=0.5u l=0.709u m=1 b=0
 Xint1a inap inan dacap dacan x1ap x1an vcmo ib3 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
 + vg1ap vg1an gateap gatean cmctla cmctla int1
-XWvgap vg1ap vss cparasitic C=5f
-XWvgan vg1an vss cparasitic C=5f
-XWxap x1ap vss cparasitic C=15f
-XWxan x1an vss cparasitic C=15f
 Vinjap gateap vg1an dc 0 ac 0.5
 Vinjan gatean vg1ap dc 0 ac 0.5 180
 Iref3 vdd nref3 5u

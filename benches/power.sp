@@ -1,5 +1,4 @@
 power: every block on, average power from vdd and vref over 64 cycles
-.include spice/int1.spice
 .include spice/int2.spice
 .include spice/detector.spice
 .include spice/mekrctune.spice

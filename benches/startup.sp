@@ -1,5 +1,4 @@
 startup: whole modulator from a supply ramp from zero, cycles until the bitstream stays valid
-.include spice/int1.spice
 .include spice/int2.spice
 .include spice/detector.spice
 .include spice/mekrctune.spice

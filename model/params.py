@@ -50,15 +50,15 @@ def spiceinit(folder):
 
 
 def cell_includes(netlist):
-    """Every leaf cell from the sign-off netlist, the SPICE levels above them and the kit's logic cells."""
+    """Every leaf cell and int1 from the sign-off netlist, the SPICE levels above them and the kit's logic cells."""
     text = Path(netlist).read_text()
     own = {m.lower() for m in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
-    leaves = {path.stem.lower() for path in (ROOT / "xschem").glob("*.sch")}
-    missing = sorted(leaves - own)
+    needed = {path.stem.lower() for path in (ROOT / "xschem").glob("*.sch")} | {"int1"}
+    missing = sorted(needed - own)
     if missing:
-        raise BenchError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}: list every leaf in the bench's cell")
+        raise BenchError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}: list every leaf and int1 in the bench's cell")
     lines = [f".include {Path(netlist).resolve()}"]
-    for level in ("int1", "int2", "detector"):
+    for level in ("int2", "detector"):
         lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
     lines.append(f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}")
     return lines

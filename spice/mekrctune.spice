@@ -11,11 +11,6 @@ xcmref vref vcmo vss cmref
 * int1 inverts, so int2 takes x1 crossed to integrate it with the same sign
 xint1 inp inn dacp dacn x1p x1n vcmo ib1 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
 + vg1p vg1n vg1n vg1p cmctl1 cmctl1 int1
-* int1's wire loads, estimated until its extracted netlist is simulated here
-xwvg1p vg1p vss cparasitic C=5f
-xwvg1n vg1n vss cparasitic C=5f
-xwx1p x1p vss cparasitic C=15f
-xwx1n x1n vss cparasitic C=15f
 xint2 x1n x1p x2p x2n vcmo ib2 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss int2
 xsum x1p x1n x2p x2n yp yn vss ffsum
 

@@ -38,10 +38,6 @@ XRDN1 dacn0 dacn vss rppd w=0.5u l=0.709u m=1 b=0
 * FIRST INTEGRATOR with its loads, as in the loop
 Xint1 inp inn dacp dacn x1p x1n vcmo ib1 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
 + vg1p vg1n vg1n vg1p cmctl cmctl int1
-XWvgp vg1p vss cparasitic C=5f
-XWvgn vg1n vss cparasitic C=5f
-XWxp x1p vss cparasitic C=15f
-XWxn x1n vss cparasitic C=15f
 Xint2 x1p x1n x2p x2n vcmo ib2 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss int2
 Xsum x1p x1n x2p x2n yp yn vss ffsum
 Xcmp yp yn vss cmpp cmpn vdd vss sacomp

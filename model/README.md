@@ -65,10 +65,11 @@ the plan, which are not a simulation.
 | `dcomp_sigma_mv` | `model/decks/dcomp.sp`: the threshold shift that a 1 mV gate shift on one device of each dcomp pair causes, found by bisection over single decisions, times the kit's delvto mismatch of each device (both devices of a pair, root sum of squares); an estimate that leaves out the current-factor mismatch and the clocked devices |
 | `ts`, `vref`, `noise_gain1`, `noise_gain2` | design values |
 
-The command benches list every leaf cell in their `cell` key, so $SIGNOFF_NETLIST
-holds each of them as the configuration simulates it, and a leaf missing from it
-stops the bench. The SPICE levels above the leaves (spice/) and the kit's logic
-cells are included as the plain decks include them.
+The command benches list every leaf cell and int1 in their `cell` key, so
+$SIGNOFF_NETLIST holds each of them as the configuration simulates it (int1 as
+its extracted layout), and a cell missing from it stops the bench. The other
+SPICE levels (spice/) and the kit's logic cells are included as the plain decks
+include them.
 
 ## Benches
 
