@@ -12,9 +12,13 @@ loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
 * at +-0.4 FS (design notes, Whole-loop numerics). The 2 ns maximum step keeps a
 * long step from landing on a clock edge; with 5 ns, seven runs of the sign-off
 * run stopped with "timestep too small", and the muted loop was not converged.
+* At these tolerances the plain trapezoidal rule lets the stiff clock nodes (the
+* kit buffer, the clock driver, the comparator tail) ring from step to step
+* through each clock phase, and runs stopped where a latch regenerated on that
+* ringing. xmu=0.3 damps it (design notes, Whole-loop numerics).
 * 1 TOhm from every node to ground holds the nodes that float while the detector
 * is off (1 pA at most).
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap xmu=0.3
 .param settle=32 window=256
 
 * SUPPLIES
