@@ -966,6 +966,65 @@ read 55.66, 57.08 and 50.17 degrees at typical, slow and fast, and ended in
 SIGNOFF OPEN. A faster operating point (a nodeset from the schematic's) is still
 to be tried.
 
+Extracted core in the loop
+--------------------------
+
+signoff/mekrctune.toml gives int1 its layout, so every deck and command bench
+that holds int1 simulates the netlist that ``signoff`` extracts from
+build/gds/int1.gds, which ``make signoff`` now builds first. The decks no longer
+include spice/int1.spice, the model's block simulations and agree take int1 from
+$SIGNOFF_NETLIST (model.params stops if it is not there), and int1's estimated
+wire loads (5 fF on each vg1, 15 fF on each x1, in the top level, ota1_loop and
+the model's int1 deck) are gone. In each run folder below, cells.spice holds
+int1 flat with 3,563 capacitors, 134 rppd pieces, 135 MOS and 78 MIM units, and
+run.sp includes no schematic of it.
+
+The runs below are ``signoff sim`` at typical on the files of c2d3189
+(2026-12-21 from 07:37 UTC, one ngspice thread each, with six to eight processes
+on the machine). The schematic column of ota1_loop is run F of the README, which
+had the estimated wire loads.
+
+=============================  ========================  ========================
+figure                         schematic int1            extracted int1
+=============================  ========================  ========================
+ota1_loop pm_deg               72.1                      55.66
+ota1_loop cm_pm_deg            64.1                      41.33
+ota1_loop lag, rcode 0 / 15    5.6 / 9.4 ns              5.90 / 22.75 ns
+loop_dc, nominal, +0.4 FS      0.400073 (0.007 % FS)     0.400194 (0.019 % FS)
+loop_dc CPU time               600 s                     910 s
+=============================  ========================  ========================
+
+* ota1_loop now reads what int1_loop read on the drawn cell (section Sign-off of
+  the drawn cell), so ota1_cm_pm is missed at typical (41.3 against 45 degrees),
+  and from the drawn cell's runs ota1_cm_pm is expected to miss at fast (36.6)
+  and ota1_pm at fast (50.2 against 55). These follow the layout, not the loop.
+* The model's parameters now come from the same core, so the longer lag of the
+  drawn OTA1 at rcode 15 reaches the tune and sndr rows.
+* The extracted core makes a loop_dc run about half as long again. The cause was
+  measured on the first 8 us of both runs (``rusage all``, one run each):
+
+  ===========================  =========  =========
+  figure                       schematic  extracted
+  ===========================  =========  =========
+  circuit equations            3,612      4,162
+  accepted time points         6,217      6,096
+  Newton iterations            22,799     22,233
+  CPU time                     130 s      172 s
+  matrix load, share           86 %       76 %
+  matrix factor, share         8 %        16 %
+  ===========================  =========  =========
+
+  The step count and iterations do not change, so the cost is per iteration.
+  About half of the added time is the factorisation, which the 3,252 coupling
+  capacitors between int1's nets fill in (1,728 of the 3,563 capacitors are
+  below 0.1 fF), and the other half is device evaluation of the devices that the
+  layout splits: 135 MOS instances where the schematic has 95 (every finger is
+  its own device), 134 rppd pieces against 94 (the long pieces are drawn in two
+  or four), and 78 MIM units against 14 instances. The layout should draw each
+  multi-finger device as one device with shared diffusion, keep long resistors
+  in one piece where the row allows, and route nets locally so that fewer net
+  pairs run side by side.
+
 Tuning logic
 ------------
 
