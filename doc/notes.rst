@@ -348,6 +348,65 @@ whole loop, reltol 1e-3, 10 ns step          216       77              21.9 k
 * The detect deck now records 275 cycles after the first falling edge instead of
   320, because detseq decides at most 258 cycles after it takes start.
 
+The last stops were traced on scratch copies of run folders of loop_dc at slow
+(2026-12-21 from 07:45 UTC, one ngspice thread each). Slow mismatch sample 5 of
+run F was reproduced by the deck of c2d3189 with int1's schematic and its four
+estimated wire loads put back. It stopped where run F's had, at 1.30454 us at
+node inp, in 26 CPU-seconds, with the same time and node when every node was
+saved. The second case is slow sample 3 of the run with xmu=0.3 below, which
+stopped at 24.5786 us at xdut.ib2.
+
+* Both stops come 0.86 and 1.36 ns after the start of a rising clock edge, at
+  the first point after a long accepted step (199 and 302 ps) across the
+  comparator's decision. In that step the StrongARM's falling output dropped by
+  0.3 to 0.4 V and the SR latch's set or reset node jumped from about 0 to 0.15
+  to 0.25 V, so the latch began to flip inside one step. The steps before it had
+  doubled from point to point (77, 92, 99, 199 ps) while the regeneration sped
+  up, as a truncation estimate taken from past points lags an exponential.
+* From that point no step converged. The time step in the message, 2.5e-21 s, is
+  the minimum step (1e-11 of the 2 ns maximum) cut once more by eight, so the
+  last cuts were Newton failures, at steps where the capacitors' companion
+  conductances stand about 1e20 above gmin and the node shunt.
+* The node in the message is the first node in ngspice's list that fails the
+  convergence test. inp is the first node that no source sets, and clk_in,
+  xclkdrv.net1 and clk follow it, while xdut.ib1 to ib3 are the first nodes of
+  the top level. These are the nodes that every recorded stop named, so the name
+  carries no cause, and the input network at inp is not involved.
+* At reltol 1e-3 and chgtol 1e-14 the trapezoidal rule lets the stiff clock
+  nodes ring from step to step through each clock phase. Before the stop clk
+  alternated between 1.03 and 1.11 V from point to point after the edge (vdd
+  1.08 V), and clk_in by 1.5 mV at each 2 ns step while the clock was low. Run
+  from 1.26 to 3 us, more than 3 ns from an edge, xclkdrv.net1 and clk changed
+  sign by more than 1 mV at about 840 successive points with the 1 Ohm clock
+  resistor or the 20 fF at the buffer input (each of which passed the stop), and
+  at 280 to 460 with a 0.2 ns maximum step. They did not at all with reltol 1e-4
+  and chgtol 1e-15, with Gear, or with xmu of 0.45 or less.
+* xmu=0.3 (trapezoidal rule damped towards backward Euler) was therefore tried
+  in every whole-loop deck. The ringing went, but the stops did not, so the
+  ringing is not their cause. ``signoff sim signoff/mekrctune.toml loop_dc
+  --corner slow --samples 5 -j 2`` (4fd1875, from 08:08 UTC) and the detect case
+  gave:
+
+  ==========================  =======================  ==========
+  run                         result                   CPU (s)
+  ==========================  =======================  ==========
+  loop_dc slow, nominal       0.425509 (2.55 % FS)     about 1100
+  sample 1                    0.401163 (0.116 % FS)    about 1100
+  sample 2                    stopped at 43.13 us      852
+                              (node inp)
+  sample 3                    stopped at 24.58 us      503
+                              (node xdut.ib2)
+  sample 4                    0.423207 (2.32 % FS)     1070
+  sample 5                    0.398135 (0.187 % FS)    1094
+  detect, fast, RC 0.9        225 cycles, inc_ratio    1823
+                              0.977
+  ==========================  =======================  ==========
+
+  Without xmu (c2d3189) the slow nominal run stopped at 20.84 us (node inp,
+  485 s), and sample 5 read 0.398377 (0.162 % FS, 1006 s), so xmu moved sample
+  5 by two steps of the sinc2 window. Whether the 2.3 to 2.6 % FS at slow come
+  from the extracted core or from xmu is what the tight run below decides.
+
 Detector
 --------
 
