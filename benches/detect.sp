@@ -25,7 +25,7 @@ detect: muted input, banks at rc_scale of nominal RC, cycles until the detector 
 .csparam carea_corner = {cap_carea}
 
 * WHOLE-LOOP OPTIONS (loop_dc.sp)
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap xmu=0.3
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -42,9 +42,15 @@ rinn in_s inn 100
 cinp inp 0 1p
 cinn inn 0 1p
 
-* CLOCK (as in loop_dc.sp)
+* CLOCK and decision breakpoints (as in loop_dc.sp)
 vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n {ts/2 - 0.1n} {ts})
 rclk clk_s clk_in 1k
+vbrk1 brk1 0 pulse(0 1 {1.2n} 0.2n 0.2n 0.2n {ts})
+vbrk2 brk2 0 pulse(0 1 {2.0n} 0.2n 0.2n 0.2n {ts})
+vbrk3 brk3 0 pulse(0 1 {2.8n} 0.2n 0.2n 0.2n {ts})
+rbrk1 brk1 0 1k
+rbrk2 brk2 0 1k
+rbrk3 brk3 0 1k
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
 * CODES, set by the control block

@@ -12,13 +12,9 @@ loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
 * at +-0.4 FS (design notes, Whole-loop numerics). The 2 ns maximum step keeps a
 * long step from landing on a clock edge; with 5 ns, seven runs of the sign-off
 * run stopped with "timestep too small", and the muted loop was not converged.
-* At these tolerances the plain trapezoidal rule lets the stiff clock nodes (the
-* kit buffer, the clock driver, the comparator tail) ring from step to step
-* through each clock phase, and runs stopped where a latch regenerated on that
-* ringing. xmu=0.3 damps it (design notes, Whole-loop numerics).
 * 1 TOhm from every node to ground holds the nodes that float while the detector
 * is off (1 pA at most).
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap xmu=0.3
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
 .param settle=32 window=256
 
 * SUPPLIES
@@ -43,8 +39,19 @@ cinn inn 0 1p
 * Its input edge is 0.1 ns, so that the buffer switches inside the short steps
 * that follow the source's corners. On a 1 ns edge runs stopped with "timestep
 * too small" while the buffer's input crossed its threshold.
+* The three vbrk sources drive nothing. Their corners are breakpoints every
+* 0.2 ns from 0.2 to 2.4 ns after each rising edge, and ngspice restarts its step
+* at a tenth of the gap after each one, so no step across the comparator's and
+* the latch's decision exceeds about 0.1 ns. Runs stopped with "timestep too
+* small" at the first point after a 0.2 to 0.3 ns step over that decision.
 vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n {ts/2 - 0.1n} {ts})
 rclk clk_s clk_in 1k
+vbrk1 brk1 0 pulse(0 1 {1.2n} 0.2n 0.2n 0.2n {ts})
+vbrk2 brk2 0 pulse(0 1 {2.0n} 0.2n 0.2n 0.2n {ts})
+vbrk3 brk3 0 pulse(0 1 {2.8n} 0.2n 0.2n 0.2n {ts})
+rbrk1 brk1 0 1k
+rbrk2 brk2 0 1k
+rbrk3 brk3 0 1k
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
 * CODES
