@@ -403,9 +403,27 @@ stopped at 24.5786 us at xdut.ib2.
   ==========================  =======================  ==========
 
   Without xmu (c2d3189) the slow nominal run stopped at 20.84 us (node inp,
-  485 s), and sample 5 read 0.398377 (0.162 % FS, 1006 s), so xmu moved sample
-  5 by two steps of the sinc2 window. Whether the 2.3 to 2.6 % FS at slow come
-  from the extracted core or from xmu is what the tight run below decides.
+  485 s), and sample 5 read 0.398377 (0.162 % FS, 1006 s).
+* The stops therefore come from the long step over the decision. The decks now
+  keep the plain trapezoidal rule and put breakpoints every 0.2 ns from 0.2 to
+  2.4 ns after each rising clock edge (three pulse sources that drive nothing).
+  After a breakpoint ngspice restarts with a tenth of the gap, so no step across
+  the decision exceeds about 0.1 ns (107 ps in the sample 5 deck from 1.26 to
+  3 us, against 302 ps without), at 175 points a cycle against about 125. On
+  scratch copies of the stopped runs with the deck lines of f86932f:
+
+  ==========================  =======================  ==========
+  run                         result                   CPU (s)
+  ==========================  =======================  ==========
+  loop_dc slow, nominal       0.400557 (0.056 % FS)    1292
+  sample 2                    0.400557 (0.056 % FS)    1305
+  sample 3, with xmu=0.3      0.403222 (0.322 % FS)    1203
+  ==========================  =======================  ==========
+
+  Each of them had stopped without the breakpoints. The slow nominal run reads
+  0.056 % FS here against 2.55 % FS with xmu=0.3, so the damping moved the loop's
+  figure by 2.5 % FS at slow, and xmu is not used. A run costs about a fifth more
+  than without the breakpoints.
 
 Detector
 --------
