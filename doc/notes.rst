@@ -418,12 +418,14 @@ stopped at 24.5786 us at xdut.ib2.
   loop_dc slow, nominal       0.400557 (0.056 % FS)    1292
   sample 2                    0.400557 (0.056 % FS)    1305
   sample 3, with xmu=0.3      0.403222 (0.322 % FS)    1203
+  sample 4                    0.400194 (0.019 % FS)    1105
   ==========================  =======================  ==========
 
-  Each of them had stopped without the breakpoints. The slow nominal run reads
-  0.056 % FS here against 2.55 % FS with xmu=0.3, so the damping moved the loop's
-  figure by 2.5 % FS at slow, and xmu is not used. A run costs about a fifth more
-  than without the breakpoints.
+  The first three had stopped without the breakpoints. The slow nominal run and
+  sample 4 read 0.056 and 0.019 % FS here against 2.55 and 2.32 % FS with
+  xmu=0.3, so the damping moved the loop's figure by more than 2 % FS at slow,
+  and xmu is not used. A run costs about a fifth more than without the
+  breakpoints.
 
 Detector
 --------
