@@ -1078,7 +1078,11 @@ loop_dc CPU time               600 s                     910 s
   and from the drawn cell's runs ota1_cm_pm is expected to miss at fast (36.6)
   and ota1_pm at fast (50.2 against 55). These follow the layout, not the loop.
 * The model's parameters now come from the same core, so the longer lag of the
-  drawn OTA1 at rcode 15 reaches the tune and sndr rows.
+  drawn OTA1 at rcode 15 reaches the tune and sndr rows. tune at typical
+  (``signoff sim signoff/mekrctune.toml tune --corner typ``, c2d3189, from
+  09:28 UTC) took ota1_lag_code15_ns 22.75 and int1_gain 0.9666 from the
+  extracted core and read rc_error_pct 1.168 % (at most 3), in 16.8 CPU-minutes
+  against 5.5 on the schematics, of which ota1_loop now takes about 7.5.
 * The extracted core makes a loop_dc run about half as long again. The cause was
   measured on the first 8 us of both runs (``rusage all``, one run each):
 
