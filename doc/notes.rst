@@ -418,10 +418,15 @@ stopped at 24.5786 us at xdut.ib2.
   loop_dc slow, nominal       0.400557 (0.056 % FS)    1292
   sample 2                    0.400557 (0.056 % FS)    1305
   sample 3, with xmu=0.3      0.403222 (0.322 % FS)    1203
+  sample 3                    0.403222 (0.322 % FS)    1044
   sample 4                    0.400194 (0.019 % FS)    1105
+  detect, fast, RC 0.9        225 cycles, inc_ratio    1685
+                              0.9771
   ==========================  =======================  ==========
 
-  The first three had stopped without the breakpoints. The slow nominal run and
+  The detect row is ``signoff sim signoff/mekrctune.toml detect --corner fast
+  --at rc_scale=0.9`` on f86932f (from 09:38 UTC). The loop_dc runs before
+  sample 4 had stopped without the breakpoints. The slow nominal run and
   sample 4 read 0.056 and 0.019 % FS here against 2.55 and 2.32 % FS with
   xmu=0.3, so the damping moved the loop's figure by more than 2 % FS at slow,
   and xmu is not used. A run costs about a fifth more than without the
