@@ -433,9 +433,11 @@ stopped at 24.5786 us at xdut.ib2.
   a 0.2 ns maximum step (with xmu=0.3, started before xmu was dropped; 94
   CPU-minutes) read 0.400557, the same as the run with the breakpoints at the
   sign-off options, while the run with xmu=0.3 at the sign-off options read
-  0.425509. The breakpoints are therefore converged at slow nominal, and the
-  damped rule is not. No other case has a tight run with the breakpoints, and
-  startup, power and agree have not been run with them. The slow nominal run and
+  0.425509. The damped rule is therefore not converged. The tight run differs
+  from the breakpoint run in xmu as well as in the three tolerances, so it is a
+  tight reference that the breakpoint run agrees with rather than the rule's
+  own pair, which is still to be run. No other case has a tight run with the
+  breakpoints, and startup, power and agree have not been run with them. The slow nominal run and
   sample 4 read 0.056 and 0.019 % FS here against 2.55 and 2.32 % FS with
   xmu=0.3, so the damping moved the loop's figure by more than 2 % FS at slow,
   and xmu is not used. A run costs about a fifth more than without the
