@@ -425,23 +425,23 @@ stopped at 24.5786 us at xdut.ib2.
   ==========================  =======================  ==========
 
   The detect row is ``signoff sim signoff/mekrctune.toml detect --corner fast
-  --at rc_scale=0.9`` on f86932f (from 09:38 UTC). The loop_dc runs before
-  sample 4 had stopped without the breakpoints. loop_dc at typical with the
-  breakpoints (``signoff sim ... loop_dc --corner typ --samples 0``, from
-  09:59 UTC) read 0.400315 (0.031 % FS) in 902 CPU-seconds.
-* By the project's rule, the slow nominal run with reltol 1e-4, chgtol 1e-15 and
-  a 0.2 ns maximum step (with xmu=0.3, started before xmu was dropped; 94
-  CPU-minutes) read 0.400557, the same as the run with the breakpoints at the
-  sign-off options, while the run with xmu=0.3 at the sign-off options read
-  0.425509. The damped rule is therefore not converged. The tight run differs
-  from the breakpoint run in xmu as well as in the three tolerances, so it is a
-  tight reference that the breakpoint run agrees with rather than the rule's
-  own pair, which is still to be run. No other case has a tight run with the
-  breakpoints, and startup, power and agree have not been run with them. The slow nominal run and
-  sample 4 read 0.056 and 0.019 % FS here against 2.55 and 2.32 % FS with
-  xmu=0.3, so the damping moved the loop's figure by more than 2 % FS at slow,
-  and xmu is not used. A run costs about a fifth more than without the
-  breakpoints.
+  --at rc_scale=0.9`` on f86932f (from 09:38 UTC). Without the breakpoints the
+  slow nominal run had stopped at 20.84 us, and samples 2 and 3 (with xmu=0.3)
+  at 43.13 and 24.58 us. The slow nominal run and sample 4 read 0.056 and
+  0.019 % FS here against 2.55 and 2.32 % FS with xmu=0.3, so the damping moved
+  the loop's figure by more than 2 % FS at slow, and xmu is not used. A run
+  costs about a fifth more than without the breakpoints. loop_dc at typical with
+  them (``signoff sim ... loop_dc --corner typ --samples 0``, from 09:59 UTC)
+  read 0.400315 (0.031 % FS) in 902 CPU-seconds.
+* The slow nominal run with reltol 1e-4, chgtol 1e-15 and a 0.2 ns maximum step
+  (with xmu=0.3, started before xmu was dropped, 94 CPU-minutes) read 0.400557,
+  the same as the run with the breakpoints at the sign-off options, while the
+  run with xmu=0.3 at the sign-off options read 0.425509. The damped rule is
+  therefore not converged. The tight run differs from the breakpoint run in xmu
+  as well as in the three tolerances, so it is a tight reference that the
+  breakpoint run agrees with, not the rule's own pair, which is still to be run.
+  No other case has a tight run with the breakpoints, and startup, power and
+  agree have not been run with them.
 
 Detector
 --------
