@@ -1,5 +1,4 @@
 loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
-.include spice/int1.spice
 .include spice/int2.spice
 .include spice/detector.spice
 .include spice/mekrctune.spice
@@ -40,8 +39,19 @@ cinn inn 0 1p
 * Its input edge is 0.1 ns, so that the buffer switches inside the short steps
 * that follow the source's corners. On a 1 ns edge runs stopped with "timestep
 * too small" while the buffer's input crossed its threshold.
+* The three vbrk sources drive nothing. Their corners are breakpoints every
+* 0.2 ns from 0.2 to 2.4 ns after each rising edge, and ngspice restarts its step
+* at a tenth of the gap after each one, so no step across the comparator's and
+* the latch's decision exceeds about 0.1 ns. Runs stopped with "timestep too
+* small" at the first point after a 0.2 to 0.3 ns step over that decision.
 vclk clk_s 0 pulse(0 {vdd} 1n 0.1n 0.1n {ts/2 - 0.1n} {ts})
 rclk clk_s clk_in 1k
+vbrk1 brk1 0 pulse(0 1 {1.2n} 0.2n 0.2n 0.2n {ts})
+vbrk2 brk2 0 pulse(0 1 {2.0n} 0.2n 0.2n 0.2n {ts})
+vbrk3 brk3 0 pulse(0 1 {2.8n} 0.2n 0.2n 0.2n {ts})
+rbrk1 brk1 0 1k
+rbrk2 brk2 0 1k
+rbrk3 brk3 0 1k
 xclkdrv clk clk_in vdd vss sg13g2_buf_2
 
 * CODES

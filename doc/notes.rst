@@ -348,6 +348,101 @@ whole loop, reltol 1e-3, 10 ns step          216       77              21.9 k
 * The detect deck now records 275 cycles after the first falling edge instead of
   320, because detseq decides at most 258 cycles after it takes start.
 
+The last stops were traced on scratch copies of run folders of loop_dc at slow
+(2026-12-21 from 07:45 UTC, one ngspice thread each). Slow mismatch sample 5 of
+run F was reproduced by the deck of c2d3189 with int1's schematic and its four
+estimated wire loads put back. It stopped where run F's had, at 1.30454 us at
+node inp, in 26 CPU-seconds, with the same time and node when every node was
+saved. The second case is slow sample 3 of the run with xmu=0.3 below, which
+stopped at 24.5786 us at xdut.ib2.
+
+* Both stops come 0.86 and 1.36 ns after the start of a rising clock edge, at
+  the first point after a long accepted step (199 and 302 ps) across the
+  comparator's decision. In that step the StrongARM's falling output dropped by
+  0.3 to 0.4 V and the SR latch's set or reset node jumped from about 0 to 0.15
+  to 0.25 V, so the latch began to flip inside one step. The steps before it had
+  doubled from point to point (77, 92, 99, 199 ps) while the regeneration sped
+  up, as a truncation estimate taken from past points lags an exponential.
+* From that point no step converged. The time step in the message, 2.5e-21 s, is
+  the minimum step (1e-11 of the 2 ns maximum) cut once more by eight, so the
+  last cuts were Newton failures, at steps where the capacitors' companion
+  conductances stand about 1e20 above gmin and the node shunt.
+* The node in the message is the first node in ngspice's list that fails the
+  convergence test. inp is the first node that no source sets, and clk_in,
+  xclkdrv.net1 and clk follow it, while xdut.ib1 to ib3 are the first nodes of
+  the top level. These are the nodes that every recorded stop named, so the name
+  carries no cause, and the input network at inp is not involved.
+* At reltol 1e-3 and chgtol 1e-14 the trapezoidal rule lets the stiff clock
+  nodes ring from step to step through each clock phase. Before the stop clk
+  alternated between 1.03 and 1.11 V from point to point after the edge (vdd
+  1.08 V), and clk_in by 1.5 mV at each 2 ns step while the clock was low. Run
+  from 1.26 to 3 us, more than 3 ns from an edge, xclkdrv.net1 and clk changed
+  sign by more than 1 mV at about 840 successive points with the 1 Ohm clock
+  resistor or the 20 fF at the buffer input (each of which passed the stop), and
+  at 280 to 460 with a 0.2 ns maximum step. They did not at all with reltol 1e-4
+  and chgtol 1e-15, with Gear, or with xmu of 0.45 or less.
+* xmu=0.3 (trapezoidal rule damped towards backward Euler) was therefore tried
+  in every whole-loop deck. The ringing went, but the stops did not, so the
+  ringing is not their cause. ``signoff sim signoff/mekrctune.toml loop_dc
+  --corner slow --samples 5 -j 2`` (4fd1875, from 08:08 UTC) and the detect case
+  gave:
+
+  ==========================  =======================  ==========
+  run                         result                   CPU (s)
+  ==========================  =======================  ==========
+  loop_dc slow, nominal       0.425509 (2.55 % FS)     about 1100
+  sample 1                    0.401163 (0.116 % FS)    about 1100
+  sample 2                    stopped at 43.13 us      852
+                              (node inp)
+  sample 3                    stopped at 24.58 us      503
+                              (node xdut.ib2)
+  sample 4                    0.423207 (2.32 % FS)     1070
+  sample 5                    0.398135 (0.187 % FS)    1094
+  detect, fast, RC 0.9        225 cycles, inc_ratio    1823
+                              0.977
+  ==========================  =======================  ==========
+
+  Without xmu (c2d3189) the slow nominal run stopped at 20.84 us (node inp,
+  485 s), and sample 5 read 0.398377 (0.162 % FS, 1006 s).
+* The stops therefore come from the long step over the decision. The decks now
+  keep the plain trapezoidal rule and put breakpoints every 0.2 ns from 0.2 to
+  2.4 ns after each rising clock edge (three pulse sources that drive nothing).
+  After a breakpoint ngspice restarts with a tenth of the gap, so no step across
+  the decision exceeds about 0.1 ns (107 ps in the sample 5 deck from 1.26 to
+  3 us, against 302 ps without), at 175 points a cycle against about 125. On
+  scratch copies of the stopped runs with the deck lines of f86932f:
+
+  ==========================  =======================  ==========
+  run                         result                   CPU (s)
+  ==========================  =======================  ==========
+  loop_dc slow, nominal       0.400557 (0.056 % FS)    1292
+  sample 2                    0.400557 (0.056 % FS)    1305
+  sample 3, with xmu=0.3      0.403222 (0.322 % FS)    1203
+  sample 3                    0.403222 (0.322 % FS)    1044
+  sample 4                    0.400194 (0.019 % FS)    1105
+  detect, fast, RC 0.9        225 cycles, inc_ratio    1685
+                              0.9771
+  ==========================  =======================  ==========
+
+  The detect row is ``signoff sim signoff/mekrctune.toml detect --corner fast
+  --at rc_scale=0.9`` on f86932f (from 09:38 UTC). Without the breakpoints the
+  slow nominal run had stopped at 20.84 us, and samples 2 and 3 (with xmu=0.3)
+  at 43.13 and 24.58 us. The slow nominal run and sample 4 read 0.056 and
+  0.019 % FS here against 2.55 and 2.32 % FS with xmu=0.3, so the damping moved
+  the loop's figure by more than 2 % FS at slow, and xmu is not used. A run
+  costs about a fifth more than without the breakpoints. loop_dc at typical with
+  them (``signoff sim ... loop_dc --corner typ --samples 0``, from 09:59 UTC)
+  read 0.400315 (0.031 % FS) in 902 CPU-seconds.
+* The slow nominal run with reltol 1e-4, chgtol 1e-15 and a 0.2 ns maximum step
+  (with xmu=0.3, started before xmu was dropped, 94 CPU-minutes) read 0.400557,
+  the same as the run with the breakpoints at the sign-off options, while the
+  run with xmu=0.3 at the sign-off options read 0.425509. The damped rule is
+  therefore not converged. The tight run differs from the breakpoint run in xmu
+  as well as in the three tolerances, so it is a tight reference that the
+  breakpoint run agrees with, not the rule's own pair, which is still to be run.
+  No other case has a tight run with the breakpoints, and startup, power and
+  agree have not been run with them.
+
 Detector
 --------
 
@@ -1156,6 +1251,69 @@ is open with its gates held. With x1 left free in a scratch copy, typical read
   the cause of the longer lag named in Sign-off of the drawn cell. The fix
   expected for both is the trim-string switches beside their strings, wired
   locally, and it is open.
+
+Extracted core in the loop
+--------------------------
+
+signoff/mekrctune.toml gives int1 its layout, so every deck and command bench
+that holds int1 simulates the netlist that ``signoff`` extracts from
+build/gds/int1.gds, which ``make signoff`` now builds first. The decks no longer
+include spice/int1.spice, the model's block simulations and agree take int1 from
+$SIGNOFF_NETLIST (model.params stops if it is not there), and int1's estimated
+wire loads (5 fF on each vg1, 15 fF on each x1, in the top level, ota1_loop and
+the model's int1 deck) are gone. In each run folder below, cells.spice holds
+int1 flat with 3,563 capacitors, 134 rppd pieces, 135 MOS and 78 MIM units, and
+run.sp includes no schematic of it.
+
+The runs below are ``signoff sim`` at typical on the files of c2d3189
+(2026-12-21 from 07:37 UTC, one ngspice thread each, with six to eight processes
+on the machine). The schematic column of ota1_loop is run F of the README, which
+had the estimated wire loads.
+
+=============================  ========================  ========================
+figure                         schematic int1            extracted int1
+=============================  ========================  ========================
+ota1_loop pm_deg               72.1                      55.66
+ota1_loop cm_pm_deg            64.1                      41.33
+ota1_loop lag, rcode 0 / 15    5.6 / 9.4 ns              5.90 / 22.75 ns
+loop_dc, nominal, +0.4 FS      0.400073 (0.007 % FS)     0.400194 (0.019 % FS)
+loop_dc CPU time               600 s                     910 s
+=============================  ========================  ========================
+
+* ota1_loop now reads what int1_loop read on the drawn cell (section Sign-off of
+  the drawn cell), so ota1_cm_pm is missed at typical (41.3 against 45 degrees),
+  and from the drawn cell's runs ota1_cm_pm is expected to miss at fast (36.6)
+  and ota1_pm at fast (50.2 against 55). These follow the layout, not the loop.
+* The model's parameters now come from the same core, so the longer lag of the
+  drawn OTA1 at rcode 15 reaches the tune and sndr rows. tune at typical
+  (``signoff sim signoff/mekrctune.toml tune --corner typ``, c2d3189, from
+  09:28 UTC) took ota1_lag_code15_ns 22.75 and int1_gain 0.9666 from the
+  extracted core and read rc_error_pct 1.168 % (at most 3), in 16.8 CPU-minutes
+  against 5.5 on the schematics, of which ota1_loop now takes about 7.5.
+* The extracted core makes a loop_dc run about half as long again. The cause was
+  measured on the first 8 us of both runs (``rusage all``, one run each):
+
+  ===========================  =========  =========
+  figure                       schematic  extracted
+  ===========================  =========  =========
+  circuit equations            3,612      4,162
+  accepted time points         6,217      6,096
+  Newton iterations            22,799     22,233
+  CPU time                     130 s      172 s
+  matrix load, share           86 %       76 %
+  matrix factor, share         8 %        16 %
+  ===========================  =========  =========
+
+  The step count and iterations do not change, so the cost is per iteration.
+  About half of the added time is the factorisation, which the 3,252 coupling
+  capacitors between int1's nets fill in (1,728 of the 3,563 capacitors are
+  below 0.1 fF), and the other half is device evaluation of the devices that the
+  layout splits: 135 MOS instances where the schematic has 95 (every finger is
+  its own device), 134 rppd pieces against 94 (the long pieces are drawn in two
+  or four), and 78 MIM units against 14 instances. The layout should draw each
+  multi-finger device as one device with shared diffusion, keep long resistors
+  in one piece where the row allows, and route nets locally so that fewer net
+  pairs run side by side.
 
 Tuning logic
 ------------
