@@ -1,6 +1,8 @@
-ota1_loop: OTA1 loop gains in the first integrator with its real loads
-.include spice/int2.spice
+ota1_loop: OTA1 loop gains in the first integrator, its loads drawn from kit devices
 .param rc=0 cc=15
+.param vcm={vref*108.032/(88.340+108.032)}
+.param vg2={vcm*1377.36/(1377.36+589.372+30.182*rc)}
+.param lr2={(147.343+30.182*rc/4)*1u}
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -13,9 +15,6 @@ XRCMB1 vcmo vss vss rppd w=0.5u l=108.032u m=1 b=0
 Iref1 vdd nref1 5u
 XMR1 nref1 nref1 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 XMB1 ib1 nref1 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-Iref2 vdd nref2 5u
-XMR2 nref2 nref2 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-XMB2 ib2 nref2 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 
 * BANK CODES
 Vr0 r0 0 {vdd*(floor(rc/1)-2*floor(rc/2))}
@@ -44,18 +43,49 @@ Vinjp gatep vg1n dc 0 ac 0.5
 Vinjn gaten vg1p dc 0 ac 0.5 180
 Vinjc cmgate cmctl dc 0 ac 0
 
-* LOADS: second integrator, summer and comparator, detector sampling capacitors
-Xint2 x1p x1n x2p x2n vcmo ib2 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss int2
-Xsum x1p x1n x2p x2n yp yn vss ffsum
-Xcmp yp yn vss cmpp cmpn vdd vss sacomp
-* the detector's sampling path: its capacitors as seen through closed switches
+* LOADS ON X1
+* int2's input strings: R2 at the code being run (four 147.343 um pieces and
+* rc units of 30.182 um), spread over four pieces, into int2's virtual ground,
+* which sits where int2's 1377 um bias string divides the CM of x1
+XR2P1 x1p r2p1 vss rppd w=0.5u l={lr2} m=1 b=0
+XR2P2 r2p1 r2p2 vss rppd w=0.5u l={lr2} m=1 b=0
+XR2P3 r2p2 r2p3 vss rppd w=0.5u l={lr2} m=1 b=0
+XR2P4 r2p3 vg2 vss rppd w=0.5u l={lr2} m=1 b=0
+XR2N1 x1n r2n1 vss rppd w=0.5u l={lr2} m=1 b=0
+XR2N2 r2n1 r2n2 vss rppd w=0.5u l={lr2} m=1 b=0
+XR2N3 r2n2 r2n3 vss rppd w=0.5u l={lr2} m=1 b=0
+XR2N4 r2n3 vg2 vss rppd w=0.5u l={lr2} m=1 b=0
+Vvg2 vg2 0 {vg2}
+* summer: four 97 um units from x1 and one from x2 into y, with x2 held at
+* its CM, because int2 moves x2 by about 0.4 % of x1 at the 40 MHz crossover
+XSUP1 x1p sp1 vss rppd w=0.5u l=97u m=1 b=0
+XSUP2 sp1 sp2 vss rppd w=0.5u l=97u m=1 b=0
+XSUP3 sp2 sp3 vss rppd w=0.5u l=97u m=1 b=0
+XSUP4 sp3 yp vss rppd w=0.5u l=97u m=1 b=0
+XSUP5 x2h yp vss rppd w=0.5u l=97u m=1 b=0
+XSUN1 x1n sn1 vss rppd w=0.5u l=97u m=1 b=0
+XSUN2 sn1 sn2 vss rppd w=0.5u l=97u m=1 b=0
+XSUN3 sn2 sn3 vss rppd w=0.5u l=97u m=1 b=0
+XSUN4 sn3 yn vss rppd w=0.5u l=97u m=1 b=0
+XSUN5 x2h yn vss rppd w=0.5u l=97u m=1 b=0
+Vx2h x2h 0 {vcm}
+* y wire estimate, as in the summer's schematic
+XWYP yp vss cparasitic C=5f
+XWYN yn vss cparasitic C=5f
+* comparator input pair (8 um by 0.25 um) as inverted MOS capacitors, 25 fF
+* at 0.55 V, where the comparator in reset presents 10 fF
+XCMPP vss yp vss vss sg13_lv_nmos w=8u l=0.25u ng=1 m=1
+XCMPN vss yn vss vss sg13_lv_nmos w=8u l=0.25u ng=1 m=1
+* detector sampling capacitors, as seen through its closed switches
 XCsp x1p vss cap_cmim w=6.3u l=6.3u m=1
 XCsn x1n vss cap_cmim w=6.3u l=6.3u m=1
 
-* DC GAIN COPY: a second first integrator opened the same way, whose output
-* drives the resistive loads (R2 banks into a held 0.35 V virtual ground, the
-* summer with its x2 side held at 0.55 V). In the main circuit int2 integrates x1 with a
-* gain of 16000 at 10 Hz, so there the summer would short x1 in a small-signal run.
+* DC GAIN COPY
+* A second int1, opened the same way, with the same resistive loads on x1. Only
+* their DC value matters here, so each string is one piece.
+Iref3 vdd nref3 5u
+XMR3 nref3 nref3 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
+XMB3 ib3 nref3 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 XRSAP1 vin inap vss rppd w=0.5u l=3.663u m=1 b=0
 XRSAN1 vin inan vss rppd w=0.5u l=3.663u m=1 b=0
 Vdaca daca0 0 0.5
@@ -65,15 +95,22 @@ Xint1a inap inan dacap dacan x1ap x1an vcmo ib3 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
 + vg1ap vg1an gateap gatean cmctla cmctla int1
 Vinjap gateap vg1an dc 0 ac 0.5
 Vinjan gatean vg1ap dc 0 ac 0.5 180
-Iref3 vdd nref3 5u
-XMR3 nref3 nref3 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-XMB3 ib3 nref3 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-Xdeca r0 r1 r2 r3 s0a s1a t0a t1a t2a vdd vss rdec
-XR2ap x1ap vg2h s0a s1a t0a t1a t2a vss rbank2
-XR2an x1an vg2h s0a s1a t0a t1a t2a vss rbank2
-Vvg2h vg2h 0 0.35
-Xsuma x1ap x1an x2h x2h yha yhb vss ffsum
-Vx2h x2h 0 0.55
+XR2AP x1ap vg2 vss rppd w=0.5u l={4*lr2} m=1 b=0
+XR2AN x1an vg2 vss rppd w=0.5u l={4*lr2} m=1 b=0
+XSUAP x1ap yap vss rppd w=0.5u l=388u m=1 b=0
+XSUAP5 x2h yap vss rppd w=0.5u l=97u m=1 b=0
+XSUAN x1an yan vss rppd w=0.5u l=388u m=1 b=0
+XSUAN5 x2h yan vss rppd w=0.5u l=97u m=1 b=0
+
+* OPERATING POINT
+* Seeded on the bench's own nets and int1's ports, which both netlists share.
+* Unseeded, every operating point fell back on gmin stepping, which took most
+* of a run on the extracted netlist. The bias mirrors need their seed at the
+* slow corner. cmctl is left unseeded, because a seed 20 mV off its level
+* brought gmin stepping back.
+.nodeset v(x1p)=0.555 v(x1n)=0.555 v(vg1p)=0.35 v(vg1n)=0.35
+.nodeset v(x1ap)=0.555 v(x1an)=0.555 v(vg1ap)=0.35 v(vg1an)=0.35
+.nodeset v(ib1)={vdd-0.5} v(ib3)={vdd-0.5} v(nref1)=0.47 v(nref3)=0.47
 
 .control
 set num_threads=1

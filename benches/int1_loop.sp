@@ -1,235 +1,0 @@
-int1_loop: OTA1 loop gains in the drawn first integrator with its real loads
-.param rc=0 cc=15
-.param vcm={vref*108.032/(88.340+108.032)}
-.param vg2={vcm*1377.36/(1377.36+589.372+30.182*rc)}
-.param lr2={(147.343+30.182*rc/4)*1u}
-
-* SUPPLIES AND REFERENCES
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vref vref 0 {vref}
-XRCMT1 vref vcmo vss rppd w=0.5u l=88.340u m=1 b=0
-XRCMB1 vcmo vss vss rppd w=0.5u l=108.032u m=1 b=0
-
-* 5 uA bias currents pulled out of each OTA by long-channel NMOS mirrors
-Iref1 vdd nref1 5u
-XMR1 nref1 nref1 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-XMB1 ib1 nref1 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-
-* BANK CODES
-Vr0 r0 0 {vdd*(floor(rc/1)-2*floor(rc/2))}
-Vr1 r1 0 {vdd*(floor(rc/2)-2*floor(rc/4))}
-Vr2 r2 0 {vdd*(floor(rc/4)-2*floor(rc/8))}
-Vr3 r3 0 {vdd*(floor(rc/8)-2*floor(rc/16))}
-Vc0 c0 0 {vdd*(floor(cc/1)-2*floor(cc/2))}
-Vc1 c1 0 {vdd*(floor(cc/2)-2*floor(cc/4))}
-Vc2 c2 0 {vdd*(floor(cc/4)-2*floor(cc/8))}
-Vc3 c3 0 {vdd*(floor(cc/8)-2*floor(cc/16))}
-
-* INPUT AND DAC at 0.5 V common mode, 2 kOhm source and 500 Ohm driver
-Vin vin 0 0.5
-XRSP1 vin inp vss rppd w=0.5u l=3.663u m=1 b=0
-XRSN1 vin inn vss rppd w=0.5u l=3.663u m=1 b=0
-Vdacp dacp0 0 dc 0.5 pwl(0 0.5 100n 0.5 100.5n {vref})
-Vdacn dacn0 0 dc 0.5 pwl(0 0.5 100n 0.5 100.5n 0)
-XRDP1 dacp0 dacp vss rppd w=0.5u l=0.709u m=1 b=0
-XRDN1 dacn0 dacn vss rppd w=0.5u l=0.709u m=1 b=0
-
-* FIRST INTEGRATOR, loop opened at the OTA gates and at the CM control gate
-* A series source at a gate is exact, because the gate draws no current.
-Xint1 inp inn dacp dacn x1p x1n vcmo ib1 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
-+ vg1p vg1n gatep gaten cmctl cmgate int1
-Vinjp gatep vg1n dc 0 ac 0.5
-Vinjn gaten vg1p dc 0 ac 0.5 180
-Vinjc cmgate cmctl dc 0 ac 0
-
-* LOADS ON X1
-* int2's input strings: R2 at the code being run (four 147.343 um pieces and
-* rc units of 30.182 um), spread over four pieces, into int2's virtual ground,
-* which sits where int2's 1377 um bias string divides the CM of x1
-XR2P1 x1p r2p1 vss rppd w=0.5u l={lr2} m=1 b=0
-XR2P2 r2p1 r2p2 vss rppd w=0.5u l={lr2} m=1 b=0
-XR2P3 r2p2 r2p3 vss rppd w=0.5u l={lr2} m=1 b=0
-XR2P4 r2p3 vg2 vss rppd w=0.5u l={lr2} m=1 b=0
-XR2N1 x1n r2n1 vss rppd w=0.5u l={lr2} m=1 b=0
-XR2N2 r2n1 r2n2 vss rppd w=0.5u l={lr2} m=1 b=0
-XR2N3 r2n2 r2n3 vss rppd w=0.5u l={lr2} m=1 b=0
-XR2N4 r2n3 vg2 vss rppd w=0.5u l={lr2} m=1 b=0
-Vvg2 vg2 0 {vg2}
-* summer: four 97 um units from x1 and one from x2 into y, with x2 held at
-* its CM, because int2 moves x2 by about 0.4 % of x1 at the 40 MHz crossover
-XSUP1 x1p sp1 vss rppd w=0.5u l=97u m=1 b=0
-XSUP2 sp1 sp2 vss rppd w=0.5u l=97u m=1 b=0
-XSUP3 sp2 sp3 vss rppd w=0.5u l=97u m=1 b=0
-XSUP4 sp3 yp vss rppd w=0.5u l=97u m=1 b=0
-XSUP5 x2h yp vss rppd w=0.5u l=97u m=1 b=0
-XSUN1 x1n sn1 vss rppd w=0.5u l=97u m=1 b=0
-XSUN2 sn1 sn2 vss rppd w=0.5u l=97u m=1 b=0
-XSUN3 sn2 sn3 vss rppd w=0.5u l=97u m=1 b=0
-XSUN4 sn3 yn vss rppd w=0.5u l=97u m=1 b=0
-XSUN5 x2h yn vss rppd w=0.5u l=97u m=1 b=0
-Vx2h x2h 0 {vcm}
-* y wire estimate, as in the summer's schematic
-XWYP yp vss cparasitic C=5f
-XWYN yn vss cparasitic C=5f
-* comparator input pair (8 um by 0.25 um) as inverted MOS capacitors, 25 fF
-* at 0.55 V, where the comparator in reset presents 10 fF
-XCMPP vss yp vss vss sg13_lv_nmos w=8u l=0.25u ng=1 m=1
-XCMPN vss yn vss vss sg13_lv_nmos w=8u l=0.25u ng=1 m=1
-* detector sampling capacitors, as seen through its closed switches
-XCsp x1p vss cap_cmim w=6.3u l=6.3u m=1
-XCsn x1n vss cap_cmim w=6.3u l=6.3u m=1
-
-* DC GAIN COPY
-* A second int1, opened the same way, with the same resistive loads on x1. Only
-* their DC value matters here, so each string is one piece.
-Iref3 vdd nref3 5u
-XMR3 nref3 nref3 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-XMB3 ib3 nref3 vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
-XRSAP1 vin inap vss rppd w=0.5u l=3.663u m=1 b=0
-XRSAN1 vin inan vss rppd w=0.5u l=3.663u m=1 b=0
-Vdaca daca0 0 0.5
-XRDAP1 daca0 dacap vss rppd w=0.5u l=0.709u m=1 b=0
-XRDAN1 daca0 dacan vss rppd w=0.5u l=0.709u m=1 b=0
-Xint1a inap inan dacap dacan x1ap x1an vcmo ib3 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
-+ vg1ap vg1an gateap gatean cmctla cmctla int1
-Vinjap gateap vg1an dc 0 ac 0.5
-Vinjan gatean vg1ap dc 0 ac 0.5 180
-XR2AP x1ap vg2 vss rppd w=0.5u l={4*lr2} m=1 b=0
-XR2AN x1an vg2 vss rppd w=0.5u l={4*lr2} m=1 b=0
-XSUAP x1ap yap vss rppd w=0.5u l=388u m=1 b=0
-XSUAP5 x2h yap vss rppd w=0.5u l=97u m=1 b=0
-XSUAN x1an yan vss rppd w=0.5u l=388u m=1 b=0
-XSUAN5 x2h yan vss rppd w=0.5u l=97u m=1 b=0
-
-* OPERATING POINT
-* Seeded on the bench's own nets and int1's ports, which both netlists share.
-* Unseeded, every operating point fell back on gmin stepping, which took most
-* of a run on the extracted netlist. The bias mirrors need their seed at the
-* slow corner. cmctl is left unseeded, because a seed 20 mV off its level
-* brought gmin stepping back.
-.nodeset v(x1p)=0.555 v(x1n)=0.555 v(vg1p)=0.35 v(vg1n)=0.35
-.nodeset v(x1ap)=0.555 v(x1an)=0.555 v(vg1ap)=0.35 v(vg1an)=0.35
-.nodeset v(ib1)={vdd-0.5} v(ib3)={vdd-0.5} v(nref1)=0.47 v(nref3)=0.47
-
-.control
-set num_threads=1
-save vg1p vg1n gatep gaten cmctl cmgate x1p x1n dacp x1ap x1an gateap gatean
-
-* Both extreme codes are run: rcode 0 with ccode 15 (lowest R2 load, largest C1)
-* and rcode 15 with ccode 0. Every figure is the worse of the two.
-let pmw = 1000
-let cmw = 1000
-let gbww = 1e12
-let a0w = 1000
-let lagw = 0
-let lag0 = 0
-let lag1 = 0
-let worst = 0
-let run = 0
-while run < 2
-  if run = 1
-    alterparam rc=15
-    alterparam cc=0
-    reset
-  end
-
-  * DIFFERENTIAL LOOP: T = -(return)/(forward) at the OTA gates
-  alter vinjp acmag = 0.5
-  alter vinjn acmag = 0.5
-  alter vinjc acmag = 0
-  alter vinjap acmag = 0.5
-  alter vinjan acmag = 0.5
-  ac dec 40 1k 1g
-  let t = -(v(vg1n) - v(vg1p)) / (v(gatep) - v(gaten))
-  let a = (v(x1p) - v(x1n)) / (v(gatep) - v(gaten))
-  let tdb = db(t)
-  let tph = 180 / pi * cph(t)
-  let adb = db(a)
-  meas ac fc when tdb=0 fall=1
-  meas ac phc find tph when tdb=0 fall=1
-  meas ac gbw when adb=0 fall=1
-  let pm = 180 + phc
-  let gbwm = gbw / 1e6
-  let fcm = fc / 1e6
-  echo "run $&run: pm $&pm deg, loop crossover $&fcm MHz, OTA unity gain $&gbwm MHz"
-  if pm < pmw
-    let pmw = pm
-    let worst = run
-  end
-  if gbwm < gbww
-    let gbww = gbwm
-  end
-
-  * OTA DC GAIN with its loads
-  ac dec 5 1 10
-  let a = (v(x1ap) - v(x1an)) / (v(gateap) - v(gatean))
-  let adb = db(a)
-  meas ac a0 find adb at=10
-  if a0 < a0w
-    let a0w = a0
-  end
-
-  * CM LOOP: T = -(cmfb output)/(OTA control gate)
-  alter vinjp acmag = 0
-  alter vinjn acmag = 0
-  alter vinjap acmag = 0
-  alter vinjan acmag = 0
-  alter vinjc acmag = 1
-  ac dec 40 1k 1g
-  let tc = -v(cmctl) / v(cmgate)
-  let tcdb = db(tc)
-  let tcph = 180 / pi * cph(tc)
-  meas ac fcc when tcdb=0 fall=1
-  meas ac phcc find tcph when tcdb=0 fall=1
-  let cmpm = 180 + phcc
-  let fccm = fcc / 1e6
-  echo "run $&run: cm pm $&cmpm deg at $&fccm MHz"
-  if cmpm < cmw
-    let cmw = cmpm
-  end
-
-  * LAG: the DAC steps by +vref differential at 100 ns. Once the ramp of
-  * x1 = x1p - x1n has settled (60 to 120 ns after the step) its line is
-  * extended back to the level x1 had at the step. lag_ns is the time from the
-  * 50 % point of the DAC edge at dacp to that crossing: the delay of x1 behind
-  * an ideal integrator with the same slope.
-  tran 0.1n 240n
-  let x1 = v(x1p) - v(x1n)
-  meas tran ts when v(dacp)=0.75 rise=1
-  meas tran xs find x1 at=99n
-  meas tran xa find x1 at=160n
-  meas tran xb find x1 at=220n
-  let slope = (xb - xa) / 60n
-  let lag = (160n + (xs - xa) / slope - ts) / 1n
-  echo "run $&run: lag $&lag ns"
-  if run = 0
-    let lag0 = lag
-  else
-    let lag1 = lag
-  end
-  if lag > lagw
-    let lagw = lag
-  end
-  let run = run + 1
-end
-
-* OUTPUT COMMON MODE, at rcode 15 and ccode 0
-op
-let vocm = (v(x1p) + v(x1n)) / 2
-echo "vocm_v = $&vocm"
-
-if worst = 0
-  echo "lowest phase margin at rcode 0, ccode 15"
-else
-  echo "lowest phase margin at rcode 15, ccode 0"
-end
-echo "pm_deg = $&pmw"
-echo "cm_pm_deg = $&cmw"
-echo "gbw_mhz = $&gbww"
-echo "a0_db = $&a0w"
-echo "lag_ns = $&lagw"
-echo "lag_rcode0_ns = $&lag0"
-echo "lag_rcode15_ns = $&lag1"
-.endc
-.end
