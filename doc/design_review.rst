@@ -142,15 +142,33 @@ says whether that run exists and passes in the sign-off configuration today.
    * - 11
      - The loop delay is over its budget: OTA1 lag 9.4 ns at rcode 15, 1.4 ns back
        end and about 3 ns summer lag at typical against 10 ns, and the first drawn
-       int1 lags 22 to 24 ns at rcode 15.
+       int1 lagged 22 to 24 ns at rcode 15 (10.0 to 11.0 ns once redrawn, row 13).
      - major
      - None in the circuit yet. The model takes OTA1's lag at rcode 0 and 15 from
        ota1_loop and the back-end delay from quant at each corner, so the sndr row
        carries its cost.
      - sndr row at every corner; loop_delay_budget in the pending list
-     - open; the sndr row is met on the schematic's delay (README), the drawn
-       int1's lag is not in the model until the extracted core joins the
-       modulator's configuration
+     - open; the model now takes OTA1's lag from its int1 deck on the extracted
+       core at each corner, so the sndr row carries the drawn cell's delay
+       (README)
+   * - 13
+     - The first drawn int1 ran every net out to its own track in routing
+       channels. On its extracted netlist OTA1's phase margin read 55.7, 57.1 and
+       50.2 degrees at typical, slow and fast, its CM margin 41.3, 46.6 and 36.6,
+       and the lag at rcode 15 22.7 to 23.7 ns against 9.4 ns on the schematic,
+       with 206 fF on x1p and 90 to 180 fF on each trim-switch node.
+     - major
+     - int1 redrawn compact by hand: OTA1 at the centre with its halves mirrored,
+       the trim switches under the string nodes they short, the capacitor banks
+       next to the outputs, and each net on a strap of its own written in the
+       script (design notes, First integrator layout). int1_loop holds int1
+       alone with kit-device loads, so the row is judged on the extracted cell.
+     - int1 sign-off (ota1_pm, ota1_cm_pm and rbank_admittance on the extracted
+       cell, drc, lvs, the planted missing-via fault); the modulator's
+       configuration simulates the extracted int1 in every bench that holds it
+     - met: PM 67.3, 62.8 and 61.1 degrees, CM margin 58.8, 64.4 and 53.5,
+       lag at rcode 15 10.0 to 11.0 ns and string admittance error 0.05 to
+       0.07 % (make core, 2026-12-21 from 10:00 UTC)
    * - 12
      - CI took 103 minutes on a clean clone against a hard 120, before the model
        benches and the extracted core join it.
