@@ -1252,6 +1252,39 @@ is open with its gates held. With x1 left free in a scratch copy, typical read
   expected for both is the trim-string switches beside their strings, wired
   locally, and it is open.
 
+On the compact cell that fix is in, and ``make core`` on 7bc1c24 (2026-12-21
+from 10:00 UTC, 27 CPU-minutes) met every row of the drawn cell:
+
+======  ======  =========  =======  =============  ===========
+corner  pm_deg  cm_pm_deg  gbw_mhz  lag, rcode 15  adm_dev_pct
+======  ======  =========  =======  =============  ===========
+typ     67.30   58.80      33.50    10.03 ns       0.056
+slow    62.83   64.41      40.71    10.41 ns       0.068
+fast    61.14   53.51      24.65    10.97 ns       0.046
+======  ======  =========  =======  =============  ===========
+
+The deck is now benches/ota1_loop.sp, which the modulator's configuration runs
+as ota1_loop and the model's block simulations run for OTA1's gain and GBW, so
+all three take the seeded operating point. Its loop-gain curves for the
+datasheet are the only lines that int1_loop did not have.
+
+Planted faults on the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* tests/faults/int1_missing_via.patch leaves out the via1 under the source stack
+  of MS0 in the P side's input string. ``signoff run signoff/int1.toml --only
+  lvs`` on a scratch copy (2026-12-21 from 09:55 UTC) failed with 83 nets in the
+  layout against 82 and vg1p lacking one NMOS source, and ``make core`` at 10:00
+  UTC caught it (faults, 1 of 1).
+* The Miller fault (tests/faults/ota1_quarter_miller.patch) changed
+  xschem/ota1.sch alone. Once the modulator's configuration simulates the
+  extracted int1, a schematic change to OTA1 reaches no simulation there, so the
+  fault could no longer be caught. The patch now halves the capacitors' side in
+  the schematic and in the layout, as a designer would who carried the slip
+  into the drawing. On a scratch copy with it LVS passed and ota1_loop read
+  16.3 degrees at typical and 15.0 at fast (``signoff sim
+  signoff/mekrctune.toml ota1_loop``, 2026-12-21 from 10:17 UTC).
+
 Extracted core in the loop
 --------------------------
 
@@ -1314,6 +1347,11 @@ loop_dc CPU time               600 s                     910 s
   multi-finger device as one device with shared diffusion, keep long resistors
   in one piece where the row allows, and route nets locally so that fewer net
   pairs run side by side.
+
+The figures above are those of the first cut. The compact cell (section First
+integrator layout) replaced it in this configuration with 2,010 capacitors
+against 3,563, and its time in the whole loop is that of the sign-off run in
+the README. Its fingers and long resistors are still separate devices.
 
 Tuning logic
 ------------
