@@ -1252,7 +1252,7 @@ is open with its gates held. With x1 left free in a scratch copy, typical read
   expected for both is the trim-string switches beside their strings, wired
   locally, and it is open.
 
-On the compact cell that fix is in, and ``make core`` on 7bc1c24 (2026-12-21
+On the compact cell that fix is in, and ``make core`` on fb08260 (2026-12-21
 from 10:00 UTC, 27 CPU-minutes) met every row of the drawn cell:
 
 ======  ======  =========  =======  =============  ===========
