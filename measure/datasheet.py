@@ -174,10 +174,12 @@ from a 1.0 V reference. It runs from 1.08 to 1.32 V between -20 and 100 C.
 ## Sign-off rows
 
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V,
-100 C. The Status column says what each row was judged on. Model rows come from
-the real-number model, whose parameters are block simulations of the schematics
-at the same corner; their thermal term is an estimate from .noise. Every figure
-below comes from the same run.
+100 C. The Status column says what each row was judged on. Every transistor
+row simulates the first integrator from its extracted layout and the other
+blocks from their schematics. Model rows come from the real-number model,
+whose parameters are block simulations at the same corner, with the same
+extracted first integrator; their thermal term is an estimate from .noise.
+Every figure below comes from the same run.
 
 {model_table}
 
@@ -203,7 +205,7 @@ is the specification's 3 %:
 ![tuning](tuning.png)
 
 OTA1 differential loop gain with its integrator load at both extreme codes
-(schematic):
+(extracted int1):
 
 ![OTA1 loop gain](ota1_loop_gain.png)
 
