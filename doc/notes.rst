@@ -1649,6 +1649,17 @@ options choose, so the row stays pending at slow until the transistor run
 agrees with its tight copy. Note that measure.agree stops on a record like the
 tight one, because plain +-+- has no gated period to take the increment from.
 
+With the extracted compact int1 and the breakpoints across each decision
+(section Whole-loop numerics), agree at slow read 4.05 % (model 0.0920 V
+against 0.0959 V on transistors, gated increments 0.1998 and 0.1997 V rms,
+halves of the transistor window 8.4 % apart; ``signoff sim
+signoff/mekrctune.toml agree --corner slow`` on 05e6b91, 2026-12-21 from 10:17
+UTC, 23.5 CPU-minutes). The 0001110 of the earlier record is gone, which fits
+a wrong decision on a step that spanned the comparator's regeneration, the
+mechanism the breakpoints remove. The row is no longer pending. The tight copy
+of this deck was not run, so the figure is not shown converged
+(whole_loop_convergence).
+
 Sign-off run of 2026-12-21
 --------------------------
 
