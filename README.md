@@ -38,100 +38,95 @@ plain variance of x1, which depends on the idle pattern.
 
 ## Results
 
-Every figure below comes from the schematics or from the model, except the int1
-rows, which come from the drawn first integrator and its extracted netlist. Model
-rows run the real-number model with its parameters simulated on the schematics at
-the same corner. Slow is ss, 1.08 V, −20 °C, and fast is ff, 1.32 V, 100 °C.
-These runs made them:
+Every transistor figure below simulates the first integrator int1 from its drawn
+layout (the compact cell of layout/int1.tcl, extracted by `signoff`) and the other
+blocks from their schematics. Model rows run the real-number model with its
+parameters simulated at the same corner on the same netlists. Slow is ss, 1.08 V,
+−20 °C, and fast is ff, 1.32 V, 100 °C. These runs made them:
 
-- run F, `.ci/run` in a clean clone of commit 383ede2 on 2026-12-21 from 04:34 UTC,
-  with an empty HOME and the machine otherwise idle, the whole of `make test`;
-- run E, the same on commit 701fa08 on 2026-12-21 from 03:31 UTC (58 minutes). It
-  ended in SIGNOFF FAIL with seven whole-loop runs stopped, the flow script broken
-  under `make -j2` and the refdiv fault not caught; each cause and change is in the
-  design notes, section Sign-off run of 2026-12-21;
-- run L, `signoff run signoff/int1.toml -j 1` on the drawn first integrator on
-  2026-12-20 from 20:07 UTC, which runs E and F repeated;
+- run H, `.ci/run` in a clean clone of commit 05e6b91 on 2026-12-21 from 10:20 UTC,
+  with an empty HOME, the whole of `make test`. Every row was met at every corner, the drawn cell's sign-off
+  ended in SIGNOFF PASS and its missing-via fault was caught. The modulator's
+  sign-off carried a pending row for agree, which this run met at every corner,
+  so it cannot end in SIGNOFF OPEN (a row under which nothing fails must go);
+  the row has been removed since (design notes, Model agreement);
+- run M, `make core` on commit fb08260 on 2026-12-21 from 10:00 UTC, the drawn
+  cell's sign-off, which run H repeated to the digit;
 - runs S and T, the study and convergence runs of 2026-12-20 at typical (design
   notes, Whole-loop numerics);
-- run D, `.ci/run` in a clean clone of commit e168dde on 2026-12-20 from 14:41 UTC,
-  before the model and the refdiv change, which the design notes and review cite.
+- runs D, E and F, the clean-clone runs of 2026-12-20 and 2026-12-21 on the
+  schematic int1, which the design notes and review cite.
 
-At typical the runs with reltol, chgtol and the maximum step all ten times tighter
-agree with the 5 ns options within 0.024 % FS at +0.4 and −0.4 FS (run T), so
-dc_typ is converged by the project's rule. At 0 FS they read 0.024 % FS against
-0.51 % FS with 5 ns and 0.012 % FS with the 2 ns step that the decks now take, which
-has not been checked against 0.2 ns, so figures made with the input muted (detect,
-agree) are not shown converged, and the slow and fast corners were not compared.
+The whole-loop decks take a 2 ns maximum step and breakpoints across each
+comparator decision (design notes, Whole-loop numerics). With them every
+whole-loop run of run H finished. At typical the runs with reltol, chgtol and
+the maximum step all ten times tighter agreed with the earlier 5 ns options
+within 0.024 % FS at ±0.4 FS (run T), and at slow a tight run read the loop_dc
+mean of the breakpoint run to the digit, but the rule's own tight pair of the
+breakpoint decks has not been run, so figures made with the input muted
+(detect, agree) are not shown converged (pending whole_loop_convergence).
 "pending" means the row is in `signoff/pending` with its reason.
 
 | row | limit | typ | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.031 | | | F | met; 0.031 is the floor of the sinc2 window itself |
-| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.017 to 0.126 | 0.029, 0.092; samples 2, 3 and 5 stopped | 0.019 to 0.114 | F | pending |
-| detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | stopped / 225 | F | pending, the fast run at RC 0.9 stopped |
-| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 72.1 | 65.4 | 66.1 | F | met |
-| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 64.1 | 69.5 | 58.9 | F | met |
-| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | F | met |
-| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | F | met |
-| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | F | met |
-| startup, valid_cycles | ≤ 20 cycles | 1 | 2 | 0 | F | met |
-| power, total_uw | ≤ 300 µW | 165.9 | | | F | met |
-| tune, worst RC error after tuning (model) | ≤ 3 % | 1.94 (run E) | 0.97 | 2.69 | F; typ E | met |
-| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 79.4 (run E) | 78.8 | 78.6 | F; typ E | met |
-| sndr_stretch (model) | ≥ 80 dB | 79.4 (run E) | 78.8 | 78.6 | F; typ E | missed (stretch, gates nothing) |
-| agree, plain sigma of x1, model against transistors | ≤ 10 % | 4.30 (run E, 5 ns step) | 22.0 | 0.39 | F; typ E | pending, slow missed |
-| logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | F | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | F | met |
-| flow_route, flow_setup, flow_hold (stock flow, slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0 violations, 68.5 ns, 0.232 ns | | | F | met |
-| int1 ota1_pm, int1_loop.pm_deg on the extracted int1 | ≥ 55° | 55.7 | 57.1 | 50.2 | F | pending; int2, the summer and the comparator in the deck are still schematics |
-| int1 drc, lvs, pex | zero errors, match | pass, 131,170 µm² | | | F | met |
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.007 | | | H | met |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.017 to 0.165 | 0.017 to 0.201 | 0.019 to 0.177 | H | met, all sixteen loop_dc runs finished |
+| detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | 225 / 225 | H | met |
+| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 67.3 | 62.8 | 61.1 | H | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 58.8 | 64.4 | 53.5 | H | met |
+| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | H | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | H | met |
+| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | H | met |
+| startup, valid_cycles | ≤ 20 cycles | 1 | 2 | 0 | H | met |
+| power, total_uw | ≤ 300 µW | 166.0 | | | H | met |
+| tune, worst RC error after tuning (model) | ≤ 3 % | 1.05 | 1.78 | 1.86 | H | met |
+| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 79.0 | 79.0 | 79.8 | H | met |
+| sndr_stretch (model) | ≥ 80 dB | 79.0 | 79.0 | 79.8 | H | missed (stretch, gates nothing) |
+| agree, plain sigma of x1, model against transistors | ≤ 10 % | 6.89 | 4.05 | 0.18 | H | met |
+| logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | H | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | H | met |
+| flow_route, flow_setup, flow_hold (stock flow, slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0 violations, 68.5 ns, 0.232 ns | | | H | met |
+| int1 ota1_pm, on the extracted int1 | ≥ 55° | 67.3 | 62.8 | 61.1 | H, M | met |
+| int1 ota1_cm_pm (project row) | ≥ 45° | 58.8 | 64.4 | 53.5 | H, M | met |
+| int1 rbank_admittance, drawn strings at rcode 15 (project row) | ≤ 1 % | 0.056 | 0.068 | 0.046 | H, M | met |
+| int1 drc, lvs, pex | zero errors, match | pass, 74,389 µm² | | | H | met |
 
-In run F the short det_ref of tune, sndr and agree stopped at typical with the
-2 ns maximum step it then had, so those three gave no typical figure there. It now
-takes the default step, as in run E, and runs once more with 2 ns only where that
-stops (design notes, Sign-off run of 2026-12-21), so the typical model figures are
-run E's, made with the same model decks.
-
-The datasheet (doc/datasheet.md, written by `make datasheet` from run E, the last
-run with every model bench at every corner) carries run E's table with its curves:
-the model's spectrum at peak SNDR, SNDR against level, the RC after each tuning
-measurement and OTA1's loop gain.
+The datasheet (doc/datasheet.md, written by `make datasheet` from run H) carries
+its table with the model's spectrum at peak SNDR, SNDR against level, the RC
+after each tuning measurement, OTA1's loop gain and the int1 layout.
 
 Project rows and printed figures:
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| loop_dc x1 peak, V differential (samples) | 0.44 to 0.48 | 0.36 to 0.41 | 0.57 to 0.76 | F |
-| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns | 5.6 / 9.4 | 5.5 / 9.6 | 6.5 / 9.8 | F |
-| ota1_loop GBW, MHz, and A0, dB | 37 / 59.6 | 46 / 61.8 | 27 / 53.3 | F |
-| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | F |
-| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | F |
-| rbank_ac monotonic R and C (rows rbank_monotonic, cbank_monotonic) | yes | yes | yes | F |
-| detect RC set at 0.9 / 1.1 | 0.903 / 1.100 | 0.902 / 1.097 | 0.913 / 1.114 | F |
-| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.979 / 0.982 | 0.970 / 0.977 | stopped / 0.985 | F |
-| agree gated increment rms, transistors / model, V | 0.2445 / 0.2441 (run E) | 0.2024 / 0.2020 | 0.2973 / 0.2970 | F |
-| sndr map_error_pct, model pulse response against the mapping, % | 1.50 (run E) | 1.09 | 1.86 | F; typ E |
+| loop_dc x1 peak, V differential (samples) | 0.42 to 0.47 | 0.37 to 0.38 | 0.52 to 0.70 | H |
+| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns (schematic 5.6 / 9.4 at typical) | 5.87 / 10.03 | 5.75 / 10.41 | 6.78 / 10.97 | H |
+| ota1_loop GBW, MHz, and A0, dB | 33.5 / 59.7 | 40.7 / 61.8 | 24.7 / 53.4 | H |
+| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | H |
+| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | H |
+| detect RC set at 0.9 / 1.1 | 0.903 / 1.100 | 0.902 / 1.097 | 0.913 / 1.114 | H |
+| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.963 / 0.974 | 0.963 / 0.965 | 0.976 / 0.970 | H |
+| agree gated increment rms, transistors / model, V | 0.2409 / 0.2412 | 0.1997 / 0.1998 | 0.2925 / 0.2931 | H |
+| sndr map_error_pct, model pulse response against the mapping, % | 1.51 | 1.15 | 1.89 | H |
 
 The fast loop_dc runs use the typical codes, so RC is about 0.8 of nominal there and
 x1 swings wider. The gated increment is below vref·Ts/(R·C) because of OTA1's finite
 gain-bandwidth, and the refdiv taps are centred on it (design notes, Gated
-increment). The blocks' shortest benches were also run at six crossings of the
-supply and temperature ranges (`make crossed`), and every row held there (design
-notes, Crossed corners).
+increment). On the extracted int1 the ratio reads about 1 % lower than on the
+schematic, which the model carries into the tune row through its int1 deck. The
+blocks' shortest benches were also run at six crossings of the supply and
+temperature ranges on the schematics (`make crossed`, design notes, Crossed
+corners); they were not repeated on the extracted int1.
 
-CPU time, one ngspice thread: a loop_dc run takes 9 to 17 CPU-minutes and a detect
-run about 20 at typical, against the budget of 10 and 15. tune takes 5.1 to 6.6
-and sndr 7.2 to 8.1 CPU-minutes a corner with their block simulations (budget 5),
-agree 8.7 to 9.8 (budget 12), logic_tb 0.5, logic_reset 0.1 and logic_flow 2.7
-(measured with `signoff sim` at one corner on 2026-12-21). Run E took 58 minutes on
-8 cores: the modulator's sign-off run 304 CPU-minutes in 50 minutes, the drawn
-core's 31 CPU-minutes in 16 minutes. Run F took 53 minutes and
-ended in SIGNOFF FAIL (the stopped det_ref at typical, and the refdiv fault, which
-that made uncatchable): the modulator's sign-off run used 319 CPU-minutes in 53
-minutes, the drawn core's 25 CPU-minutes in 12 minutes. Run G, a clean-clone `.ci/run`
-of commit 5d1dc91 with the short det_ref as it now stands, started at 05:31 UTC;
-it had not ended when this text was last written (06:16 UTC, 45 minutes in), and by then it had repeated run F's three stopped slow dc_mismatch samples at the same times.
+CPU time, one ngspice thread, on the extracted int1: a loop_dc run took 18 to 22
+CPU-minutes and a detect run about 28, against the budget of 10 and 15; tune,
+sndr and agree took about 20 each with their block simulations, of which
+ota1_loop takes about 8 (pending whole_loop_time and model_cpu). In run H the
+drawn core's sign-off used 28 CPU-minutes in 15 minutes beside the modulator's.
+Run H started at 10:20 UTC and its modulator sign-off was still running the
+planted faults at 12:02 UTC, so the clean-clone time is over the 105-minute
+budget (pending ci_time). The landing check of commit 79f85ed, the last commit
+on the schematic int1, passed in 61 minutes.
 
 ## Use
 
