@@ -81,7 +81,7 @@ says whether that run exists and passes in the sign-off configuration today.
      - minor
      - Budget restated with the noise gain of 2.86 and 2 mV 3-sigma offset.
      - dc_mismatch row
-     - covered by dc_mismatch; not shown (pending): 9 of 15 sample runs stopped in the sign-off run of 2026-12-20, and the six that finished read 0.03 to 1.38 % FS
+     - covered and met: with breakpoints across each comparator decision all sixteen loop_dc runs of run H (README) finished, on the extracted int1, and read 0.007 to 0.201 % FS; the earlier stops are in the design notes (Whole-loop numerics)
    * - 9
      - A planted fault aimed at dc_mismatch would add 15 whole-loop runs to CI.
      - minor
@@ -180,7 +180,7 @@ says whether that run exists and passes in the sign-off configuration today.
        from about 25 to 20 CPU-minutes.
      - the clean-clone CI time and the CPU-minutes of the sign-off run in the
        README
-     - see README; tune and sndr stay over their budget (pending model_cpu)
+     - open: with the extracted int1 in every bench that holds it, run H was still running its planted faults 102 minutes in (pending ci_time); tune and sndr stay over their budget (pending model_cpu)
 
 Detector control logic in detseq
 --------------------------------
