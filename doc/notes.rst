@@ -1713,3 +1713,27 @@ those changes and ended in SIGNOFF FAIL:
   transistor sigma 31.7 % apart between the two halves of its window, and 0.39 %
   at fast.
 
+
+Sign-off run on the extracted core
+----------------------------------
+
+The clean-clone ``.ci/run`` of 05e6b91 (run H, 2026-12-21 from 10:20 UTC) was
+the first with the compact int1 extracted in every bench that holds it and the
+breakpoints across each decision in every whole-loop deck. The drawn cell's
+sign-off ended in SIGNOFF PASS, and in the modulator's every row was met at
+every corner: all sixteen loop_dc runs finished (0.007 to 0.201 % FS), detect
+flagged in 225 cycles in all six runs, and agree read 6.89, 4.05 and 0.18 %.
+Two failures of the run itself:
+
+* signoff/pending still held the row for agree, which the slow figure had
+  missed on the schematic. With nothing failing under it the row is stale,
+  so the modulator's sign-off cannot end in SIGNOFF OPEN. Our own agree run
+  at slow on the same files (from 10:17 UTC) read 4.05 % while run H was going,
+  after the run had started. The row has been removed.
+* The run was still checking its planted faults 102 minutes in. Every bench
+  that holds the extracted int1 runs about half as long again as on the
+  schematic, and ota1_loop, which the model's benches and two planted faults run
+  too, spends about 8 CPU-minutes a run in AC sweeps on the extracted netlist,
+  against 20 to 25 s on the schematic. The open levers are merged fingers and
+  long resistors in one piece in the layout, and a shorter AC deck for the
+  model's OTA1 figures (pending ci_time).
