@@ -134,13 +134,16 @@ while run < 2
     reset
   end
 
+  * 20 points a decade from 100 kHz: on the extracted int1 each AC point is one
+  * complex factorisation of its coupling capacitors, and both crossings lie above
+  * 1 MHz (typical 72.556 against 72.55 degrees at 40 points from 1 kHz)
   * DIFFERENTIAL LOOP: T = -(return)/(forward) at the OTA gates
   alter vinjp acmag = 0.5
   alter vinjn acmag = 0.5
   alter vinjc acmag = 0
   alter vinjap acmag = 0.5
   alter vinjan acmag = 0.5
-  ac dec 40 1k 1g
+  ac dec 20 100k 1g
   let t = -(v(vg1n) - v(vg1p)) / (v(gatep) - v(gaten))
   let a = (v(x1p) - v(x1n)) / (v(gatep) - v(gaten))
   let tdb = db(t)
@@ -185,7 +188,7 @@ while run < 2
   alter vinjap acmag = 0
   alter vinjan acmag = 0
   alter vinjc acmag = 1
-  ac dec 40 1k 1g
+  ac dec 20 100k 1g
   let tc = -v(cmctl) / v(cmgate)
   let tcdb = db(tc)
   let tcph = 180 / pi * cph(tc)

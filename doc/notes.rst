@@ -1737,3 +1737,9 @@ Two failures of the run itself:
   against 20 to 25 s on the schematic. The open levers are merged fingers and
   long resistors in one piece in the layout, and a shorter AC deck for the
   model's OTA1 figures (pending ci_time).
+
+After run H the AC sweeps of ota1_loop were cut from 40 points a decade from
+1 kHz to 20 points a decade from 100 kHz, because every loop crossing lies above
+1 MHz. On the schematic at typical the phase margin read 72.556 degrees against
+72.55 and the CM margin 64.348 against 64.36 (``signoff sim ... --schematic``,
+2026-12-21 12:17 UTC). This change has not been through a clean-clone run.
