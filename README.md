@@ -91,9 +91,10 @@ breakpoint decks has not been run, so figures made with the input muted
 | int1 rbank_admittance, drawn strings at rcode 15 (project row) | ≤ 1 % | 0.056 | 0.068 | 0.046 | H, M | met |
 | int1 drc, lvs, pex | zero errors, match | pass, 74,389 µm² | | | H | met |
 
-The datasheet (doc/datasheet.md, written by `make datasheet` from run H) carries
-its table with the model's spectrum at peak SNDR, SNDR against level, the RC
-after each tuning measurement, OTA1's loop gain and the int1 layout.
+The datasheet (doc/datasheet.md, written by `make datasheet`) is still that of
+run E on the schematic int1, with the model's spectrum at peak SNDR, SNDR against
+level, the RC after each tuning measurement, OTA1's loop gain and the int1 layout.
+It was not rebuilt from run H, whose run ended after this text was written.
 
 Project rows and printed figures:
 
