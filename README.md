@@ -94,7 +94,7 @@ breakpoint decks has not been run, so figures made with the input muted
 The datasheet (doc/datasheet.md, written by `make datasheet`) is still that of
 run E on the schematic int1, with the model's spectrum at peak SNDR, SNDR against
 level, the RC after each tuning measurement, OTA1's loop gain and the int1 layout.
-It was not rebuilt from run H, whose run ended after this text was written.
+It was not rebuilt from run H, which had not ended when this text was written.
 
 Project rows and printed figures:
 
