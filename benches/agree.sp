@@ -14,7 +14,7 @@ agree: muted modulator on transistors, x1 at every falling clock edge
 .csparam agree_cycles = {cycles}
 
 * WHOLE-LOOP OPTIONS (loop_dc.sp)
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap klu
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})

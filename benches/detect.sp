@@ -25,7 +25,7 @@ detect: muted input, banks at rc_scale of nominal RC, cycles until the detector 
 .csparam carea_corner = {cap_carea}
 
 * WHOLE-LOOP OPTIONS (loop_dc.sp)
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap klu
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -13,8 +13,10 @@ loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
 * long step from landing on a clock edge; with 5 ns, seven runs of the sign-off
 * run stopped with "timestep too small", and the muted loop was not converged.
 * 1 TOhm from every node to ground holds the nodes that float while the detector
-* is off (1 pA at most).
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
+* is off (1 pA at most). KLU solves the same equations as the default Sparse
+* solver and agrees with it to six digits, but Sparse's factorisation of the
+* extracted int1 takes twice as long (design notes, Extracted core in the loop).
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap klu
 .param settle=32 window=256
 
 * SUPPLIES

@@ -102,6 +102,13 @@ XSUAP5 x2h yap vss rppd w=0.5u l=97u m=1 b=0
 XSUAN x1an yan vss rppd w=0.5u l=388u m=1 b=0
 XSUAN5 x2h yan vss rppd w=0.5u l=97u m=1 b=0
 
+* SOLVER
+* KLU. With the default Sparse solver each factorisation of the extracted int1
+* in the lag transient took about 40 ms, so that transient took 4 of a run's 5
+* minutes; KLU gives the same figures to six digits in a tenth of the time
+* (design notes, Extracted core in the loop).
+.options klu
+
 * OPERATING POINT
 * Seeded on the bench's own nets and int1's ports, which both netlists share.
 * Unseeded, every operating point fell back on gmin stepping, which took most

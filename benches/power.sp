@@ -11,7 +11,7 @@ power: every block on, average power from vdd and vref over 64 cycles
 .param ts=162.76n
 
 * WHOLE-LOOP OPTIONS (loop_dc.sp)
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap klu
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -22,7 +22,7 @@ startup: whole modulator from a supply ramp from zero, cycles until the bitstrea
 .param ts=162.76n
 
 * WHOLE-LOOP OPTIONS (loop_dc.sp)
-.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap
+.options reltol=1e-3 chgtol=1e-14 rshunt=1e12 method=trap klu
 .param ramp=1u
 
 * SUPPLIES

@@ -67,6 +67,9 @@ def cell_includes(netlist):
 def run_deck(name, deck, folder, header, netlist):
     source = deck.read_text().splitlines()
     body = [line for line in source[1:] if not line.lower().startswith(".include spice/")]
+    # A deck's own part in model/decks is included by its path there.
+    body = [f".include {DECKS / line.split()[1]}" if re.match(r"\.include\s+[\w.]+\s*$", line, re.I)
+            and (DECKS / line.split()[1]).is_file() else line for line in body]
     text = [source[0], f".include {Path(header).resolve()}"] + cell_includes(netlist) + body
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")
@@ -124,6 +127,7 @@ def detector(folder, header, netlist):
 
 def int1(folder, header, netlist):
     found = figures(run_deck("int1", DECKS / "int1.sp", folder, header, netlist))
+    found.update(figures(run_deck("int1_noise", DECKS / "int1_noise.sp", folder, header, netlist)))
     rms = need(found, "noise_in_rms", "int1")
     return {
         "increment": abs(need(found, "increment", "int1")),
