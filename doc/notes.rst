@@ -1353,6 +1353,73 @@ integrator layout) replaced it in this configuration with 2,010 capacitors
 against 3,563, and its time in the whole loop is that of the sign-off run in
 the README. Its fingers and long resistors are still separate devices.
 
+The solver, not the layout, made most of the extracted core's cost. With the
+compact cell in the loop a clean-clone ``.ci/run`` (run H of the README) took
+over 120 minutes, and the landing CI run was stopped at 7,200 s. The time was
+measured on scratch copies of run H's folders (05e6b91, 2026-12-21 from 14:30
+UTC, with ``rusage all``, one ngspice thread each).
+
+* ota1_loop at typical took 531 CPU-seconds with the default Sparse solver, of
+  which its lag transients took 470: 4,989 Newton iterations cost 204 s of
+  factorisation, about 40 ms each, against 18 s of device evaluation. With
+  ``.options klu`` the same deck took 36 s and printed the same pm_deg, cm_pm_deg,
+  gbw_mhz, a0_db and lags to six digits. The model's int1 deck took 298 s with
+  Sparse and 71 s with KLU, with the same increment and lags; its ``.noise`` gave
+  no result under KLU (ngspice prints an empty inoise_total), so the noise
+  analysis now has a deck of its own, int1_noise.sp, on Sparse. tune at typical
+  (``signoff sim signoff/mekrctune.toml tune --corner typ`` on 3c4dde1, from
+  14:45 UTC) took 408 CPU-seconds against 1,001 in run H and read the same
+  1.05 %; its parameter file matches run H's but for ota1_gbw_mhz (33.490
+  against 33.497, from the shorter AC sweep of that deck). det_ref_short, on the
+  schematic detector, took 208 s with Sparse and 203 s with KLU, so it keeps
+  Sparse.
+* 30-cycle loop_dc runs at typical (copies of run H's typical folder, ``tran``
+  stopped after 30 cycles of the window):
+
+  ===================================================  =====  ==========  ======  ========
+  variant                                              CPU s  iterations  load s  factor s
+  ===================================================  =====  ==========  ======  ========
+  first batch, two to five runs on the machine
+  extracted int1, Sparse (as in run H)                 122    20,204      97.2    13.4
+  extracted int1, KLU                                  102    20,205      85.2    6.9
+  extracted int1 without its 2,010 capacitors, Sparse  109    20,204      87.3    11.6
+  the same, parallel fingers merged (137 to 96 MOS)    108    19,063      89.7    8.8
+  schematic int1, Sparse                               82     20,549      70.1    5.8
+  second batch, three runs at once
+  schematic int1, KLU                                  111    20,548      97.3    5.3
+  extracted int1, KLU                                  123    20,205      103.8   7.8
+  extracted int1 without its capacitors, KLU           125    20,594      107.5   6.7
+  ===================================================  =====  ==========  ======  ========
+
+  The same deck read 102 s in the first batch and 123 s in the second, so CPU
+  seconds compare only within a batch. In the second batch the extracted core
+  costs 11 % over the schematic with KLU, inside the fifth that the plan allows,
+  and its capacitors cost nothing measurable. Merging its parallel fingers did
+  not change the time either, so the layout keeps its fingers, which the input
+  pair's common centroid and the tail's interdigitation need. KLU's bitstream
+  matched Sparse's to the seventh digit in the 30 cycles.
+* Every whole-loop deck (loop_dc, detect, startup, power, agree) and ota1_loop
+  now run ``.options klu``; the schematic-only decks keep Sparse. Whole runs
+  with KLU (``signoff sim`` on 3c4dde1, 2026-12-21 from 14:45 UTC, five runs on
+  the machine) against run H's Sparse runs:
+
+  =====================================  =======================================  ======================================
+  run                                    Sparse, run H                            KLU
+  =====================================  =======================================  ======================================
+  loop_dc, typical                       0.0073 % FS, 1,167 s                     0.0194 % FS (mean 0.40019), 956 s
+  detect, fast, RC 0.9                   225 cycles, inc_ratio 0.975569, 1,293 s  225 cycles, inc_ratio 0.97557, 1,488 s
+  detect, fast, RC 0.9, first 40 cycles  208 s, 35,717 iterations                 196 s, 35,717 iterations
+  =====================================  =======================================  ======================================
+
+  The 40-cycle pair ran as two scratch copies at once. The detect run is device
+  evaluation to 81 % with either solver (4.7 ms an iteration, 273 time points a
+  cycle with the detector switching), so KLU saves only 6 % there, and the whole
+  runs' seconds follow the machine's load more than the solver. The loop_dc
+  means differ by 0.012 % FS, where the sinc2 mean of a second-order loop moves
+  when rounding shifts one edge of the bitstream; the run with reltol, chgtol
+  and the maximum step ten times tighter decides which figure is converged
+  (section Whole-loop numerics).
+
 Tuning logic
 ------------
 

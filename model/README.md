@@ -59,7 +59,8 @@ the plan, which are not a simulation.
 | `r1_K`, `r2_K`, `c1_K`, `c2_K` for K = 0 to 15 | `model/decks/banks.sp`, DC resistance and C at 1.536 MHz of every code |
 | `avg_share` | averager capacitor from the same deck, against the C of a hold node with its open switches and the dcomp input |
 | `alpha_hi`, `alpha_lo`, `squarer_in_K`, `squarer_out_K` | `model/decks/detector.sp`, refdiv operating point and squarer DC sweep |
-| `int1_gain`, `x2_range`, `noise_nv_rthz` | `model/decks/int1.sp`: x1 increment over one period with the DAC held, against vref·Ts/(R·C) of the banks at codes 7 and 7; OTA2 driven hard; `.noise` of int1 and its input resistors, 20 Hz to 24 kHz (an estimate) |
+| `int1_gain` | `model/decks/int1.sp`: x1 increment over one period with the DAC held, against vref·Ts/(R·C) of the banks at codes 7 and 7 |
+| `x2_range`, `noise_nv_rthz` | `model/decks/int1_noise.sp`: OTA2 driven hard; `.noise` of int1 and its input resistors, 20 Hz to 24 kHz (an estimate). It is a deck of its own because it needs the Sparse solver, while int1.sp runs KLU. Both include the circuit in `model/decks/int1_circuit.spice` |
 | `ota1_lag_code0_ns`, `ota1_lag_code15_ns` | `model/decks/int1.sp`: delay of the settled x1 ramp behind the 50 % point of a full DAC swing, at rcode 0 with ccode 15 and at rcode 15 with ccode 0 |
 | `ota1_a0_db`, `ota1_gbw_mhz` | `benches/ota1_loop.sp` |
 | `ota2_a0_db`, `ota2_gbw_mhz` | `benches/ota2_loop.sp` |
