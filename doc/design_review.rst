@@ -180,7 +180,12 @@ says whether that run exists and passes in the sign-off configuration today.
        from about 25 to 20 CPU-minutes.
      - the clean-clone CI time and the CPU-minutes of the sign-off run in the
        README
-     - open: with the extracted int1 in every bench that holds it, run H was still running its planted faults 102 minutes in (pending ci_time); tune and sndr stay over their budget (pending model_cpu)
+     - met for the clean clone: run I took 92 minutes (525 CPU-minutes in the
+       modulator's sign-off) after every deck that holds the extracted int1 took
+       the KLU solver; run H, with Sparse, was still running after 120 minutes
+       (design notes, Extracted core in the loop). Open: loop_dc, detect, tune
+       and sndr stay over their CPU budgets (pending whole_loop_time and
+       model_cpu)
 
 Detector control logic in detseq
 --------------------------------

@@ -442,6 +442,17 @@ stopped at 24.5786 us at xdut.ib2.
   breakpoint run agrees with, not the rule's own pair, which is still to be run.
   No other case has a tight run with the breakpoints, and startup, power and
   agree have not been run with them.
+* The rule's own pair for the breakpoint decks, with KLU, at typical and
+  +0.4 FS (``signoff sim signoff/mekrctune.toml loop_dc --corner typ --samples
+  0`` on 3c4dde1, from 14:45 UTC; the tight run on a scratch copy with
+  reltol 1e-4, chgtol 1e-15 and a 0.2 ns maximum step, from 14:48 UTC): the
+  base run read 0.40019 (0.0194 % FS) in 956 CPU-seconds and the tight run
+  0.40019 (0.0194 % FS) in 4,048, equal in every printed digit. The x1 peak
+  read 0.418 V against 0.468 V, because the 0.2 ns step resolves the spikes at
+  the DAC edges that the 2 ns step steps over; the peak is a printed figure that
+  no row judges. A tight detect run at fast, RC 0.9, was started beside it and
+  stopped unfinished after 60 minutes to give the clean-clone run the machine,
+  so the muted-input figures (detect, agree) are still not shown converged.
 
 Detector
 --------

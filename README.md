@@ -44,12 +44,14 @@ blocks from their schematics. Model rows run the real-number model with its
 parameters simulated at the same corner on the same netlists. Slow is ss, 1.08 V,
 −20 °C, and fast is ff, 1.32 V, 100 °C. These runs made them:
 
-- run H, `.ci/run` in a clean clone of commit 05e6b91 on 2026-12-21 from 10:20 UTC,
-  with an empty HOME, the whole of `make test`. Every row was met at every corner, the drawn cell's sign-off
-  ended in SIGNOFF PASS and its missing-via fault was caught. The modulator's
-  sign-off carried a pending row for agree, which this run met at every corner,
-  so it cannot end in SIGNOFF OPEN (a row under which nothing fails must go);
-  the row has been removed since (design notes, Model agreement);
+- run I, `.ci/run` in a clean clone of commit 2afb422 on 2026-12-21 from 15:16 UTC,
+  with an empty HOME, the whole of `make test`: exit 0 in 5,519 s (92 minutes).
+  Both sign-off runs ended in SIGNOFF PASS, every row was met at every corner
+  and the four planted faults were caught;
+- run H, the same on commit 05e6b91 from 10:20 UTC, with the Sparse solver in
+  every deck. It met the same rows with the same figures but for dc_typ, and was
+  still running its planted faults after 120 minutes, so its verdict was not
+  seen (design notes, Extracted core in the loop);
 - run M, `make core` on commit fb08260 on 2026-12-21 from 10:00 UTC, the drawn
   cell's sign-off, which run H repeated to the digit;
 - runs S and T, the study and convergence runs of 2026-12-20 at typical (design
@@ -57,58 +59,59 @@ parameters simulated at the same corner on the same netlists. Slow is ss, 1.08 V
 - runs D, E and F, the clean-clone runs of 2026-12-20 and 2026-12-21 on the
   schematic int1, which the design notes and review cite.
 
-The whole-loop decks take a 2 ns maximum step and breakpoints across each
-comparator decision (design notes, Whole-loop numerics). With them every
-whole-loop run of run H finished. At typical the runs with reltol, chgtol and
-the maximum step all ten times tighter agreed with the earlier 5 ns options
-within 0.024 % FS at ±0.4 FS (run T), and at slow a tight run read the loop_dc
-mean of the breakpoint run to the digit, but the rule's own tight pair of the
-breakpoint decks has not been run, so figures made with the input muted
-(detect, agree) are not shown converged (pending whole_loop_convergence).
+The whole-loop decks take a 2 ns maximum step, breakpoints across each
+comparator decision and the KLU solver (design notes, Whole-loop numerics, and
+Extracted core in the loop). With them every whole-loop run of runs H and I
+finished. At typical and +0.4 FS the loop_dc run and the same run with reltol,
+chgtol and the maximum step all ten times tighter read the same mean, 0.40019
+(the rule's own pair, on 3c4dde1), and at slow an earlier tight run read the
+breakpoint run's mean to the digit. No tight run of a muted-input figure has
+finished, so detect and agree are not shown converged (pending
+whole_loop_convergence).
 "pending" means the row is in `signoff/pending` with its reason.
 
 | row | limit | typ | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.007 | | | H | met |
-| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.017 to 0.165 | 0.017 to 0.201 | 0.019 to 0.177 | H | met, all sixteen loop_dc runs finished |
-| detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | 225 / 225 | H | met |
-| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 67.3 | 62.8 | 61.1 | H | met |
-| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 58.8 | 64.4 | 53.5 | H | met |
-| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | H | met |
-| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | H | met |
-| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | H | met |
-| startup, valid_cycles | ≤ 20 cycles | 1 | 2 | 0 | H | met |
-| power, total_uw | ≤ 300 µW | 166.0 | | | H | met |
-| tune, worst RC error after tuning (model) | ≤ 3 % | 1.05 | 1.78 | 1.86 | H | met |
-| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 79.0 | 79.0 | 79.8 | H | met |
-| sndr_stretch (model) | ≥ 80 dB | 79.0 | 79.0 | 79.8 | H | missed (stretch, gates nothing) |
-| agree, plain sigma of x1, model against transistors | ≤ 10 % | 6.89 | 4.05 | 0.18 | H | met |
-| logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | H | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | H | met |
-| flow_route, flow_setup, flow_hold (stock flow, slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0 violations, 68.5 ns, 0.232 ns | | | H | met |
-| int1 ota1_pm, on the extracted int1 | ≥ 55° | 67.3 | 62.8 | 61.1 | H, M | met |
-| int1 ota1_cm_pm (project row) | ≥ 45° | 58.8 | 64.4 | 53.5 | H, M | met |
-| int1 rbank_admittance, drawn strings at rcode 15 (project row) | ≤ 1 % | 0.056 | 0.068 | 0.046 | H, M | met |
-| int1 drc, lvs, pex | zero errors, match | pass, 74,389 µm² | | | H | met |
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.019 | | | I | met |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.017 to 0.165 | 0.017 to 0.201 | 0.019 to 0.177 | I | met, all sixteen loop_dc runs finished |
+| detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | 225 / 225 | I | met |
+| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 67.3 | 62.8 | 61.1 | I | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 58.8 | 64.4 | 53.5 | I | met |
+| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | I | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | I | met |
+| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | I | met |
+| startup, valid_cycles | ≤ 20 cycles | 1 | 2 | 0 | I | met |
+| power, total_uw | ≤ 300 µW | 166.1 | | | I | met |
+| tune, worst RC error after tuning (model) | ≤ 3 % | 1.05 | 1.78 | 1.86 | I | met |
+| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 79.0 | 79.0 | 79.8 | I | met |
+| sndr_stretch (model) | ≥ 80 dB | 79.0 | 79.0 | 79.8 | I | missed (stretch, gates nothing) |
+| agree, plain sigma of x1, model against transistors | ≤ 10 % | 6.89 | 4.05 | 0.18 | I | met |
+| logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | I | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | I | met |
+| flow_route, flow_setup, flow_hold (stock flow, slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0 violations, 68.5 ns, 0.232 ns | | | I | met |
+| int1 ota1_pm, on the extracted int1 | ≥ 55° | 67.3 | 62.8 | 61.1 | I, M | met |
+| int1 ota1_cm_pm (project row) | ≥ 45° | 58.8 | 64.4 | 53.5 | I, M | met |
+| int1 rbank_admittance, drawn strings at rcode 15 (project row) | ≤ 1 % | 0.056 | 0.068 | 0.046 | I, M | met |
+| int1 drc, lvs, pex | zero errors, match | pass, 74,389 µm² | | | I | met |
 
-The datasheet (doc/datasheet.md, written by `make datasheet`) is still that of
-run E on the schematic int1, with the model's spectrum at peak SNDR, SNDR against
-level, the RC after each tuning measurement, OTA1's loop gain and the int1 layout.
-It was not rebuilt from run H, which had not ended when this text was written.
+The datasheet (doc/datasheet.md, written by `make datasheet` in run I's clone
+from its build/signoff) holds run I's tables, the model's spectrum at peak SNDR,
+SNDR against level, the RC after each tuning measurement, OTA1's loop gain on the
+extracted int1 and the int1 layout.
 
 Project rows and printed figures:
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| loop_dc x1 peak, V differential (samples) | 0.42 to 0.47 | 0.37 to 0.38 | 0.52 to 0.70 | H |
-| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns (schematic 5.6 / 9.4 at typical) | 5.87 / 10.03 | 5.75 / 10.41 | 6.78 / 10.97 | H |
-| ota1_loop GBW, MHz, and A0, dB | 33.5 / 59.7 | 40.7 / 61.8 | 24.7 / 53.4 | H |
-| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | H |
-| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | H |
-| detect RC set at 0.9 / 1.1 | 0.903 / 1.100 | 0.902 / 1.097 | 0.913 / 1.114 | H |
-| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.963 / 0.974 | 0.963 / 0.965 | 0.976 / 0.970 | H |
-| agree gated increment rms, transistors / model, V | 0.2409 / 0.2412 | 0.1997 / 0.1998 | 0.2925 / 0.2931 | H |
-| sndr map_error_pct, model pulse response against the mapping, % | 1.51 | 1.15 | 1.89 | H |
+| loop_dc x1 peak, V differential (samples) | 0.42 to 0.47 | 0.37 to 0.38 | 0.52 to 0.70 | I |
+| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns (schematic 5.6 / 9.4 at typical) | 5.87 / 10.03 | 5.75 / 10.41 | 6.78 / 10.97 | I |
+| ota1_loop GBW, MHz, and A0, dB | 33.5 / 59.7 | 40.7 / 61.8 | 24.7 / 53.4 | I |
+| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | I |
+| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | I |
+| detect RC set at 0.9 / 1.1 | 0.903 / 1.100 | 0.902 / 1.097 | 0.913 / 1.114 | I |
+| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.963 / 0.974 | 0.963 / 0.965 | 0.976 / 0.970 | I |
+| agree gated increment rms, transistors / model, V | 0.2409 / 0.2412 | 0.1997 / 0.1998 | 0.2925 / 0.2931 | I |
+| sndr map_error_pct, model pulse response against the mapping, % | 1.51 | 1.15 | 1.89 | I |
 
 The fast loop_dc runs use the typical codes, so RC is about 0.8 of nominal there and
 x1 swings wider. The gated increment is below vref·Ts/(R·C) because of OTA1's finite
@@ -119,15 +122,30 @@ blocks' shortest benches were also run at six crossings of the supply and
 temperature ranges on the schematics (`make crossed`, design notes, Crossed
 corners); they were not repeated on the extracted int1.
 
-CPU time, one ngspice thread, on the extracted int1: a loop_dc run took 18 to 22
-CPU-minutes and a detect run about 28, against the budget of 10 and 15; tune,
-sndr and agree took about 20 each with their block simulations, of which
-ota1_loop takes about 8 (pending whole_loop_time and model_cpu). In run H the
-drawn core's sign-off used 28 CPU-minutes in 15 minutes beside the modulator's.
-Run H started at 10:20 UTC and its modulator sign-off was still running the
-planted faults at 12:02 UTC, so the clean-clone time is over the 105-minute
-budget (pending ci_time). The landing check of commit 79f85ed, the last commit
-on the schematic int1, passed in 61 minutes.
+CPU time, one ngspice thread a run, on the extracted int1 (run I, from the start
+and end of each run's log, eight runs at once on the machine's 8 processors):
+
+| bench | runs | CPU-minutes a run |
+|---|---|---|
+| loop_dc | 16 | 16 to 18 |
+| detect | 6 | 27 to 29 |
+| agree (128 transistor cycles, then block simulations and the model) | 3 | 15 |
+| sndr | 3 | 9 to 10 |
+| tune | 3 | 6.5 to 7 |
+| startup / power | 3 / 1 | 5 / 7 |
+| ota1_loop | 3 | 0.6 |
+| planted faults: refdiv (tune, 3 corners), Miller (ota1_loop, 3 corners), fine step | | 21 / 2 / 0.6 in all |
+
+The modulator's sign-off used 525 CPU-minutes (31,490 s user) in 91 minutes
+(5,472 s), 77 of them in its rows and 14 in its planted faults; the drawn
+core's used 2.2 CPU-minutes in 78 s beside it. The clean clone took 92 minutes
+(5,519 s) in all, against the 105-minute budget. A loop_dc run is still over
+its 10 CPU-minute budget and a detect run over its 15 (pending
+whole_loop_time), and tune and sndr over their 5 (pending model_cpu). Before
+the decks took KLU, run H was still running after 120 minutes: with the default
+Sparse solver each factorisation of the extracted int1 in a transient took up to
+40 ms, and ota1_loop took 9 CPU-minutes against 0.6 now (design notes,
+Extracted core in the loop).
 
 ## Use
 
