@@ -9,9 +9,12 @@ loop_dc: +0.4 FS DC through the whole modulator, sinc2 mean of the bitstream
 * Trapezoidal integration, because Gear damps a latch's unstable mode at steps
 * longer than its time constant and held the StrongARM balanced for whole half
 * periods. reltol=1e-3 and chgtol=1e-14 agree with reltol=1e-4 within 0.02 % FS
-* at +-0.4 FS (design notes, Whole-loop numerics). The 2 ns maximum step keeps a
-* long step from landing on a clock edge; with 5 ns, seven runs of the sign-off
-* run stopped with "timestep too small", and the muted loop was not converged.
+* at +-0.4 FS (design notes, Whole-loop numerics). With the decision breakpoints
+* below, a 5 ns maximum step serves at +0.4 FS: all sixteen runs of the sign-off
+* set finished with it, and at typical it reads the mean of the run with reltol,
+* chgtol and the step ten times tighter. Before the breakpoints seven runs of a
+* sign-off run stopped at 5 ns. The muted decks keep 2 ns, because at 0 FS 5 ns
+* was not converged.
 * 1 TOhm from every node to ground holds the nodes that float while the detector
 * is off (1 pA at most). KLU solves the same equations as the default Sparse
 * solver and agrees with it to six digits, but Sparse's factorisation of the
@@ -88,7 +91,7 @@ set num_threads=1
 * settled, from the first cycle that starts after the ramp
 let tfirst = 7 * 162.76n + 0.75 * 162.76n + 1n
 let tlast = tfirst + (32 + 256) * 162.76n
-tran 162.76n $&tlast $&tfirst 2n
+tran 162.76n $&tlast $&tfirst 5n
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 let tsettled = tfirst + 32 * 162.76n

@@ -453,6 +453,30 @@ stopped at 24.5786 us at xdut.ib2.
   no row judges. A tight detect run at fast, RC 0.9, was started beside it and
   stopped unfinished after 60 minutes to give the clean-clone run the machine,
   so the muted-input figures (detect, agree) are still not shown converged.
+* loop_dc then went back to a 5 ns maximum step, which the earlier study had
+  found converged at +-0.4 FS and rejected only for its stops and for 0 FS.
+  ``signoff sim signoff/mekrctune.toml loop_dc --samples 5 -j 6`` on 2afb422
+  with the 5 ns step (2026-12-21 from 16:35 UTC, beside the end of run I)
+  finished all sixteen runs in 212 CPU-minutes, against 272 for the same runs
+  at 2 ns in run I, and read:
+
+  ============  ===============================  ===============================
+  corner        5 ns, % FS                       2 ns (run I), % FS
+  ============  ===============================  ===============================
+  typ nominal   0.0194 (mean 0.40019, as the     0.0194
+                tight run)
+  typ samples   0.0315, 0.1647, 0.0170, 0.0533,  0.0194, 0.1647, 0.0170, 0.0533,
+                0.1139                           0.1260
+  slow samples  0.0194, 0.2132, 0.0048, 0.0654,  0.0315, 0.2011, 0.0170, 0.0654,
+                0.1260                           0.1260
+  fast samples  0.0194, 0.1890, 0.0170, 0.0533,  0.0194, 0.1768, 0.0291, 0.0533,
+                0.1017                           0.1381
+  ============  ===============================  ===============================
+
+  Eight of the sixteen agree to the digit, seven differ by one step of
+  0.012 % FS (one bitstream edge moved) and fast sample 5 by three, all far
+  inside the 2 % FS of the row. The decks with the input muted
+  (detect, agree) and startup and power keep 2 ns.
 
 Detector
 --------
