@@ -181,7 +181,7 @@ says whether that run exists and passes in the sign-off configuration today.
      - the clean-clone CI time and the CPU-minutes of the sign-off run in the
        README
      - met for the clean clone: run I took 92 minutes (525 CPU-minutes in the
-       modulator's sign-off) after every deck that holds the extracted int1 took
+       modulator's sign-off) and run J 99 on a host about a fifth slower, after every deck that holds the extracted int1 took
        the KLU solver; run H, with Sparse, was still running after 120 minutes
        (design notes, Extracted core in the loop). Open: loop_dc, detect, tune
        and sndr stay over their CPU budgets (pending whole_loop_time and

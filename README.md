@@ -44,6 +44,10 @@ blocks from their schematics. Model rows run the real-number model with its
 parameters simulated at the same corner on the same netlists. Slow is ss, 1.08 V,
 −20 °C, and fast is ff, 1.32 V, 100 °C. These runs made them:
 
+- run J, `.ci/run` in a clean clone of commit 22cf3e7 on 2026-12-21 from 17:16 UTC,
+  with an empty HOME, the whole of `make test`, with loop_dc at a 5 ns maximum
+  step: exit 0 in 5,914 s (99 minutes), both sign-off runs SIGNOFF PASS and the four planted faults caught. Every figure equals run I's but for loop_dc's, which equal
+  the 5 ns pre-run of the design notes (section Whole-loop numerics);
 - run I, `.ci/run` in a clean clone of commit 2afb422 on 2026-12-21 from 15:16 UTC,
   with an empty HOME, the whole of `make test`: exit 0 in 5,519 s (92 minutes).
   Both sign-off runs ended in SIGNOFF PASS, every row was met at every corner
@@ -59,12 +63,12 @@ parameters simulated at the same corner on the same netlists. Slow is ss, 1.08 V
 - runs D, E and F, the clean-clone runs of 2026-12-20 and 2026-12-21 on the
   schematic int1, which the design notes and review cite.
 
-The whole-loop decks take a 2 ns maximum step, breakpoints across each
-comparator decision and the KLU solver (design notes, Whole-loop numerics, and
+The whole-loop decks take a 2 ns maximum step (loop_dc 5 ns), breakpoints across
+each comparator decision and the KLU solver (design notes, Whole-loop numerics, and
 Extracted core in the loop). With them every whole-loop run of runs H and I
 finished. At typical and +0.4 FS the loop_dc run and the same run with reltol,
 chgtol and the maximum step all ten times tighter read the same mean, 0.40019
-(the rule's own pair, on 3c4dde1), and at slow an earlier tight run read the
+(the rule's own pair, on 3c4dde1), as does loop_dc at 5 ns in run J, and at slow an earlier tight run read the
 breakpoint run's mean to the digit. No tight run of a muted-input figure has
 finished, so detect and agree are not shown converged (pending
 whole_loop_convergence).
@@ -72,8 +76,8 @@ whole_loop_convergence).
 
 | row | limit | typ | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.019 | | | I | met |
-| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.017 to 0.165 | 0.017 to 0.201 | 0.019 to 0.177 | I | met, all sixteen loop_dc runs finished |
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.019 | | | I, J | met |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.017 to 0.165 | 0.005 to 0.213 | 0.017 to 0.189 | J | met, all sixteen loop_dc runs finished |
 | detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | 225 / 225 | I | met |
 | ota1_pm, ota1_loop.pm_deg | ≥ 55° | 67.3 | 62.8 | 61.1 | I | met |
 | ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 58.8 | 64.4 | 53.5 | I | met |
@@ -137,15 +141,19 @@ and end of each run's log, eight runs at once on the machine's 8 processors):
 | planted faults: refdiv (tune, 3 corners), Miller (ota1_loop, 3 corners), fine step | | 21 / 2 / 0.6 in all |
 
 The modulator's sign-off used 525 CPU-minutes (31,490 s user) in 91 minutes
-(5,472 s), 77 of them in its rows and 14 in its planted faults; the drawn
-core's used 2.2 CPU-minutes in 78 s beside it. The clean clone took 92 minutes
-(5,519 s) in all, against the 105-minute budget. A loop_dc run is still over
-its 10 CPU-minute budget and a detect run over its 15 (pending
-whole_loop_time), and tune and sndr over their 5 (pending model_cpu). Before
-the decks took KLU, run H was still running after 120 minutes: with the default
-Sparse solver each factorisation of the extracted int1 in a transient took up to
-40 ms, and ota1_loop took 9 CPU-minutes against 0.6 now (design notes,
-Extracted core in the loop).
+(5,472 s), 77 of them in its rows and 14 in its planted faults; the drawn core's
+used 2.2 CPU-minutes in 78 s beside it. The clean clone took 92 minutes (5,519
+s) in all, against the 105-minute budget. Run J took 99 minutes (5,914 s), 645
+CPU-minutes in the modulator's sign-off (38,722 s user, 5,834 s elapsed) and 4.1
+in the drawn core's, although its loop_dc runs take a 5 ns step: the same detect
+deck took 33 to 34 CPU-minutes a run there against 27 to 29 in run I, so the
+host ran about a fifth slower than in run I, and the two times do not compare
+the decks. A loop_dc run is still over its 10 CPU-minute budget and a detect run
+over its 15 (pending whole_loop_time), and tune and sndr over their 5 (pending
+model_cpu). Before the decks took KLU, run H was still running after 120
+minutes: with the default Sparse solver each factorisation of the extracted int1
+in a transient took up to 40 ms, and ota1_loop took 9 CPU-minutes against 0.6
+now (design notes, Extracted core in the loop).
 
 ## Use
 
