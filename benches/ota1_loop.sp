@@ -36,12 +36,18 @@ XRDP1 dacp0 dacp vss rppd w=0.5u l=0.709u m=1 b=0
 XRDN1 dacn0 dacn vss rppd w=0.5u l=0.709u m=1 b=0
 
 * FIRST INTEGRATOR, loop opened at the OTA gates and at the CM control gate
-* A series source at a gate is exact, because the gate draws no current.
+* Each break has a series voltage source and a current source into its gate
+* side, for Middlebrook's double injection. A voltage source alone is not
+* enough here, because near the crossover the input pair's Miller-multiplied
+* Cgd loads the virtual ground as heavily as the banks drive it.
 Xint1 inp inn dacp dacn x1p x1n vcmo ib1 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
 + vg1p vg1n gatep gaten cmctl cmgate int1
 Vinjp gatep vg1n dc 0 ac 0.5
 Vinjn gaten vg1p dc 0 ac 0.5 180
 Vinjc cmgate cmctl dc 0 ac 0
+Iinjp 0 gatep dc 0 ac 0
+Iinjn 0 gaten dc 0 ac 0 180
+Iinjc 0 cmgate dc 0 ac 0
 
 * LOADS ON X1
 * int2's input strings: R2 at the code being run (four 147.343 um pieces and
@@ -122,6 +128,7 @@ XSUAN5 x2h yan vss rppd w=0.5u l=97u m=1 b=0
 .control
 set num_threads=1
 save vg1p vg1n gatep gaten cmctl cmgate x1p x1n dacp x1ap x1an gateap gatean
+save vinjp#branch vinjn#branch vinjc#branch
 
 * Both extreme codes are run: rcode 0 with ccode 15 (lowest R2 load, largest C1)
 * and rcode 15 with ccode 0. Every figure is the worse of the two.
@@ -141,34 +148,52 @@ while run < 2
     reset
   end
 
-  * 20 points a decade from 100 kHz: on the extracted int1 each AC point is one
-  * complex factorisation of its coupling capacitors, and both crossings lie above
-  * 1 MHz (typical 72.556 against 72.55 degrees at 40 points from 1 kHz)
-  * DIFFERENTIAL LOOP: T = -(return)/(forward) at the OTA gates
+  * DIFFERENTIAL LOOP
+  * T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage run, Tv = -(return)/(forward)
+  * at the OTA gates, and a current run, Ti = iy/ix, iy through the series
+  * sources into the virtual grounds and ix = 1 - iy into the gates. 20 points
+  * a decade from 100 kHz: on the extracted int1 each AC point is one complex
+  * factorisation of its coupling capacitors, and both crossings lie above 1 MHz.
   alter vinjp acmag = 0.5
   alter vinjn acmag = 0.5
   alter vinjc acmag = 0
   alter vinjap acmag = 0.5
   alter vinjan acmag = 0.5
+  alter iinjp acmag = 0
+  alter iinjn acmag = 0
+  alter iinjc acmag = 0
   ac dec 20 100k 1g
-  let t = -(v(vg1n) - v(vg1p)) / (v(gatep) - v(gaten))
+  let tv = -(v(vg1n) - v(vg1p)) / (v(gatep) - v(gaten))
   let a = (v(x1p) - v(x1n)) / (v(gatep) - v(gaten))
+  let adb = db(a)
+  meas ac gbw when adb=0 fall=1
+  let gbwm = gbw / 1e6
+  echo "run $&run: OTA unity gain $&gbwm MHz"
+  if gbwm < gbww
+    let gbww = gbwm
+  end
+  set vplot = $curplot
+  alter vinjp acmag = 0
+  alter vinjn acmag = 0
+  alter vinjap acmag = 0
+  alter vinjan acmag = 0
+  alter iinjp acmag = 0.5
+  alter iinjn acmag = 0.5
+  ac dec 20 100k 1g
+  let iy = vinjp#branch - vinjn#branch
+  let ti = iy / (1 - iy)
+  let tvdm = {$vplot}.tv
+  let t = (tvdm * ti - 1) / (tvdm + ti + 2)
   let tdb = db(t)
   let tph = 180 / pi * cph(t)
-  let adb = db(a)
   meas ac fc when tdb=0 fall=1
   meas ac phc find tph when tdb=0 fall=1
-  meas ac gbw when adb=0 fall=1
   let pm = 180 + phc
-  let gbwm = gbw / 1e6
   let fcm = fc / 1e6
-  echo "run $&run: pm $&pm deg, loop crossover $&fcm MHz, OTA unity gain $&gbwm MHz"
+  echo "run $&run: pm $&pm deg, loop crossover $&fcm MHz"
   if pm < pmw
     let pmw = pm
     let worst = run
-  end
-  if gbwm < gbww
-    let gbww = gbwm
   end
 
   * LOOP GAIN CURVE for the datasheet
@@ -181,6 +206,10 @@ while run < 2
   end
 
   * OTA DC GAIN with its loads
+  alter iinjp acmag = 0
+  alter iinjn acmag = 0
+  alter vinjap acmag = 0.5
+  alter vinjan acmag = 0.5
   ac dec 5 1 10
   let a = (v(x1ap) - v(x1an)) / (v(gateap) - v(gatean))
   let adb = db(a)
@@ -189,14 +218,20 @@ while run < 2
     let a0w = a0
   end
 
-  * CM LOOP: T = -(cmfb output)/(OTA control gate)
-  alter vinjp acmag = 0
-  alter vinjn acmag = 0
+  * CM LOOP, the same two runs at the CM control gate
   alter vinjap acmag = 0
   alter vinjan acmag = 0
   alter vinjc acmag = 1
   ac dec 20 100k 1g
-  let tc = -v(cmctl) / v(cmgate)
+  let tvcm = -v(cmctl) / v(cmgate)
+  set vplot = $curplot
+  alter vinjc acmag = 0
+  alter iinjc acmag = 1
+  ac dec 20 100k 1g
+  let iy = vinjc#branch
+  let ti = iy / (1 - iy)
+  let tvcm = {$vplot}.tvcm
+  let tc = (tvcm * ti - 1) / (tvcm + ti + 2)
   let tcdb = db(tc)
   let tcph = 180 / pi * cph(tc)
   meas ac fcc when tcdb=0 fall=1
@@ -207,6 +242,7 @@ while run < 2
   if cmpm < cmw
     let cmw = cmpm
   end
+  alter iinjc acmag = 0
 
   * LAG: the DAC steps by +vref differential at 100 ns. Once the ramp of
   * x1 = x1p - x1n has settled (60 to 120 ns after the step) its line is

@@ -29,12 +29,17 @@ Vx1 vx1 0 0.55
 XRX1P1 vx1 x1p vss rppd w=0.5u l=1.694u m=1 b=0
 XRX1N1 vx1 x1n vss rppd w=0.5u l=1.694u m=1 b=0
 
-* SECOND INTEGRATOR, loop opened at the OTA gates and at the CM control gate
+* SECOND INTEGRATOR, loop opened at the OTA gates and at the CM control gate,
+* each break with a series voltage source and a current source into its gate
+* side for double injection, as in ota1_loop
 Xint2 x1p x1n x2p x2n vcmo ib2 r0 r1 r2 r3 c0 c1 c2 c3 vdd vss
 + vg2p vg2n gatep gaten cmctl cmgate int2_core
 Vinjp gatep vg2n dc 0 ac 0.5
 Vinjn gaten vg2p dc 0 ac 0.5 180
 Vinjc cmgate cmctl dc 0 ac 0
+Iinjp 0 gatep dc 0 ac 0
+Iinjn 0 gaten dc 0 ac 0 180
+Iinjc 0 cmgate dc 0 ac 0
 
 * LOADS: summer and comparator
 Xsum x1p x1n x2p x2n yp yn vss ffsum
@@ -57,6 +62,7 @@ Vx1h x1h 0 0.55
 .control
 set num_threads=1
 save vg2p vg2n gatep gaten cmctl cmgate x2p x2n x2ap x2an gateap gatean
+save vinjp#branch vinjn#branch vinjc#branch
 
 * Both extreme codes are run, and every figure is the worse of the two.
 let pmw = 1000
@@ -71,31 +77,50 @@ while run < 2
     reset
   end
 
-  * DIFFERENTIAL LOOP: T = -(return)/(forward) at the OTA gates
+  * DIFFERENTIAL LOOP
+  * T = (Tv Ti - 1)/(Tv + Ti + 2), from a voltage run and a current run
   alter vinjp acmag = 0.5
   alter vinjn acmag = 0.5
   alter vinjap acmag = 0.5
   alter vinjan acmag = 0.5
   alter vinjc acmag = 0
+  alter iinjp acmag = 0
+  alter iinjn acmag = 0
+  alter iinjc acmag = 0
   ac dec 40 1k 1g
-  let t = -(v(vg2n) - v(vg2p)) / (v(gatep) - v(gaten))
+  let tv = -(v(vg2n) - v(vg2p)) / (v(gatep) - v(gaten))
   let a = (v(x2p) - v(x2n)) / (v(gatep) - v(gaten))
-  let tdb = db(t)
-  let tph = 180 / pi * cph(t)
   let adb = db(a)
-  meas ac fc when tdb=0 fall=1
-  meas ac phc find tph when tdb=0 fall=1
   meas ac gbw when adb=0 fall=1
-  let pm = 180 + phc
   let gbwm = gbw / 1e6
-  let fcm = fc / 1e6
-  echo "run $&run: pm $&pm deg, loop crossover $&fcm MHz, OTA unity gain $&gbwm MHz"
-  if pm < pmw
-    let pmw = pm
-  end
+  echo "run $&run: OTA unity gain $&gbwm MHz"
   if gbwm < gbww
     let gbww = gbwm
   end
+  set vplot = $curplot
+  alter vinjp acmag = 0
+  alter vinjn acmag = 0
+  alter vinjap acmag = 0
+  alter vinjan acmag = 0
+  alter iinjp acmag = 0.5
+  alter iinjn acmag = 0.5
+  ac dec 40 1k 1g
+  let iy = vinjp#branch - vinjn#branch
+  let ti = iy / (1 - iy)
+  let tvdm = {$vplot}.tv
+  let t = (tvdm * ti - 1) / (tvdm + ti + 2)
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph when tdb=0 fall=1
+  let pm = 180 + phc
+  let fcm = fc / 1e6
+  echo "run $&run: pm $&pm deg, loop crossover $&fcm MHz"
+  if pm < pmw
+    let pmw = pm
+  end
+  alter iinjp acmag = 0
+  alter iinjn acmag = 0
 
   * OTA DC GAIN with its loads
   ac dec 5 1 10
@@ -106,14 +131,20 @@ while run < 2
     let a0w = a0
   end
 
-  * CM LOOP: T = -(cmfb output)/(OTA control gate)
-  alter vinjp acmag = 0
-  alter vinjn acmag = 0
+  * CM LOOP, the same two runs at the CM control gate
   alter vinjap acmag = 0
   alter vinjan acmag = 0
   alter vinjc acmag = 1
   ac dec 40 1k 1g
-  let tc = -v(cmctl) / v(cmgate)
+  let tvcm = -v(cmctl) / v(cmgate)
+  set vplot = $curplot
+  alter vinjc acmag = 0
+  alter iinjc acmag = 1
+  ac dec 40 1k 1g
+  let iy = vinjc#branch
+  let ti = iy / (1 - iy)
+  let tvcm = {$vplot}.tvcm
+  let tc = (tvcm * ti - 1) / (tvcm + ti + 2)
   let tcdb = db(tc)
   let tcph = 180 / pi * cph(tc)
   meas ac fcc when tcdb=0 fall=1
@@ -124,6 +155,7 @@ while run < 2
   if cmpm < cmw
     let cmw = cmpm
   end
+  alter iinjc acmag = 0
   let run = run + 1
 end
 
