@@ -1,6 +1,8 @@
 import argparse
+import math
 import os
 import sys
+import tomllib
 
 import matplotlib
 
@@ -37,6 +39,56 @@ def read_table(path):
         if len(cells) != width:
             raise RecordError(f"{path}: row '{cells[0]}' has {len(cells)} cells, {width} expected")
     return rows
+
+
+# What each bench simulates, with the configurations as they stand: int1 from
+# its layout, every other block from its schematic.
+SIMULATED = {
+    "loop_dc": "transistors, int1 extracted, other blocks schematic",
+    "detect": "transistors, int1 extracted, other blocks schematic",
+    "startup": "transistors, int1 extracted, other blocks schematic",
+    "power": "transistors, int1 extracted, other blocks schematic",
+    "ota1_loop": "transistors, int1 extracted",
+    "int1_loop": "transistors, int1 extracted",
+    "int1_adm": "transistors, int1 extracted",
+    "ota2_loop": "transistors, int2 schematic",
+    "bias_start": "transistors, bias schematic",
+    "quant": "transistors, comparator, latch and DAC driver schematic",
+    "rbank_ac": "transistors, bank schematics",
+    "tune": "model, parameters from int1 extracted and the other blocks' schematics",
+    "sndr": "model, parameters from int1 extracted and the other blocks' schematics",
+    "agree": "model against transistors (int1 extracted, other blocks schematic)",
+    "logic_tb": "logic around the model, Icarus",
+    "logic_reset": "logic, Icarus",
+    "logic_flow": "logic, stock OpenROAD flow",
+}
+
+
+def spec_benches(config):
+    """The bench behind each row's about text, from a configuration and its includes."""
+    if not os.path.isfile(config):
+        raise RecordError(f"{config}: no configuration")
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    benches = {}
+    for included in data.get("include", []):
+        benches.update(spec_benches(included))
+    for spec in data.get("spec", []):
+        benches[spec["about"]] = spec["figure"].split(".")[0]
+    return benches
+
+
+def with_simulated(rows, benches):
+    """The table with a column that says what each row simulated."""
+    out = [rows[0] + ["Simulated"]]
+    for cells in rows[1:]:
+        if cells[0] not in benches:
+            raise RecordError(f"row '{cells[0]}' is in no configuration")
+        bench = benches[cells[0]]
+        if bench not in SIMULATED:
+            raise RecordError(f"bench {bench} of row '{cells[0]}' has no description")
+        out.append(cells + [SIMULATED[bench]])
+    return out
 
 
 def markdown_table(rows):
@@ -115,6 +167,78 @@ def plot_loop_gain(run, out):
     save(figure, out)
 
 
+# INPUT NOISE OF INT1
+# The density from .noise is fitted as white + flicker / f over the band, and
+# the in-band rms is its integral from 20 Hz to 24 kHz.
+BAND = (20.0, 24e3)
+
+
+def noise_fit(frequency, density):
+    """White floor (V/rtHz), flicker density at 1 Hz (V/rtHz) and in-band rms (V)."""
+    points = [(f, d * d) for f, d in zip(frequency, density) if f >= BAND[0]]
+    if len(points) < 3:
+        raise RecordError("noise record has fewer than three points in the band")
+    if points[-1][0] < BAND[1]:
+        raise RecordError("noise record ends below 24 kHz")
+    count = len(points)
+    xs = [1.0 / f for f, _ in points]
+    ys = [power for _, power in points]
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    white = mean_y - slope * mean_x
+    if white <= 0 or slope <= 0:
+        raise RecordError("noise density is not white plus flicker")
+    inband = 0.0
+    for (f0, p0), (f1, p1) in zip(points, points[1:]):
+        if f0 >= BAND[1]:
+            break
+        inband += power_law_integral(f0, p0, f1, p1, min(f1, BAND[1]))
+    return math.sqrt(white), math.sqrt(slope), math.sqrt(inband)
+
+
+def power_law_integral(f0, p0, f1, p1, top):
+    """Integral from f0 to top of the power law through (f0, p0) and (f1, p1)."""
+    k = math.log(p1 / p0) / math.log(f1 / f0)
+    if abs(k + 1) < 1e-9:
+        return p0 * f0 * math.log(top / f0)
+    return p0 * f0 / (k + 1) * ((top / f0) ** (k + 1) - 1)
+
+
+def noise_summary(run):
+    summary = {}
+    for corner in CORNERS:
+        record = read(os.path.join(run_folder(run, "sndr", corner), "int1_noise.txt"))
+        frequency = column(record, "frequency")
+        density = column(record, "density")
+        summary[corner] = (frequency, density) + noise_fit(frequency, density)
+    return summary
+
+
+def plot_noise(summary, out):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner, (frequency, density, white, flicker, _) in summary.items():
+        line, = axes.loglog(frequency, [d * 1e9 for d in density], linewidth=0.9, label=corner)
+        fit = [math.sqrt(white ** 2 + flicker ** 2 / f) * 1e9 for f in frequency]
+        axes.loglog(frequency, fit, color=line.get_color(), linestyle=":", linewidth=0.8)
+        axes.axhline(white * 1e9, color=line.get_color(), linestyle="--", linewidth=0.5)
+    axes.axvspan(*BAND, color="grey", alpha=0.1)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend()
+    save(figure, out)
+
+
+def noise_table(summary):
+    rows = [["corner", "white floor (nV/rtHz)", "flicker at 1 kHz (nV/rtHz)",
+             "flicker corner (kHz)", "in-band rms, 20 Hz to 24 kHz (uV)"]]
+    for corner, (_, _, white, flicker, inband) in summary.items():
+        rows.append([corner, f"{white * 1e9:.0f}", f"{flicker / math.sqrt(1e3) * 1e9:.0f}",
+                     f"{(flicker / white) ** 2 / 1e3:.1f}", f"{inband * 1e6:.1f}"])
+    return markdown_table(rows)
+
+
 def save(figure, out):
     figure.tight_layout()
     figure.savefig(out, dpi=90)
@@ -140,20 +264,23 @@ def write(args):
     model = read_table(os.path.join(args.run, "spec", "table.md"))
     core = read_table(os.path.join(args.core, "spec", "table.md"))
     corner = worst_corner(model)
+    noise = noise_summary(args.run)
 
     plots = {
         "spectrum.png": lambda out: plot_spectrum(args.run, corner, out),
         "sndr_levels.png": lambda out: plot_levels(args.run, out),
         "tuning.png": lambda out: plot_tuning(args.run, out),
         "ota1_loop_gain.png": lambda out: plot_loop_gain(args.run, out),
+        "int1_noise.png": lambda out: plot_noise(noise, out),
     }
     for name, draw in plots.items():
         draw(os.path.join(args.out, name))
 
     text = TEMPLATE.format(
         run=args.label,
-        model_table=markdown_table(model),
-        core_table=markdown_table(core),
+        model_table=markdown_table(with_simulated(model, spec_benches(args.config))),
+        core_table=markdown_table(with_simulated(core, spec_benches(args.core_config))),
+        noise_table=noise_table(noise),
         corner=corner,
     )
     with open(os.path.join(args.out, "datasheet.md"), "w") as handle:
@@ -174,12 +301,12 @@ from a 1.0 V reference. It runs from 1.08 to 1.32 V between -20 and 100 C.
 ## Sign-off rows
 
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V,
-100 C. The Status column says what each row was judged on. Every transistor
-row simulates the first integrator from its extracted layout and the other
-blocks from their schematics. Model rows come from the real-number model,
-whose parameters are block simulations at the same corner, with the same
-extracted first integrator; their thermal term is an estimate from .noise.
-Every figure below comes from the same run.
+100 C. The Status column is the sign-off's own word, which says "on the
+schematic" for every row of a configuration in which some block has no
+layout. The Simulated column says what the row's bench simulated. Model rows
+come from the real-number model, whose parameters are block simulations at the
+same corner, with the same extracted first integrator; their thermal term is an
+estimate from .noise. Every figure below comes from the same run.
 
 {model_table}
 
@@ -204,8 +331,17 @@ is the specification's 3 %:
 
 ![tuning](tuning.png)
 
-OTA1 differential loop gain with its integrator load at both extreme codes
-(extracted int1):
+Input-referred noise of the first integrator with its input resistors and its
+loads (extracted int1, .noise at rcode 7 and ccode 7, an estimate). Dotted
+lines are the fit white + flicker/f, dashed lines its white floor, and the
+shaded band is 20 Hz to 24 kHz:
+
+![int1 input noise](int1_noise.png)
+
+{noise_table}
+
+OTA1 differential loop gain with its integrator load at both extreme codes,
+read by double injection at the OTA gates (extracted int1):
 
 ![OTA1 loop gain](ota1_loop_gain.png)
 
@@ -219,12 +355,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/mekrctune")
     parser.add_argument("--core", default="build/signoff/int1")
+    parser.add_argument("--config", default="signoff/mekrctune.toml")
+    parser.add_argument("--core-config", default="signoff/int1.toml")
     parser.add_argument("--label", required=True)
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     try:
         write(args)
-    except (RecordError, ValueError, KeyError) as error:
+    except (RecordError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 

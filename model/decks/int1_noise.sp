@@ -16,5 +16,13 @@ setplot noise2
 let vin_rms = inoise_total
 echo "noise_in_rms = $&vin_rms"
 
+* DENSITY from 20 Hz to 1 MHz for the datasheet, where the white floor shows
+noise v(x1p, x1n) vinp dec 10 20 1meg
+setplot noise3
+let density = inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata int1_noise.txt density
+
 .endc
 .end
