@@ -121,6 +121,8 @@ while run < 2
   end
   alter iinjp acmag = 0
   alter iinjn acmag = 0
+  alter vinjap acmag = 0.5
+  alter vinjan acmag = 0.5
 
   * OTA DC GAIN with its loads
   ac dec 5 1 10

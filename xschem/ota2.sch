@@ -70,35 +70,35 @@ C {lab_pin.sym} 1380 300 0 1 {name=l38 lab=nbias}
 C {lab_pin.sym} 1420 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 300 0 0 {name=l40 lab=vss}
 T {NMOS bias diode, one 7.8u/10u finger at 3.4 uA/sq: low Vdsat, so the loads stay saturated at the fast corner. Every NMOS mirror uses this finger} 1440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M6P l=2u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M6P l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1780 300 0 1 {name=l42 lab=ibias}
 C {lab_pin.sym} 1820 270 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1820 300 0 0 {name=l44 lab=vdd}
-T {second stage 7.8 uA: three mirror fingers} 1840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 300 0 0 {name=M6N l=2u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage 13 uA: five mirror fingers. At 7.8 uA the gm of M5 was too low against the integrator load, and the fast corner had 46 degrees} 1840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 300 0 0 {name=M6N l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 330 0 0 {name=l45 lab=outn}
 C {lab_pin.sym} 2180 300 0 1 {name=l46 lab=ibias}
 C {lab_pin.sym} 2220 270 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2220 300 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M5P l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M5P l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l49 lab=m5p}
 C {lab_pin.sym} 180 600 0 1 {name=l50 lab=o1p}
 C {lab_pin.sym} 220 630 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l52 lab=vss}
-T {second stage NMOS at 1.6 uA/sq} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5N l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage NMOS at 1.6 uA/sq, 0.20 mS. Widened with its current, so o1 and the output swing stay where they were} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5N l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l53 lab=m5n}
 C {lab_pin.sym} 580 600 0 1 {name=l54 lab=o1n}
 C {lab_pin.sym} 620 630 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MCP l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MCP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l57 lab=outp}
 C {lab_pin.sym} 980 600 0 1 {name=l58 lab=ncas}
 C {lab_pin.sym} 1020 630 0 0 {name=l59 lab=m5p}
 C {lab_pin.sym} 1020 600 0 0 {name=l60 lab=vss}
-T {NMOS cascode: removes the poor ro of M5 from the output} 1040 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MCN l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode: removes the poor ro of M5 from the output. Widened with M5 to hold its gate-source voltage and the drain of M5} 1040 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MCN l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} 1380 600 0 1 {name=l62 lab=ncas}
 C {lab_pin.sym} 1420 630 0 0 {name=l63 lab=m5n}
@@ -115,17 +115,17 @@ C {lab_pin.sym} 2180 600 0 1 {name=l70 lab=ncas}
 C {lab_pin.sym} 2220 630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2220 600 0 0 {name=l72 lab=vss}
 T {cascode bias diode: strong inversion, Vgs about 0.15 V above the cascode gate-source voltage} 2240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=RZP w=1u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=RZP w=1u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 870 0 1 {name=l73 lab=o1p}
 C {lab_pin.sym} 200 930 0 0 {name=l74 lab=zp}
-T {zero-nulling resistor, about 13 kOhm} 240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=RZN w=1u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {zero-nulling resistor, about 10.3 kOhm, twice 1/gm of M5 at typical. At 26 kOhm the slow corner's crossover rose to 41 MHz and met the pole of RZ with o1} 240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=RZN w=1u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 870 0 1 {name=l75 lab=o1n}
 C {lab_pin.sym} 600 930 0 0 {name=l76 lab=zn}
-C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CCP model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CCP model=cap_cmim w=19.9u l=19.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 870 0 1 {name=l77 lab=zp}
 C {lab_pin.sym} 1000 930 0 0 {name=l78 lab=outp}
-T {Miller cap 0.5 pF: GBW near 18 MHz with PM above 55 degrees at every corner} 1040 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 900 0 0 {name=CCN model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+T {Miller cap 0.6 pF: holds GBW near 18 MHz with the stronger second stage} 1040 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 900 0 0 {name=CCN model=cap_cmim w=19.9u l=19.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 870 0 1 {name=l79 lab=zn}
 C {lab_pin.sym} 1400 930 0 0 {name=l80 lab=outn}
