@@ -168,33 +168,32 @@ def plot_loop_gain(run, out):
 
 
 # INPUT NOISE OF INT1
-# The density from .noise is fitted as white + flicker / f over the band, and
-# the in-band rms is its integral from 20 Hz to 24 kHz.
+# The white floor is the lowest density of the record, which must lie above the
+# band; the flicker part is what the density has above that floor.
 BAND = (20.0, 24e3)
 
 
 def noise_fit(frequency, density):
-    """White floor (V/rtHz), flicker density at 1 Hz (V/rtHz) and in-band rms (V)."""
+    """White floor (V/rtHz), flicker corner (Hz), in-band rms and its flicker part (V)."""
     points = [(f, d * d) for f, d in zip(frequency, density) if f >= BAND[0]]
-    if len(points) < 3:
-        raise RecordError("noise record has fewer than three points in the band")
+    if len(points) < 3 or points[0][0] > BAND[0] * 1.001:
+        raise RecordError("noise record does not start at 20 Hz")
     if points[-1][0] < BAND[1]:
         raise RecordError("noise record ends below 24 kHz")
-    count = len(points)
-    xs = [1.0 / f for f, _ in points]
-    ys = [power for _, power in points]
-    mean_x = sum(xs) / count
-    mean_y = sum(ys) / count
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
-    white = mean_y - slope * mean_x
-    if white <= 0 or slope <= 0:
-        raise RecordError("noise density is not white plus flicker")
+    floor_frequency, floor = min(points, key=lambda point: point[1])
+    if floor_frequency <= BAND[1]:
+        raise RecordError("noise record shows no white floor above the band")
+    if points[0][1] <= 2 * floor:
+        raise RecordError("noise record shows no flicker part")
+    corner = next(f0 * (f1 / f0) ** (math.log(p0 / (2 * floor)) / math.log(p0 / p1))
+                  for (f0, p0), (f1, p1) in zip(points, points[1:]) if p1 <= 2 * floor)
     inband = 0.0
     for (f0, p0), (f1, p1) in zip(points, points[1:]):
         if f0 >= BAND[1]:
             break
         inband += power_law_integral(f0, p0, f1, p1, min(f1, BAND[1]))
-    return math.sqrt(white), math.sqrt(slope), math.sqrt(inband)
+    flicker = inband - floor * (BAND[1] - BAND[0])
+    return math.sqrt(floor), corner, math.sqrt(inband), math.sqrt(flicker)
 
 
 def power_law_integral(f0, p0, f1, p1, top):
@@ -217,10 +216,11 @@ def noise_summary(run):
 
 def plot_noise(summary, out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for corner, (frequency, density, white, flicker, _) in summary.items():
+    for corner, (frequency, density, white, *_) in summary.items():
         line, = axes.loglog(frequency, [d * 1e9 for d in density], linewidth=0.9, label=corner)
-        fit = [math.sqrt(white ** 2 + flicker ** 2 / f) * 1e9 for f in frequency]
-        axes.loglog(frequency, fit, color=line.get_color(), linestyle=":", linewidth=0.8)
+        flicker = [(f, math.sqrt(d * d - white * white) * 1e9) for f, d in zip(frequency, density)
+                   if d > 1.05 * white]
+        axes.loglog(*zip(*flicker), color=line.get_color(), linestyle=":", linewidth=0.8)
         axes.axhline(white * 1e9, color=line.get_color(), linestyle="--", linewidth=0.5)
     axes.axvspan(*BAND, color="grey", alpha=0.1)
     axes.set_xlabel("frequency (Hz)")
@@ -231,11 +231,12 @@ def plot_noise(summary, out):
 
 
 def noise_table(summary):
-    rows = [["corner", "white floor (nV/rtHz)", "flicker at 1 kHz (nV/rtHz)",
-             "flicker corner (kHz)", "in-band rms, 20 Hz to 24 kHz (uV)"]]
-    for corner, (_, _, white, flicker, inband) in summary.items():
-        rows.append([corner, f"{white * 1e9:.0f}", f"{flicker / math.sqrt(1e3) * 1e9:.0f}",
-                     f"{(flicker / white) ** 2 / 1e3:.1f}", f"{inband * 1e6:.1f}"])
+    rows = [["corner", "at 20 Hz (nV/rtHz)", "at 1 kHz (nV/rtHz)", "white floor (nV/rtHz)",
+             "flicker corner (kHz)", "in-band rms (uV)", "of which flicker (uV)"]]
+    for corner, (frequency, density, white, knee, inband, flicker) in summary.items():
+        at_1k = min(zip(frequency, density), key=lambda point: abs(math.log(point[0] / 1e3)))[1]
+        rows.append([corner, f"{density[0] * 1e9:.0f}", f"{at_1k * 1e9:.0f}", f"{white * 1e9:.0f}",
+                     f"{knee / 1e3:.1f}", f"{inband * 1e6:.1f}", f"{flicker * 1e6:.1f}"])
     return markdown_table(rows)
 
 
@@ -332,9 +333,11 @@ is the specification's 3 %:
 ![tuning](tuning.png)
 
 Input-referred noise of the first integrator with its input resistors and its
-loads (extracted int1, .noise at rcode 7 and ccode 7, an estimate). Dotted
-lines are the fit white + flicker/f, dashed lines its white floor, and the
-shaded band is 20 Hz to 24 kHz:
+loads (extracted int1, .noise at rcode 7 and ccode 7, an estimate). Dashed lines
+are the white floor, the lowest density of each record, and dotted lines the
+flicker part above it. The shaded band is 20 Hz to 24 kHz, over which the
+in-band rms is integrated; the flicker corner is where the density is the
+floor's times the square root of two:
 
 ![int1 input noise](int1_noise.png)
 

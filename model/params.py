@@ -64,12 +64,21 @@ def cell_includes(netlist):
     return lines
 
 
+def include_path(line):
+    """A deck's own include, by its path in model/decks or else in the project."""
+    match = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
+    if not match:
+        return line
+    for base in (DECKS, ROOT):
+        if (base / match.group(1)).is_file():
+            return f".include {base / match.group(1)}"
+    return line
+
+
 def run_deck(name, deck, folder, header, netlist):
     source = deck.read_text().splitlines()
     body = [line for line in source[1:] if not line.lower().startswith(".include spice/")]
-    # A deck's own part in model/decks is included by its path there.
-    body = [f".include {DECKS / line.split()[1]}" if re.match(r"\.include\s+[\w.]+\s*$", line, re.I)
-            and (DECKS / line.split()[1]).is_file() else line for line in body]
+    body = [include_path(line) for line in body]
     text = [source[0], f".include {Path(header).resolve()}"] + cell_includes(netlist) + body
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")

@@ -67,33 +67,47 @@ def test_rows_of_the_configurations_all_have_a_description(monkeypatch):
 
 # INPUT NOISE
 
-def synthetic_noise(white, flicker, per_decade=10):
-    frequency = [20 * 10 ** (k / per_decade) for k in range(int(per_decade * math.log10(1e6 / 20)) + 1)]
-    density = [math.sqrt(white ** 2 + flicker ** 2 / f) for f in frequency]
-    return frequency, density
+def synthetic_noise(white, flicker, rise=1e7, per_decade=10):
+    """Density of white + flicker/f, rising again as f/rise above the floor."""
+    def density(f):
+        return math.sqrt(white ** 2 * (1 + (f / rise) ** 2) + flicker ** 2 / f)
+    frequency = [20 * 10 ** (k / per_decade) for k in range(int(per_decade * math.log10(2e6 / 20)) + 1)]
+    return frequency, [density(f) for f in frequency], density
 
 
-def test_noise_fit_recovers_white_and_flicker():
-    frequency, density = synthetic_noise(170e-9, 17e-6)
-    white, flicker, inband = datasheet.noise_fit(frequency, density)
-    assert white == pytest.approx(170e-9, rel=1e-6)
-    assert flicker == pytest.approx(17e-6, rel=1e-6)
-    expected = math.sqrt(170e-9 ** 2 * (24e3 - 20) + 17e-6 ** 2 * math.log(24e3 / 20))
-    assert inband == pytest.approx(expected, rel=2e-3)
+def corner_of(density, floor):
+    low, high = 20.0, 1e6
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if density(middle) ** 2 > 2 * floor ** 2 else (low, middle)
+    return low
 
 
-def test_noise_fit_tells_white_from_flicker():
-    frequency, density = synthetic_noise(340e-9, 8.5e-6)
-    white, flicker, _ = datasheet.noise_fit(frequency, density)
-    assert white == pytest.approx(340e-9, rel=1e-6)
-    assert flicker == pytest.approx(8.5e-6, rel=1e-6)
+@pytest.mark.parametrize("white, flicker", [(170e-9, 17e-6), (340e-9, 8.5e-6)])
+def test_noise_fit_reads_floor_corner_and_inband_rms(white, flicker):
+    frequency, density, law = synthetic_noise(white, flicker)
+    floor, corner, inband, flicker_rms = datasheet.noise_fit(frequency, density)
+    assert floor == min(density)
+    assert floor == pytest.approx(white, rel=0.02)
+    assert corner == pytest.approx(corner_of(law, floor), rel=0.01)
+    white_power = white ** 2 * (24e3 - 20)
+    flicker_power = flicker ** 2 * math.log(24e3 / 20)
+    assert inband == pytest.approx(math.sqrt(white_power + flicker_power), rel=2e-3)
+    assert flicker_rms == pytest.approx(math.sqrt(white_power + flicker_power - floor ** 2 * (24e3 - 20)),
+                                        rel=2e-3)
 
 
 def test_noise_record_that_stops_below_the_band_edge_fails():
-    frequency, density = synthetic_noise(170e-9, 17e-6)
+    frequency, density, _ = synthetic_noise(170e-9, 17e-6)
     short = [(f, d) for f, d in zip(frequency, density) if f < 20e3]
     with pytest.raises(RecordError):
         datasheet.noise_fit(*zip(*short))
+
+
+def test_noise_record_without_a_floor_above_the_band_fails():
+    frequency, density, _ = synthetic_noise(170e-9, 17e-6, rise=5e3)
+    with pytest.raises(RecordError):
+        datasheet.noise_fit(frequency, density)
 
 
 def test_rising_noise_record_fails():
