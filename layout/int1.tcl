@@ -280,11 +280,11 @@ proc well {x1 y1 x2 y2} {
 # left of x = 0, the N half right. Each channel's straps are listed bottom up.
 set o4 {}
 foreach i {1 2} { lappend o4 [list M4P$i nmos 1.2 2.4 {o1p cmgate vss} {2 2 4}] }
-foreach i {1 2} { lappend o4 [list MCP$i nmos 8 0.5 {x1p ncas m5p} {2 2 2}] }
-foreach i {1 2} { lappend o4 [list M5P$i nmos 8 2 {m5p o1p vss} {2 2 4}] }
+foreach i {1 2 3 4} { lappend o4 [list MCP$i nmos 8 0.5 {x1p ncas m5p} {2 2 2}] }
+foreach i {1 2} { lappend o4 [list M5P$i nmos 8 1 {m5p o1p vss} {2 2 4}] }
 lappend o4 {MNC nmos 0.5 6 {ncas ncas vss} {2 2 4}}
-foreach i {1 2} { lappend o4 [list M5N$i nmos 8 2 {m5n o1n vss} {2 2 4}] }
-foreach i {1 2} { lappend o4 [list MCN$i nmos 8 0.5 {x1n ncas m5n} {2 2 2}] }
+foreach i {1 2} { lappend o4 [list M5N$i nmos 8 1 {m5n o1n vss} {2 2 4}] }
+foreach i {1 2 3 4} { lappend o4 [list MCN$i nmos 8 0.5 {x1n ncas m5n} {2 2 2}] }
 foreach i {1 2} { lappend o4 [list M4N$i nmos 1.2 2.4 {o1n cmgate vss} {2 2 4}] }
 
 # Loads in common centroid with the bias diode in the middle: P N N B P P N
@@ -308,32 +308,34 @@ foreach side {P N N P P N N P P N N P P N N P} {
 lappend o2 {DPR pmos 8 1 {tail tail tail} {2 2 2}}
 
 set o1 {}
-foreach i {1 2 3 4 5} { lappend o1 [list M6P$i pmos 5 2 {x1p ibias vdd} {4 2 2}] }
+foreach i {1 2 3 4 5 6 7 8 9 10} { lappend o1 [list M6P$i pmos 5 2 {x1p ibias vdd} {4 2 2}] }
 foreach i {1 2 3 4} { lappend o1 [list MT$i pmos 5 2 {tail ibias vdd} {4 2 2}] }
 lappend o1 {MB1 pmos 5 2 {ibias ibias vdd} {2 2 2}}
 lappend o1 {MBC pmos 1.25 2 {ncas ibias vdd} {4 2 2}}
 lappend o1 {MBN pmos 5 2 {nbias ibias vdd} {4 2 2}}
 lappend o1 {MB2 pmos 5 2 {ibias ibias vdd} {2 2 2}}
 foreach i {5 6 7 8} { lappend o1 [list MT$i pmos 5 2 {tail ibias vdd} {4 2 2}] }
-foreach i {1 2 3 4 5} { lappend o1 [list M6N$i pmos 5 2 {x1n ibias vdd} {4 2 2}] }
+foreach i {1 2 3 4 5 6 7 8 9 10} { lappend o1 [list M6N$i pmos 5 2 {x1n ibias vdd} {4 2 2}] }
 
 proc names {specs} { return [lmap spec $specs {lindex $spec 0}] }
 
 set o4_x [expr {-[row_width $o4] / 2.0}]
 set o3_x [expr {-[row_width $o3] / 2.0}]
 set o2_x [expr {-[row_width $o2] / 2.0}]
-set o1_x [expr {-[row_width $o1] / 2.0}]
+# o1 sits 0.3 um left of centre, so that the drain stub of M6N7 clears the
+# x1n riser (V3.b).
+set o1_x [expr {-[row_width $o1] / 2.0 - 0.3}]
 set o4_end [mos_row $o4_x 2.8 $o4]
 set o3_end [mos_row $o3_x 18.6 $o3]
 set o2_end [mos_row $o2_x 30.4 $o2]
 set o1_end [mos_row $o1_x 47.2 $o1]
 
-# Zero resistors at the edges, each as two 28.5 um pieces joined at the top:
+# Zero resistors at the edges, each as two 16.5 um pieces joined at the top:
 # o1 at the inner piece's foot on the o1 strap, z at the outer one's.
-res RZP1 28.5 -48.9 12.9 {rzp o1p} {1 4} 1.0
-res RZP2 28.5 -50.8 12.9 {rzp zp} {1 4} 1.0
-res RZN1 28.5 47.9 12.9 {rzn o1n} {1 4} 1.0
-res RZN2 28.5 49.8 12.9 {rzn zn} {1 4} 1.0
+res RZP1 16.5 -48.9 12.9 {rzp o1p} {1 4} 1.0
+res RZP2 16.5 -50.8 12.9 {rzp zp} {1 4} 1.0
+res RZN1 16.5 47.9 12.9 {rzn o1n} {1 4} 1.0
+res RZN2 16.5 49.8 12.9 {rzn zn} {1 4} 1.0
 m1_strap [pin_x RZP1.T] [pin_x RZP2.T] [pin_y RZP1.T]
 m1_strap [pin_x RZN1.T] [pin_x RZN2.T] [pin_y RZN1.T]
 
@@ -348,8 +350,8 @@ well [expr {$o1_x - 0.6}] 46.9 [expr {$o1_end}] 54.8
 # channel under o4
 strap vss 0.6 [concat [on vss [names $o4]] TO4.T] {-0.6}
 # channel between o4 and o3
-set half_p {M4P1 M4P2 MCP1 MCP2 M5P1 M5P2}
-set half_n {M5N1 M5N2 MCN1 MCN2 M4N1 M4N2}
+set half_p {M4P1 M4P2 MCP1 MCP2 MCP3 MCP4 M5P1 M5P2}
+set half_n {M5N1 M5N2 MCN1 MCN2 MCN3 MCN4 M4N1 M4N2}
 strap m5p 12.2 [on m5p $half_p]
 strap m5n 12.2 [on m5n $half_n]
 strap o1p 13.0 [concat [on o1p $half_p] RZP1.B] {-46.6}
@@ -469,9 +471,9 @@ proc bank {side s out vg comp_top} {
     top_plate CF$side.T $vg [on_grid [expr {$fx - $s * 21.0}]] [expr {$fy + $fh + 0.6}]
 
     # compensation capacitor
-    set cc_x [expr {$s > 0 ? 52.3 : -74.3}]
-    device CC$side cap_cmim {w 20.8 l 20.8} $cc_x $y0
-    top_plate CC$side.T $comp_top [expr {$cc_x + 11.0}] [expr {$y0 + 22.0}]
+    set cc_x [expr {$s > 0 ? 52.3 : -75.5}]
+    device CC$side cap_cmim {w 22 l 22} $cc_x $y0
+    top_plate CC$side.T $comp_top [expr {$cc_x + 11.6}] [expr {$y0 + 23.2}]
 }
 
 bank p -1 x1p vg1p zp

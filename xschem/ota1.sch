@@ -70,35 +70,35 @@ C {lab_pin.sym} 1380 300 0 1 {name=l38 lab=nbias}
 C {lab_pin.sym} 1420 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 300 0 0 {name=l40 lab=vss}
 T {NMOS bias diode, one 7.8u/10u finger at 3.4 uA/sq: low Vdsat, so the loads stay saturated at the fast corner. Every NMOS mirror uses this finger} 1440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M6P l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M6P l=2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1780 300 0 1 {name=l42 lab=ibias}
 C {lab_pin.sym} 1820 270 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1820 300 0 0 {name=l44 lab=vdd}
-T {second stage 13 uA: five mirror fingers} 1840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 300 0 0 {name=M6N l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage 26 uA: ten mirror fingers. At 13 uA the output pole left 45 degrees of loop margin at the fast corner} 1840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 300 0 0 {name=M6N l=2u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 330 0 0 {name=l45 lab=outn}
 C {lab_pin.sym} 2180 300 0 1 {name=l46 lab=ibias}
 C {lab_pin.sym} 2220 270 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2220 300 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M5P l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M5P l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l49 lab=m5p}
 C {lab_pin.sym} 180 600 0 1 {name=l50 lab=o1p}
 C {lab_pin.sym} 220 630 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l52 lab=vss}
-T {second stage NMOS at 1.6 uA/sq for gm/Id} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5N l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage NMOS at 1.6 uA/sq for gm/Id. L = 1 um halves its gate load on o1, whose pole with RZ sat near the crossover at L = 2 um} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M5N l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l53 lab=m5n}
 C {lab_pin.sym} 580 600 0 1 {name=l54 lab=o1n}
 C {lab_pin.sym} 620 630 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MCP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MCP l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l57 lab=outp}
 C {lab_pin.sym} 980 600 0 1 {name=l58 lab=ncas}
 C {lab_pin.sym} 1020 630 0 0 {name=l59 lab=m5p}
 C {lab_pin.sym} 1020 600 0 0 {name=l60 lab=vss}
-T {NMOS cascode: removes the poor ro of M5 from the output} 1040 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MCN l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode: removes the poor ro of M5 from the output. Four fingers at 26 uA hold M5 at the edge of saturation at the slow corner, where two left it 26 mV into triode} 1040 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MCN l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} 1380 600 0 1 {name=l62 lab=ncas}
 C {lab_pin.sym} 1420 630 0 0 {name=l63 lab=m5n}
@@ -115,17 +115,17 @@ C {lab_pin.sym} 2180 600 0 1 {name=l70 lab=ncas}
 C {lab_pin.sym} 2220 630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2220 600 0 0 {name=l72 lab=vss}
 T {cascode bias diode: strong inversion, Vgs about 0.15 V above the cascode gate-source voltage, so M5 keeps about 0.16 V and the output still reaches 0.25 V} 2240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=RZP w=1u l=57u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=RZP w=1u l=33u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 870 0 1 {name=l73 lab=o1p}
 C {lab_pin.sym} 200 930 0 0 {name=l74 lab=zp}
-T {zero-nulling resistor, about 15 kOhm: puts the zero near the crossover for phase lead} 240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=RZN w=1u l=57u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {zero-nulling resistor, about 8.7 kOhm: puts the zero below the crossover for phase lead. Longer costs margin at the slow corner (its pole with o1), shorter at the fast corner} 240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=RZN w=1u l=33u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 870 0 1 {name=l75 lab=o1n}
 C {lab_pin.sym} 600 930 0 0 {name=l76 lab=zn}
-C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CCP model=cap_cmim w=20.8u l=20.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CCP model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 870 0 1 {name=l77 lab=zp}
 C {lab_pin.sym} 1000 930 0 0 {name=l78 lab=outp}
-T {Miller cap 0.65 pF: GBW = gm1/(2 pi Cc) above 30 MHz with the integrator load} 1040 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 900 0 0 {name=CCN model=cap_cmim w=20.8u l=20.8u m=1 spiceprefix=X}
+T {Miller cap 0.73 pF: sets the CM loop crossover near 4 MHz. 22 um for CM margin at the fast corner, a larger one adds lag at rcode 15} 1040 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 900 0 0 {name=CCN model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 870 0 1 {name=l79 lab=zn}
 C {lab_pin.sym} 1400 930 0 0 {name=l80 lab=outn}
