@@ -117,7 +117,15 @@ while run < 2
   let tph = 180 / pi * cph(t)
   meas ac fc when tdb=0 fall=1
   meas ac phc find tph when tdb=0 fall=1
+  * cph unwraps the phase from the lowest frequency, so an unstable loop can
+  * read past 360 degrees. Each margin is brought into -180 to 180.
   let pm = 180 + phc
+  while pm > 180
+    let pm = pm - 360
+  end
+  while pm <= -180
+    let pm = pm + 360
+  end
   let fcm = fc / 1e6
   echo "run $&run: pm $&pm deg, loop crossover $&fcm MHz"
   if pm < pmw
@@ -166,6 +174,12 @@ while run < 2
   meas ac fcc when tcdb=0 fall=1
   meas ac phcc find tcph when tcdb=0 fall=1
   let cmpm = 180 + phcc
+  while cmpm > 180
+    let cmpm = cmpm - 360
+  end
+  while cmpm <= -180
+    let cmpm = cmpm + 360
+  end
   let fccm = fcc / 1e6
   echo "run $&run: cm pm $&cmpm deg at $&fccm MHz"
   if cmpm < cmw
