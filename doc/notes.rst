@@ -49,7 +49,8 @@ OTAs and integrators
   second stage and longer load fingers fixed the typical corner. A0 at the fast
   corner is still 56 dB against the 60 dB budget, and GBW there is 25 MHz against
   30 MHz. A longer second-stage device cut the phase margin to 47 degrees and was
-  dropped. This is open.
+  dropped. With the second stage at 26 uA and M5 at L = 1 um (Loop stability by
+  double injection) the extracted int1 reads 60.8 dB and 32.8 MHz at fast.
 * OTA2's output CM sat 50 mV high after its tail was cut, because the adjust-load
   ratio unbalanced the error pair. The adjust load is now a 1:1 mirror.
 * With 1 um wide resistor pieces the trim string's admittance at fs/4 was 2.4 %
@@ -93,6 +94,127 @@ OTAs and integrators
   OTA1 at the fast corner fell by 1.2 degrees. At minimum size both cost 0.3 to 0.4
   degrees at every corner (ota1_loop and ota2_loop with ``signoff sim`` at each
   corner, 2026-12-20 from 08:54 UTC). The two pull-ups add about 0.7 uW at typical.
+
+Loop stability by double injection
+----------------------------------
+
+ota1_loop and ota2_loop first read each loop by one voltage source in series
+with the OTA gates. That is exact only while the impedance into the gates is far
+above that of the virtual ground which drives them. At the 25 to 45 MHz
+crossover the 64 um2 PMOS pair of OTA1, whose Cgd the first stage multiplies by
+its gain, is not. So the reading depended on where the loop was opened: on the
+schematic int1 at typical and rcode 0 the voltage injection read 75.8 degrees at
+the OTA gates and 150.5 at the OTA outputs for the same loop.
+
+* Both benches now read the return ratio by Middlebrook's double injection at
+  the same breaks (the OTA gates for the differential loop, the CM control gate
+  for the CM loop). One AC run drives the series sources (Tv = -(return) /
+  (forward)), a second drives current sources into the gate side (Ti = iy/ix,
+  with iy through the series sources), and T = (Tv Ti - 1) / (Tv + Ti + 2).
+* tests/test_return_ratio.py checks the method on tests/cases/return_ratio.sp,
+  an inverting controlled source with one pole driving the break through 5 kOhm
+  into 1 pF and 100 kOhm. The double injection matches the closed-form T within
+  1e-6 at every point from 10 kHz to 1 GHz. The voltage injection alone is off by
+  up to a factor of ten and misreads the phase margin by more than 20 degrees.
+* benches/ota1_break.sp holds the schematic int1 with OTA1's outputs on nets of
+  their own and opens the loop at the gates and at the outputs in one circuit
+  (``signoff sim benches/ota1_break.toml ota1_break --corner typ``). Before the
+  change (709d9ea, 2026-12-21 22:01 UTC) both breaks read 46.37 and 47.93
+  degrees at rcode 0 and 15, and the voltage injection alone at the outputs
+  150.5 and 159.8. On the recompensated OTA1 (2026-12-21 22:26 UTC) both breaks
+  read 76.58 and 74.88 degrees, and the voltage injection alone 141.0 and 145.3.
+  The two breaks agree to every printed digit.
+* On the extracted int1 the new reading gave OTA1 45.3 / 46.2, 38.4 / 43.2 and
+  45.8 / 42.9 degrees at typical, slow and fast (rcode 0 / 15), where the old one
+  printed 61.1 to 67.3, so ota1_pm was not met. OTA2 read 58.8 / 53.8, 66.0 /
+  60.0 and 50.2 / 46.1 degrees on the schematic, so ota2_pm was not met either.
+  The CM loops kept 48 to 67 degrees.
+* With the planted quarter-size Miller capacitors the CM loop of OTA1 read 386.5
+  degrees at slow, because cph unwraps the phase from 100 kHz and the unstable
+  loop passed -180 degrees more than once. The benches now bring every margin
+  into -180 to 180 degrees, and the same copy reads 26.5 degrees (2026-12-21
+  22:25 UTC).
+* In ota2_loop the DC-gain copy's sources were left at zero after the current
+  run, so a0_db could not be read. They are restored before the A0 sweep.
+
+OTA1 recompensation
+~~~~~~~~~~~~~~~~~~~
+
+The old OTA1 put the zero of RZ (15 kOhm) below the crossover, and the pole of
+RZ with the first-stage output node (M5's 16 um by 2 um gates) near it. A longer
+RZ or more second-stage current alone raised the crossover faster than the
+margin: at typical on the schematic RZ of 75 um read 33.8 degrees, eight M6
+fingers 38.8, and M5, MC and M6 all widened 20.7. M5 at L = 1 um halves the gate
+load on o1 and gained 8 to 11 degrees at typical, and then the second stage at 26
+uA (ten M6 fingers) fixed the fast corner, where gm5 is lowest against the load.
+
+* With two cascode fingers at 26 uA, M5 sat 26 mV into triode at slow. Four MC
+  fingers leave it at the edge of saturation (Vds and Vdsat both 0.124 V).
+* RZ pulls slow and fast apart: at slow and rcode 0 the margin reads 69.8, 62.2
+  and 54.1 degrees for RZ of 30, 33 and 36 um, while fast gains about 0.6
+  degrees a micron. RZ is 33 um (8.7 kOhm), so slow at rcode 0 is the reading
+  most exposed to the spread of RZ.
+* The shorter RZ cost CM margin at fast (48.1 / 46.5 degrees extracted). A 22 um
+  Miller capacitor (0.73 pF, from 0.65) brings it to 50.2 / 48.7 at the cost of
+  about 0.45 ns of lag at rcode 15. A 23 um capacitor would push the lag past its
+  former value at slow.
+* Redrawn (layout/int1.tcl): ten M6 fingers a side in the o1 row, M5 at 8 by 1
+  um and four MC fingers a side in the o4 row, RZ as two 16.5 um pieces and the
+  22 um capacitors. The o1 row sits 0.3 um left of centre because M6N7's drain
+  via stood beside the x1n riser's via (V3.b); 0.6 um right shorted x1n to the
+  ncas and nbias risers. The cell area is unchanged at 74,389 um2.
+* OTA1's bench mirrors give it 5 uA. The modulator's bias block gives about 3.2
+  uA at slow and 7.3 uA at fast. Copies of the extracted ota1_loop runs with
+  those currents (2026-12-21 22:28 UTC) read 79.1 / 74.1 degrees and CM 56.4 at
+  slow, and 66.0 / 64.8 and CM 51.1 at fast, so the bench's 5 uA is the harder
+  case for the differential margin at slow. The lag at slow with 3.2 uA is 12.0
+  ns at rcode 15, which the model takes from its int1 deck on the bias block.
+* The input pair, tail and loads are unchanged, so the input noise and offset
+  are those of the pair. The model's int1_noise deck read 42.57 uV rms before
+  and 41.56 uV after (20 Hz to 24 kHz, typical, schematics, scratch copy). The
+  16 by 1 um M5 pair adds about 0.03 mV to the input offset through a first-stage
+  gain of about 53, which is an estimate from the operating point, not a
+  mismatch run.
+
+Final figures of OTA1 on the extracted int1, ``signoff sim ... ota1_loop`` on
+437d0f1 (2026-12-21 from 22:26 UTC), with the schematic in parentheses (run at
+22:11 UTC):
+
+======  =====================  =====================  =========  ==========================
+corner  pm_deg, rcode 0 / 15   cm_pm_deg, 0 / 15      gbw_mhz    lag, rcode 0 / 15 (ns)
+======  =====================  =====================  =========  ==========================
+typ     72.3 / 70.5 (76.6)     56.3 / 55.0 (60.3)     44.3       5.57 / 9.83 (was 10.03)
+slow    63.2 / 67.8 (64.4)     60.1 / 59.8 (64.8)     57.8       5.58 / 10.25 (was 10.41)
+fast    68.7 / 64.4 (68.7)     50.2 / 48.7 (54.4)     32.8       5.97 / 9.79 (was 10.97)
+======  =====================  =====================  =========  ==========================
+
+A0 is 64.9, 66.7 and 60.8 dB. At the crossed corners (``benches/crossed.toml``,
+extracted, 22:17 to 22:19 UTC) the lowest margin is 58.4 degrees
+(ss_cold_high_wcs, rcode 0) and the lowest CM margin 47.9 (ff_hot_low_bcs).
+
+OTA2 recompensation
+~~~~~~~~~~~~~~~~~~~
+
+OTA2 missed at typical and fast at rcode 15 (53.8 and 46.1 degrees). Its second
+stage had 123 uS of gm at typical against the integrator load, and its 13 kOhm
+RZ left the zero too weak to help at fast, where gm and RZ are both lowest.
+
+* A longer RZ alone could not serve both ends. From 9 to 19 kOhm the fast margin
+  rose from 39 to 56 degrees, but at 26 kOhm the slow crossover rose to 41 MHz
+  and its margin fell to 52.6 degrees, and at 39 kOhm to 27.6. With 50 fF more
+  on o1 in that slow case the margin fell by 2 to 3 degrees, so there the limit
+  is RZ's pole with o1.
+* The second stage now takes 13 uA a side (five M6 fingers), M5 and MC are 16 um
+  wide at the same 1.6 uA/sq, RZ is 40 um (10.3 kOhm, about twice 1/gm5) and CC
+  19.9 um (0.6 pF). More gm alone raised GBW by up to 36 %, and the larger CC
+  brings it back to within 6 % of the old value.
+
+Final figures of OTA2 (schematic, ``signoff sim ... ota2_loop``, 2026-12-21 22:06
+UTC): pm_deg 74.3 / 69.0, 82.0 / 75.7 and 65.3 / 60.8 degrees at typical, slow and
+fast (rcode 0 / 15), cm_pm_deg 67.4 / 66.3, 69.8 / 69.3 and 64.0 / 62.7, gbw_mhz
+18.9, 20.8 and 16.5 (18.3, 19.6 and 16.2 before), a0_db 63.4, 65.3 and 57.8 (59.4,
+61.4 and 54.5 before). The output CM moved by under 1 mV. At the crossed corners
+every margin is at least 60.6 degrees and every CM margin at least 62.7.
 
 Whole loop
 ----------
