@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed by reading, before any circuit was drawn, and a second
-reading added three cases (R1 to R3 below). Each finding is listed with the case
+reading added three cases (R1 to R3 below). Rows 10 to 15 come from two reviews
+of the landed design, which were measured with ``signoff sim`` and ``make
+core``. Each finding is listed with the case
 that fails, its severity, the fix in the design and the run that covers it. Status
 says whether that run exists and passes in the sign-off configuration today.
 
@@ -142,7 +144,7 @@ says whether that run exists and passes in the sign-off configuration today.
    * - 11
      - The loop delay is over its budget: OTA1 lag 9.4 ns at rcode 15, 1.4 ns back
        end and about 3 ns summer lag at typical against 10 ns, and the first drawn
-       int1 lagged 22 to 24 ns at rcode 15 (10.0 to 11.0 ns once redrawn, row 13).
+       int1 lagged 22 to 24 ns at rcode 15 (10.0 to 11.0 ns once redrawn, row 11b).
      - major
      - None in the circuit yet. The model takes OTA1's lag at rcode 0 and 15 from
        ota1_loop and the back-end delay from quant at each corner, so the sndr row
@@ -151,7 +153,7 @@ says whether that run exists and passes in the sign-off configuration today.
      - open; the model now takes OTA1's lag from its int1 deck on the extracted
        core at each corner, so the sndr row carries the drawn cell's delay
        (README)
-   * - 13
+   * - 11b
      - The first drawn int1 ran every net out to its own track in routing
        channels. On its extracted netlist OTA1's phase margin read 55.7, 57.1 and
        50.2 degrees at typical, slow and fast, its CM margin 41.3, 46.6 and 36.6,
@@ -166,9 +168,11 @@ says whether that run exists and passes in the sign-off configuration today.
      - int1 sign-off (ota1_pm, ota1_cm_pm and rbank_admittance on the extracted
        cell, drc, lvs, the planted missing-via fault); the modulator's
        configuration simulates the extracted int1 in every bench that holds it
-     - met: PM 67.3, 62.8 and 61.1 degrees, CM margin 58.8, 64.4 and 53.5,
-       lag at rcode 15 10.0 to 11.0 ns and string admittance error 0.05 to
-       0.07 % (make core, 2026-12-21 from 10:00 UTC)
+     - met by the reading of that time: PM 67.3, 62.8 and 61.1 degrees, CM
+       margin 58.8, 64.4 and 53.5, lag at rcode 15 10.0 to 11.0 ns and string
+       admittance error 0.05 to 0.07 % (make core, 2026-12-21 from 10:00 UTC).
+       Those margins came from a voltage injection alone, which row 13 shows to
+       overstate them
    * - 12
      - CI took 103 minutes on a clean clone against a hard 120, before the model
        benches and the extracted core join it.
@@ -186,6 +190,60 @@ says whether that run exists and passes in the sign-off configuration today.
        (design notes, Extracted core in the loop). Open: loop_dc, detect, tune
        and sndr stay over their CPU budgets (pending whole_loop_time and
        model_cpu)
+   * - 13
+     - The OTA stability rows were read by one voltage source in series with the
+       OTA gates. At the 25 to 45 MHz crossover the impedance into OTA1's 64 um2
+       pair (Cgd times the first stage's gain) is not far above the virtual
+       ground's, so the reading depended on the break: 75.8 degrees at the gates
+       and 150 at the OTA outputs for the same loop (schematic int1, typical,
+       rcode 0), where double injection reads 46.37 at both. On the extracted
+       int1 OTA1 read 38.4 to 46.2 degrees against 61 to 67 printed, and OTA2
+       46.1 to 66.0, so ota1_pm and ota2_pm were not met.
+     - serious
+     - ota1_loop and ota2_loop read the return ratio by double injection at the
+       same breaks, with a known-answer test of the method. OTA1: second stage
+       26 uA, M5 at L = 1 um, four cascode fingers, RZ 8.7 kOhm, Miller
+       capacitor 0.73 pF, int1 redrawn where they changed. OTA2: second stage 13
+       uA, RZ 10.3 kOhm, Miller capacitor 0.6 pF. Power rose from 166 to about
+       197 uW at typical (design notes, Loop stability by double injection).
+     - ota1_pm, ota1_cm_pm, ota2_pm and ota2_cm_pm in the modulator's sign-off;
+       ota1_pm and ota1_cm_pm on the extracted cell in int1's sign-off;
+       tests/test_return_ratio.py; benches/ota1_break.sp (gates and outputs read
+       the same margin to every printed digit)
+     - met: run K (README) reads OTA1 70.5, 63.2 and 64.4 degrees and CM 55.0,
+       59.8 and 48.7 on the extracted int1, OTA2 69.0, 75.7 and 60.8 and CM
+       66.3, 69.3 and 62.7 at typical, slow and fast, the worse of both extreme
+       codes, with OTA1's lag at rcode 15 9.8 to 10.3 ns (10.0 to 11.0 before).
+       CM margin of OTA1 at fast is 48.7 against the 50 aimed for. The Miller
+       fault still reads 17.6 to 22.9 degrees
+   * - 14
+     - The in-band input-referred noise of int1 with its loads is 43 uV rms at
+       typical (20 Hz to 24 kHz, .noise), about 35 uV of it flicker, and it sets
+       the 79 dB peak SNDR. Nothing in the datasheet or notes stated it.
+     - minor
+     - The model's int1_noise deck writes the density from 20 Hz to 1 MHz, and the
+       datasheet plots it at each corner with its white floor, flicker part,
+       flicker corner, in-band rms and the flicker share of it. The stretch row
+       needs less flicker (input-pair area, or the noise gain of 2.86 that the
+       virtual-ground bias resistors set), which is not done.
+     - sndr and sndr_stretch rows; the datasheet's noise curve and table;
+       tests/test_datasheet.py (known-answer records, a record without a floor
+       above the band, a garbled record)
+     - done in the datasheet of run K: 41.7, 39.2 and 45.4 uV rms in band at
+       typical, slow and fast, 34.3, 31.8 and 37.9 uV of it flicker, white floor
+       153, 148 and 162 nV/rtHz. The stretch row stays missed (78.0 to 78.8 dB)
+   * - 15
+     - The datasheet's Status column said "met on the schematic" for every
+       transistor row, which is the sign-off's word for a configuration in which
+       some block has no layout, while those runs simulate the extracted int1.
+     - minor
+     - The datasheet keeps the sign-off's status word, says what it means, and adds
+       a Simulated column that names, for each row, what its bench simulated
+       (int1 extracted, the other blocks from their schematics, or the model).
+     - measure/datasheet.py and tests/test_datasheet.py (a row in no
+       configuration fails; every bench of both configurations has a
+       description)
+     - done in the datasheet of run K
 
 Detector control logic in detseq
 --------------------------------

@@ -216,6 +216,29 @@ fast (rcode 0 / 15), cm_pm_deg 67.4 / 66.3, 69.8 / 69.3 and 64.0 / 62.7, gbw_mhz
 61.4 and 54.5 before). The output CM moved by under 1 mV. At the crossed corners
 every margin is at least 60.6 degrees and every CM margin at least 62.7.
 
+Whole loop on the new OTAs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run K (README) reran both sign-offs on the recompensated OTAs and the redrawn
+int1. Against run I, on the old OTAs:
+
+* tune improved from 1.05, 1.78 and 1.86 % to 1.12, 1.42 and 1.17 % at typical,
+  slow and fast, and agree from 6.89, 4.05 and 0.18 % to 0.15, 0.04 and 0.24 %.
+  detect's gated-increment ratios moved by at most 0.002. dc_mismatch reads 0.09
+  to 0.31 % FS (0.005 to 0.21 before), within the sinc2 window's steps.
+* Peak SNDR fell from 79.0, 79.0 and 79.8 dB to 78.0, 78.8 and 78.5 dB. The sndr
+  bench at typical on the old commit 2759b36 (``signoff sim``, 2026-12-21 23:44
+  UTC) against run K's: of the model's parameters only OTA1's A0 (59.7 to 64.9
+  dB), GBW (33.5 to 44.3 MHz) and lag (10.16 to 9.92 ns at rcode 15), OTA2's A0
+  and GBW, int1_gain (0.9680 to 0.9687) and the thermal density (275 to 271
+  nV/rtHz) moved. The worst start moved from RC 1.20 (codes 2 and 6, 1.05 % RC
+  error) to 0.80 (codes 14 and 4, 1.12 %), and the record at 0.6 FS reads 77.9
+  and 78.0 dB in the two runs, while at 0.75 FS it reads 79.0 on the old design
+  and 77.0 on the new. Which of these moved the 0.75 FS record was not isolated
+  by a run.
+* Power rose from 166.1 to 208.9 uW at typical, of which about 31 uW is OTA1's
+  second stage and 12 uW OTA2's.
+
 Whole loop
 ----------
 

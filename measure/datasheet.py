@@ -218,8 +218,9 @@ def plot_noise(summary, out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, (frequency, density, white, *_) in summary.items():
         line, = axes.loglog(frequency, [d * 1e9 for d in density], linewidth=0.9, label=corner)
+        floor_at = frequency[density.index(white)]
         flicker = [(f, math.sqrt(d * d - white * white) * 1e9) for f, d in zip(frequency, density)
-                   if d > 1.05 * white]
+                   if f < floor_at and d > 1.05 * white]
         axes.loglog(*zip(*flicker), color=line.get_color(), linestyle=":", linewidth=0.8)
         axes.axhline(white * 1e9, color=line.get_color(), linestyle="--", linewidth=0.5)
     axes.axvspan(*BAND, color="grey", alpha=0.1)
