@@ -238,6 +238,11 @@ int1. Against run I, on the old OTAs:
   by a run.
 * Power rose from 166.1 to 208.9 uW at typical, of which about 31 uW is OTA1's
   second stage and 12 uW OTA2's.
+* The convergence pair of loop_dc at typical on the new OTAs: run K's run reads
+  0.400194 (0.019 % FS), and a copy of its folder with reltol 1e-4, chgtol 1e-15
+  and a 0.5 ns maximum step reads 0.400073 (0.007 % FS, 2026-12-21 from 23:44
+  UTC, 33 CPU-minutes). They are one step of the sinc2 window apart, inside its
+  0.0315 % FS floor.
 
 Whole loop
 ----------

@@ -125,7 +125,7 @@ C {lab_pin.sym} 600 930 0 0 {name=l76 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CCP model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 870 0 1 {name=l77 lab=zp}
 C {lab_pin.sym} 1000 930 0 0 {name=l78 lab=outp}
-T {Miller cap 0.73 pF: sets the CM loop crossover near 4 MHz. 22 um for CM margin at the fast corner, a larger one adds lag at rcode 15} 1040 940 0 0 0.2 0.2 {}
+T {Miller cap 0.73 pF: GBW = gm1/(2 pi Cc), 44 MHz with the integrator load at typical. 22 um for CM margin at the fast corner, a larger one adds lag at rcode 15} 1040 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 900 0 0 {name=CCN model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 870 0 1 {name=l79 lab=zn}
 C {lab_pin.sym} 1400 930 0 0 {name=l80 lab=outn}

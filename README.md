@@ -42,22 +42,27 @@ Every transistor figure below simulates the first integrator int1 from its drawn
 layout (the compact cell of layout/int1.tcl, extracted by `signoff`) and the other
 blocks from their schematics. Model rows run the real-number model with its
 parameters simulated at the same corner on the same netlists. Slow is ss, 1.08 V,
-−20 °C, and fast is ff, 1.32 V, 100 °C. These runs made them:
+−20 °C, and fast is ff, 1.32 V, 100 °C. The OTA stability rows read each loop's
+return ratio by double injection at the OTA gates and at the CM control gate
+(design notes, Loop stability by double injection). These runs made them:
 
+- run K, `.ci/run` in a clean clone of commit c9ccae2 on 2026-12-21 from 22:46
+  UTC, with an empty HOME, the whole of `make test`, on the recompensated OTA1
+  and OTA2 and the redrawn int1: exit 0 in 3,338 s (56 minutes). Both sign-off
+  runs ended in SIGNOFF PASS, every row was met at every corner and the four
+  planted faults were caught (refdiv 36.6 to 41.6 % RC error, Miller 17.6 to
+  22.9 degrees, fine step 55 failures, missing via by LVS);
 - run J, `.ci/run` in a clean clone of commit 22cf3e7 on 2026-12-21 from 17:16 UTC,
-  with an empty HOME, the whole of `make test`, with loop_dc at a 5 ns maximum
-  step: exit 0 in 5,914 s (99 minutes), both sign-off runs SIGNOFF PASS and the four planted faults caught. Every figure equals run I's but for loop_dc's, which equal
-  the 5 ns pre-run of the design notes (section Whole-loop numerics);
-- run I, `.ci/run` in a clean clone of commit 2afb422 on 2026-12-21 from 15:16 UTC,
-  with an empty HOME, the whole of `make test`: exit 0 in 5,519 s (92 minutes).
-  Both sign-off runs ended in SIGNOFF PASS, every row was met at every corner
-  and the four planted faults were caught;
+  before the OTAs were recompensated, with their margins read by a voltage
+  injection alone: exit 0 in 5,914 s (99 minutes), both sign-off runs SIGNOFF
+  PASS. Its OTA margins were overstated (design review, row 13);
+- run I, the same on commit 2afb422 from 15:16 UTC: exit 0 in 5,519 s (92
+  minutes), SIGNOFF PASS in both;
 - run H, the same on commit 05e6b91 from 10:20 UTC, with the Sparse solver in
-  every deck. It met the same rows with the same figures but for dc_typ, and was
-  still running its planted faults after 120 minutes, so its verdict was not
-  seen (design notes, Extracted core in the loop);
-- run M, `make core` on commit fb08260 on 2026-12-21 from 10:00 UTC, the drawn
-  cell's sign-off, which run H repeated to the digit;
+  every deck, still running its planted faults after 120 minutes (design notes,
+  Extracted core in the loop);
+- run M, `make core` on commit fb08260 on 2026-12-21 from 10:00 UTC, the first
+  sign-off of the compact cell;
 - runs S and T, the study and convergence runs of 2026-12-20 at typical (design
   notes, Whole-loop numerics);
 - runs D, E and F, the clean-clone runs of 2026-12-20 and 2026-12-21 on the
@@ -65,57 +70,68 @@ parameters simulated at the same corner on the same netlists. Slow is ss, 1.08 V
 
 The whole-loop decks take a 2 ns maximum step (loop_dc 5 ns), breakpoints across
 each comparator decision and the KLU solver (design notes, Whole-loop numerics, and
-Extracted core in the loop). With them every whole-loop run of runs H and I
-finished. At typical and +0.4 FS the loop_dc run and the same run with reltol,
-chgtol and the maximum step all ten times tighter read the same mean, 0.40019
-(the rule's own pair, on 3c4dde1), as does loop_dc at 5 ns in run J, and at slow an earlier tight run read the
-breakpoint run's mean to the digit. No tight run of a muted-input figure has
-finished, so detect and agree are not shown converged (pending
-whole_loop_convergence).
+Extracted core in the loop). With them every whole-loop run of runs H to K
+finished. On the circuit before the OTAs changed, at typical and +0.4 FS, the
+loop_dc run and the same run with reltol, chgtol and the maximum step all ten
+times tighter read the same mean, 0.40019 (the rule's own pair, on 3c4dde1).
+On the recompensated OTAs run K's loop_dc at typical reads 0.400194, and a copy
+of it with reltol 1e-4, chgtol 1e-15 and a 0.5 ns step reads 0.400073 (2026-12-21
+from 23:44 UTC, 33 CPU-minutes). The two are one step of the sinc2 window apart
+(0.012 % FS), inside the window's 0.0315 % FS floor (tests/test_sinc2_floor.py).
+No tight run of a muted-input figure has finished, so detect and agree are not
+shown converged (pending whole_loop_convergence).
 "pending" means the row is in `signoff/pending` with its reason.
 
 | row | limit | typ | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.019 | | | I, J | met |
-| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.017 to 0.165 | 0.005 to 0.213 | 0.017 to 0.189 | J | met, all sixteen loop_dc runs finished |
-| detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | 225 / 225 | I | met |
-| ota1_pm, ota1_loop.pm_deg | ≥ 55° | 67.3 | 62.8 | 61.1 | I | met |
-| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 58.8 | 64.4 | 53.5 | I | met |
-| ota2_pm, ota2_loop.pm_deg | ≥ 55° | 65.7 | 72.9 | 56.8 | I | met |
-| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 64.2 | 67.3 | 60.5 | I | met |
-| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | I | met |
-| startup, valid_cycles | ≤ 20 cycles | 1 | 2 | 0 | I | met |
-| power, total_uw | ≤ 300 µW | 166.1 | | | I | met |
-| tune, worst RC error after tuning (model) | ≤ 3 % | 1.05 | 1.78 | 1.86 | I | met |
-| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 79.0 | 79.0 | 79.8 | I | met |
-| sndr_stretch (model) | ≥ 80 dB | 79.0 | 79.0 | 79.8 | I | missed (stretch, gates nothing) |
-| agree, plain sigma of x1, model against transistors | ≤ 10 % | 6.89 | 4.05 | 0.18 | I | met |
-| logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | I | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | I | met |
-| flow_route, flow_setup, flow_hold (stock flow, slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0 violations, 68.5 ns, 0.232 ns | | | I | met |
-| int1 ota1_pm, on the extracted int1 | ≥ 55° | 67.3 | 62.8 | 61.1 | I, M | met |
-| int1 ota1_cm_pm (project row) | ≥ 45° | 58.8 | 64.4 | 53.5 | I, M | met |
-| int1 rbank_admittance, drawn strings at rcode 15 (project row) | ≤ 1 % | 0.056 | 0.068 | 0.046 | I, M | met |
-| int1 drc, lvs, pex | zero errors, match | pass, 74,389 µm² | | | I | met |
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.019 | | | K | met |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.092 to 0.308 | 0.116 to 0.283 | 0.104 to 0.308 | K | met, all sixteen loop_dc runs finished |
+| detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | 225 / 225 | K | met |
+| ota1_pm, ota1_loop.pm_deg (double injection) | ≥ 55° | 70.5 | 63.2 | 64.4 | K | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 55.0 | 59.8 | 48.7 | K | met |
+| ota2_pm, ota2_loop.pm_deg (double injection) | ≥ 55° | 69.0 | 75.7 | 60.8 | K | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 66.3 | 69.3 | 62.7 | K | met |
+| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | K | met |
+| startup, valid_cycles | ≤ 20 cycles | 2 | 1 | 0 | K | met |
+| power, total_uw | ≤ 300 µW | 208.9 | | | K | met |
+| tune, worst RC error after tuning (model) | ≤ 3 % | 1.12 | 1.42 | 1.17 | K | met |
+| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 78.0 | 78.8 | 78.5 | K | met |
+| sndr_stretch (model) | ≥ 80 dB | 78.0 | 78.8 | 78.5 | K | missed (stretch, gates nothing) |
+| agree, plain sigma of x1, model against transistors | ≤ 10 % | 0.15 | 0.04 | 0.24 | K | met |
+| logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | K | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | K | met |
+| flow_route, flow_setup, flow_hold (stock flow, slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0 violations, 68.5 ns, 0.232 ns | | | K | met |
+| int1 ota1_pm, on the extracted int1 | ≥ 55° | 70.5 | 63.2 | 64.4 | K | met |
+| int1 ota1_cm_pm (project row) | ≥ 45° | 55.0 | 59.8 | 48.7 | K | met |
+| int1 rbank_admittance, drawn strings at rcode 15 (project row) | ≤ 1 % | 0.056 | 0.068 | 0.046 | K | met |
+| int1 drc, lvs, pex | zero errors, match | pass, 74,389 µm² | | | K | met |
 
-The datasheet (doc/datasheet.md, written by `make datasheet` in run I's clone
-from its build/signoff) holds run I's tables, the model's spectrum at peak SNDR,
-SNDR against level, the RC after each tuning measurement, OTA1's loop gain on the
-extracted int1 and the int1 layout.
+The margins are the worse of rcode 0 with ccode 15 and rcode 15 with ccode 0.
+Runs I and J printed 61.1 to 67.3 degrees for OTA1 and 56.8 to 72.9 for OTA2
+from a voltage injection alone, where double injection read 38.4 to 46.2 and
+46.1 to 66.0 on those circuits. OTA1's second stage now takes 26 µA a side and
+OTA2's 13 µA, which raised power from 166 to 209 µW.
+
+The datasheet (doc/datasheet.md, written by measure/datasheet.py, the generator of `make datasheet`, from run K's
+build/signoff) holds run K's tables with what each row simulated, the model's
+spectrum at peak SNDR, SNDR against level, the RC after each tuning measurement,
+int1's input-referred noise density (.noise, an estimate: 41.7 µV rms in band
+at typical, 34.3 µV of it flicker, white floor 153 nV/√Hz), OTA1's loop gain on
+the extracted int1 and the int1 layout.
 
 Project rows and printed figures:
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| loop_dc x1 peak, V differential (samples) | 0.42 to 0.47 | 0.37 to 0.38 | 0.52 to 0.70 | I |
-| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns (schematic 5.6 / 9.4 at typical) | 5.87 / 10.03 | 5.75 / 10.41 | 6.78 / 10.97 | I |
-| ota1_loop GBW, MHz, and A0, dB | 33.5 / 59.7 | 40.7 / 61.8 | 24.7 / 53.4 | I |
-| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | I |
-| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | I |
-| detect RC set at 0.9 / 1.1 | 0.903 / 1.100 | 0.902 / 1.097 | 0.913 / 1.114 | I |
-| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.963 / 0.974 | 0.963 / 0.965 | 0.976 / 0.970 | I |
-| agree gated increment rms, transistors / model, V | 0.2409 / 0.2412 | 0.1997 / 0.1998 | 0.2925 / 0.2931 | I |
-| sndr map_error_pct, model pulse response against the mapping, % | 1.51 | 1.15 | 1.89 | I |
+| loop_dc x1 peak, V differential (samples) | 0.41 to 0.46 | 0.34 to 0.35 | 0.54 to 0.73 | K |
+| ota1_loop lag behind an ideal integrator, rcode 0 / 15, ns (9.4 to 11.0 before the change) | 5.57 / 9.83 | 5.58 / 10.25 | 5.97 / 9.79 | K |
+| ota1_loop GBW, MHz, and A0, dB | 44.3 / 64.9 | 57.8 / 66.7 | 32.8 / 60.8 | K |
+| quant back-end delay (row backend_delay ≤ 5 ns), ns | 1.37 | 2.43 | 0.92 | K |
+| rbank_ac admittance error at fs/4 (row rbank_admittance ≤ 1 %), % | 0.36 | 0.43 | 0.30 | K |
+| detect RC set at 0.9 / 1.1 | 0.903 / 1.100 | 0.902 / 1.097 | 0.913 / 1.114 | K |
+| detect gated increment over vref·Ts/(R·C), RC 0.9 / 1.1 | 0.964 / 0.975 | 0.965 / 0.966 | 0.977 / 0.971 | K |
+| agree gated increment rms, transistors / model, V | 0.2411 / 0.2414 | 0.1999 / 0.2000 | 0.2931 / 0.2937 | K |
+| sndr map_error_pct, model pulse response against the mapping, % | 1.14 | 1.07 | 1.49 | K |
 
 The fast loop_dc runs use the typical codes, so RC is about 0.8 of nominal there and
 x1 swings wider. The gated increment is below vref·Ts/(R·C) because of OTA1's finite
@@ -124,36 +140,35 @@ increment). On the extracted int1 the ratio reads about 1 % lower than on the
 schematic, which the model carries into the tune row through its int1 deck. The
 blocks' shortest benches were also run at six crossings of the supply and
 temperature ranges on the schematics (`make crossed`, design notes, Crossed
-corners); they were not repeated on the extracted int1.
+corners); of them only ota1_loop (extracted) and ota2_loop were repeated on the
+new OTAs (design notes, Loop stability by double injection).
 
-CPU time, one ngspice thread a run, on the extracted int1 (run I, from the start
-and end of each run's log, eight runs at once on the machine's 8 processors):
+CPU time, one ngspice thread a run, on the extracted int1 (run K, from the start
+and end of each run's folder, eight runs at once on the machine's 8 processors):
 
 | bench | runs | CPU-minutes a run |
 |---|---|---|
-| loop_dc | 16 | 16 to 18 |
-| detect | 6 | 27 to 29 |
-| agree (128 transistor cycles, then block simulations and the model) | 3 | 15 |
-| sndr | 3 | 9 to 10 |
-| tune | 3 | 6.5 to 7 |
-| startup / power | 3 / 1 | 5 / 7 |
-| ota1_loop | 3 | 0.6 |
-| planted faults: refdiv (tune, 3 corners), Miller (ota1_loop, 3 corners), fine step | | 21 / 2 / 0.6 in all |
+| loop_dc | 16 | 8.5 to 9.3 |
+| detect | 6 | 17.4 to 18.4 |
+| agree (128 transistor cycles, then block simulations and the model) | 3 | 9.0 to 9.1 |
+| sndr | 3 | 5.1 to 5.4 |
+| tune | 3 | 4.9 to 5.0 |
+| startup / power | 3 / 1 | 3.1 to 3.2 / 4.7 |
+| ota1_loop | 3 | 0.4 to 0.5 |
+| planted faults: refdiv (tune, 3 corners), Miller (ota1_loop, 3 corners), fine step | | 14.8 / 1.3 / 0.3 in all |
 
-The modulator's sign-off used 525 CPU-minutes (31,490 s user) in 91 minutes
-(5,472 s), 77 of them in its rows and 14 in its planted faults; the drawn core's
-used 2.2 CPU-minutes in 78 s beside it. The clean clone took 92 minutes (5,519
-s) in all, against the 105-minute budget. Run J took 99 minutes (5,914 s), 645
-CPU-minutes in the modulator's sign-off (38,722 s user, 5,834 s elapsed) and 4.1
-in the drawn core's, although its loop_dc runs take a 5 ns step: the same detect
-deck took 33 to 34 CPU-minutes a run there against 27 to 29 in run I, so the
-host ran about a fifth slower than in run I, and the two times do not compare
-the decks. A loop_dc run is still over its 10 CPU-minute budget and a detect run
-over its 15 (pending whole_loop_time), and tune and sndr over their 5 (pending
-model_cpu). Before the decks took KLU, run H was still running after 120
-minutes: with the default Sparse solver each factorisation of the extracted int1
-in a transient took up to 40 ms, and ota1_loop took 9 CPU-minutes against 0.6
-now (design notes, Extracted core in the loop).
+The modulator's sign-off used 345 CPU-minutes (20,702 s user) in 55 minutes
+(3,299 s), 45 of them in its rows and 10 in its planted faults; the drawn core's
+used 1.8 CPU-minutes in 54 s beside it. The clean clone took 56 minutes (3,338
+s) in all, against the 105-minute budget. Runs I and J used 525 and 645
+CPU-minutes in the modulator's sign-off and took 92 and 99 minutes. The decks of
+loop_dc and detect did not change between runs J and K, yet a loop_dc run took
+8.5 to 9.3 minutes in run K against 16 to 20 in run J, and a detect run 17 to 18
+against 33 to 34, so most of the difference is the host and its load, not the
+circuit, and these times do not compare the designs. In run K a loop_dc run was
+within its 10 CPU-minute budget and tune within its 5, while a detect run was
+over its 15 and sndr over its 5. On run J's host loop_dc and tune were over
+theirs too, so both rows stay open (pending whole_loop_time and model_cpu).
 
 ## Use
 
@@ -178,6 +193,11 @@ sign-off run because det_ref and det_seq take 10 to 20 CPU-minutes each. dcomp_o
 takes about one CPU-minute a run. It has no row, so its mismatch samples run only
 when `--samples` is given (20 for the figures in the design notes, section
 Comparator offset).
+
+`signoff sim benches/ota1_break.toml ota1_break --corner typ` opens OTA1's loop
+at its gates and at its outputs in one schematic circuit and reads the margin by
+double injection at both, which must agree (design notes, Loop stability by
+double injection). It takes a few seconds and is not part of the sign-off run.
 
 `make crossed` runs the blocks' shortest benches (OTA loops, bias start-up, back
 end, banks and dcomp_os) at six crossings of the supply and temperature ranges,
@@ -237,5 +257,5 @@ four bits of rcode with ccode at 4, then the four of ccode.
 | flow/ | the tuning logic's stock OpenROAD flow script, its SDC and its timing script |
 | measure/ | figure scripts for the benches (sinc² mean, start-up, detector flag, agree, logic benches) and the datasheet generator |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the figure scripts, the model's measurement code, the mapping, the logic benches' parsers and the datasheet generator, and tb_detseq_idle.sv (detseq against a behavioural loop idling in +-+-, run by test_detseq_idle.py), with their inputs in tests/cases and the planted faults in tests/faults |
+| tests/ | tests of the figure scripts, the model's measurement code, the mapping, the logic benches' parsers, the datasheet generator and the double-injection method (on a loop known in closed form), and tb_detseq_idle.sv (detseq against a behavioural loop idling in +-+-, run by test_detseq_idle.py), with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | design notes and the design review table |
