@@ -1,11 +1,12 @@
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy
 import pytest
 
-ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "return_ratio.sp"
 
 # The deck's loop: inverting gain a0 with a pole at fp, series source rs into a
