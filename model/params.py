@@ -113,6 +113,9 @@ def banks(folder, header, netlist):
         for key in ("r1", "r2", "c1", "c2"):
             if f"{key}_{code}" not in out:
                 raise BenchError(f"banks: no {key} at code {code}")
+        # int1's own R and C come from the core (int1_rc); the lone banks are kept for reference
+        out[f"r1bank_{code}"] = out.pop(f"r1_{code}")
+        out[f"c1bank_{code}"] = out.pop(f"c1_{code}")
     if "cav" not in out or "chold" not in out:
         raise BenchError("banks: no averager capacitances")
     cav = out.pop("cav")
@@ -134,11 +137,30 @@ def detector(folder, header, netlist):
     return out
 
 
+def core_rc(text):
+    """R and C of int1 at every code from the lines "core CODE r1 R c1 C" of int1_rc."""
+    out = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "core":
+            if len(words) != 6 or words[2] != "r1" or words[4] != "c1":
+                raise BenchError(f"int1_rc: garbled line: {line}")
+            code = int(float(words[1]))
+            out[f"r1_{code}"] = float(words[3])
+            out[f"c1_{code}"] = float(words[5])
+    for code in range(16):
+        for key in ("r1", "c1"):
+            value = out.get(f"{key}_{code}")
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise BenchError(f"int1_rc: no {key} at code {code}")
+    return out
+
+
 def int1(folder, header, netlist):
     found = figures(run_deck("int1", DECKS / "int1.sp", folder, header, netlist))
     found.update(figures(run_deck("int1_noise", DECKS / "int1_noise.sp", folder, header, netlist)))
     rms = need(found, "noise_in_rms", "int1")
-    return {
+    return core_rc(run_deck("int1_rc", DECKS / "int1_rc.sp", folder, header, netlist)) | {
         "increment": abs(need(found, "increment", "int1")),
         "ota1_lag_code0_ns": need(found, "lag_rcode0_ns", "int1"),
         "ota1_lag_code15_ns": need(found, "lag_rcode15_ns", "int1"),
@@ -262,7 +284,7 @@ def simulate(folder, header, netlist, corner, jobs=1):
         for result in pool.map(lambda bench: bench(folder, header, netlist), BENCHES):
             params.update(result)
 
-    # The gated increment against vref Ts / (R C) of the same banks (int1.sp runs codes 7 and 7).
+    # The gated increment against vref Ts / (R C) of the core itself (int1.sp runs codes 7 and 7).
     ideal = DESIGN["vref"] * TS / (params["r1_7"] * params["c1_7"])
     params["int1_gain"] = params.pop("increment") / ideal
     for key in ("ts", "vref", "noise_gain1", "noise_gain2"):

@@ -64,3 +64,30 @@ def test_offset_sigma_needs_the_kit_figure():
     sizes = {k: {"model": "sg13_lv_nmos", "w": "1u", "l": "1u"} for k in "135"}
     with pytest.raises(params.BenchError):
         params.offset_sigma_mv({0: 0, 1: 1, 2: 1, 3: 1}, sizes, "nothing here")
+
+
+def core_lines(codes=range(16), r=200e3, c=3.26e-12):
+    return "\n".join(f"core {code} r1 {r * (1 + code / 30):.6g} c1 {c * (1 + code / 100):.6g}" for code in codes)
+
+
+def test_core_rc_reads_every_code():
+    table = params.core_rc("Doing analysis\n" + core_lines())
+    assert table["r1_0"] == pytest.approx(200e3)
+    assert table["r1_15"] == pytest.approx(300e3, rel=1e-5)
+    assert table["c1_15"] == pytest.approx(3.26e-12 * 1.15, rel=1e-5)
+    assert len(table) == 32
+
+
+def test_core_rc_keeps_r_and_c_apart():
+    line = "core 3 c1 3.3e-12 r1 210000"
+    with pytest.raises(params.BenchError):
+        params.core_rc(core_lines(range(3)) + "\n" + line + "\n" + core_lines(range(4, 16)))
+
+
+@pytest.mark.parametrize("text", [core_lines(range(15)),
+                                  core_lines().replace("core 9 r1 260000", "core 9 r1 nan"),
+                                  core_lines().replace("core 4 r1", "core 4 r1 x"),
+                                  ""])
+def test_core_rc_rejects_missing_or_garbled(text):
+    with pytest.raises(params.BenchError):
+        params.core_rc(text)

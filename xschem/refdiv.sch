@@ -119,10 +119,10 @@ T {100 Ohm, splits alpha_hi from alpha_lo by 1 %. 20 um wide, because detect run
 C {sg13g2_pr/rppd.sym} 560 800 0 0 {name=RFN w=20u l=7.46u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 770 0 0 {name=l67 lab=tnlo}
 C {lab_pin.sym} 560 830 0 0 {name=l68 lab=tnhi}
-C {sg13g2_pr/rppd.sym} 920 800 0 0 {name=RTRIM w=2u l=32.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 800 0 0 {name=RTRIM w=2u l=30.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 770 0 0 {name=l69 lab=trim}
 C {lab_pin.sym} 920 830 0 0 {name=l70 lab=bot}
-T {sets the total to 4 units over 0.1216, so alpha is 0.9776 x 0.25, because OTA1's finite GBW leaves the gated increment of x1 at 0.973 to 0.983 of vref Ts/(R C)} 960 845 0 0 0.2 0.2 {}
+T {sets alpha to 0.9793 x 0.25, the middle of the gated increment of x1 over vref Ts/(R C) of int1 itself (0.977 to 0.981 over the corners), so tuning ends at int1's own RC} 960 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 800 0 0 {name=MEN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 770 0 0 {name=l71 lab=bot}
 C {lab_pin.sym} 1260 800 0 0 {name=l72 lab=en}
