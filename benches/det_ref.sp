@@ -2,7 +2,7 @@ det_ref: detector sampling path against its own refdiv reference
 .include spice/detector.spice
 
 * The detector sees alpha_hi for 48 cycles, alpha_lo for 48, then an emulated x1
-* that idles in ++-- with increments of inc (0.2444 V differential, the centre
+* that idles in ++-- with increments of inc (0.2448 V differential, the centre
 * of the refdiv taps) for 64 cycles, then x1 held still for 48 cycles. Controls
 * come from PWL sources that switch 2 ns after the falling clock edge, as the
 * sequencer would, and gate follows its rule. The signal is compared with the
@@ -15,7 +15,7 @@ det_ref: detector sampling path against its own refdiv reference
 *   avg_diff_pct  the same as a share of alpha, in percent
 *   sig_split_mv  difference of the two signal averagers (sf - ss)
 
-.param ts=162.76n inc=0.2444
+.param ts=162.76n inc=0.2448
 .options reltol=3e-4
 
 * SUPPLIES

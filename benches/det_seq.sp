@@ -2,7 +2,7 @@ det_seq: detector with its sequencer in d_cosim, x1 idling in ++--
 .include spice/detector.spice
 
 * The loop is emulated: bs idles in ++-- from a pulse source and x1 ramps by
-* inc_scale * 0.2444 V differential (the centre of the refdiv taps) in every
+* inc_scale * 0.2448 V differential (the centre of the refdiv taps) in every
 * period, turning 3 ns after the rising edge as the DAC would. inc_scale 0.9
 * stands for RC 10 % slow (slow must flag), 1.1 for RC 10 % fast (fast must
 * flag).
@@ -10,7 +10,7 @@ det_seq: detector with its sequencer in d_cosim, x1 idling in ++--
 *   fast, slow   the registered decisions
 
 .param ts=162.76n inc_scale=1.0
-.param inc={0.2444*inc_scale}
+.param inc={0.2448*inc_scale}
 .options reltol=3e-4
 
 * SUPPLIES

@@ -131,8 +131,9 @@ says whether that run exists and passes in the sign-off configuration today.
      - The increment is right and alpha assumed an ideal integrator. OTA1's finite
        GBW holds vg1 4.4 to 8.7 mV off while x1 ramps, so the integrator acts as
        C1 (1 + 2.86/(R C1 wu)); at slow the bias block gives OTA1 less current than
-       the benches' mirrors. refdiv's trim piece is now 32.3 um, which centres
-       alpha on 0.9776 x 0.25, the middle of the corners' ratios. detect's replica
+       the benches' mirrors. refdiv's trim piece is now 30.2 um, which centres
+       alpha on 0.9793 x 0.25, the middle of the corners' ratios against the drawn
+       int1's own R and C (row 16). detect's replica
        C subtracts the bank's leakage, which read C low at the fast corner. The
        model's int1 deck runs OTA1 from the bias block and carries the measured
        ratio per corner.

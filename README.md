@@ -9,13 +9,14 @@ and 100 °C.
 
 The loop is its own tuning sensor. With the input muted, every clock period in which
 the DAC level does not change moves the first integrator output x1 by
-g·vref·Ts/(R·C1), where g is 0.973 to 0.983 over the corners because OTA1's finite
+g·vref·Ts/(R·C1), where R and C1 are those of the drawn int1 itself (its wiring
+included) and g is 0.977 to 0.981 over the corners because OTA1's finite
 gain-bandwidth holds its virtual ground a few millivolts off while x1 ramps (design
 notes, Gated increment). The detector samples x1 at falling clock edges, squares the
 one-period difference of those periods, and compares it with the same squarer's
-response to ±0.2444·(1 ± 0.5 %)·vref through the same sampling path, so the
-squarer's gain and law cancel. The refdiv taps are centred on 0.9776 × 0.25, the
-middle of g over the corners, so that RC itself, not the increment, is nominal
+response to ±0.2448·(1 ± 0.5 %)·vref through the same sampling path, so the
+squarer's gain and law cancel. The refdiv taps are centred on 0.9793 × 0.25, the
+middle of g over the corners, so that int1's own RC, not the increment, is nominal
 when the window is reached. A SAR search on rcode and then ccode (rtl/rcsearch.sv)
 runs one detector measurement for each bit. This follows the in-situ estimation of "A 0.5 V 90 dB SNDR 24 kHz
 Continuous Time Delta-Sigma Modulator & Automatic Tuning of Time Constants in
