@@ -58,6 +58,7 @@ SIMULATED = {
     "tune": "model, parameters from int1 extracted and the other blocks' schematics",
     "sndr": "model, parameters from int1 extracted and the other blocks' schematics",
     "agree": "model against transistors (int1 extracted, other blocks schematic)",
+    "det_window": "transistors, detector, bias, cmref and clkbuf schematic, detseq in Icarus",
     "logic_tb": "logic around the model, Icarus",
     "logic_reset": "logic, Icarus",
     "logic_flow": "logic, stock OpenROAD flow",

@@ -232,22 +232,19 @@ def offset_sigma_mv(threshold, sizes, mismatch):
 def det_ref(folder, header, netlist):
     from model import detref
 
-    # The default step is taken first. Where it stops ("timestep too small"),
-    # which a 2 ns maximum step got through in every case tried while the
-    # 2 ns step alone stopped at typical, the run is made once more with it.
-    detref.write(folder / "det_ref_short.sp")
+    # The increment is the middle of the taps at this corner. refdiv's operating
+    # point is taken in a folder of its own, so that it shares no files with
+    # detector() when the benches run at once.
+    taps_folder = folder / "det_taps"
+    taps_folder.mkdir(exist_ok=True)
+    spiceinit(taps_folder)
+    taps = detector(taps_folder, header, netlist)
     try:
-        text = run_deck("det_ref_short", folder / "det_ref_short.sp", folder, header, netlist)
-    except BenchError as problem:
-        if "timestep too small" not in (folder / "det_ref_short.log").read_text().lower():
-            raise
-        print("det_ref_short stopped, run again with a 2 ns maximum step")
-        detref.write(folder / "det_ref_short_2ns.sp", max_step=2e-9)
-        text = run_deck("det_ref_short_2ns", folder / "det_ref_short_2ns.sp", folder, header, netlist)
-    found = figures(text)
-    return {"det_error_pct": need(found, "avg_diff_pct", "det_ref_short"),
-            "det_window_mv": need(found, "window_mv", "det_ref_short"),
-            "det_step_mv": need(found, "step_mv", "det_ref_short")}
+        vref = float(os.environ["SIGNOFF_VREF"])
+    except (KeyError, ValueError):
+        raise BenchError("det_ref: no vref of the corner in SIGNOFF_VREF")
+    found = detref.run(folder, "det_ref", header, netlist, detref.centre(taps["alpha_hi"], taps["alpha_lo"], vref))
+    return {"det_error_pct": found["avg_diff_pct"], "det_window_mv": found["window_mv"]}
 
 
 BENCHES = [det_ref, ota1, int1, quant, ota2, banks, detector, dcomp]
