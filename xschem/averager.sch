@@ -32,12 +32,7 @@ C {lab_pin.sym} 1300 -30 0 0 {name=l11 lab=cs}
 C {lab_pin.sym} 1260 0 0 0 {name=l12 lab=shr}
 C {lab_pin.sym} 1300 30 0 0 {name=l13 lab=hold}
 C {lab_pin.sym} 1300 0 0 0 {name=l14 lab=vss}
-T {shares in the high half of gated periods} 1320 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 0 0 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 30 0 0 {name=l15 lab=cs}
-C {lab_pin.sym} 1620 0 0 0 {name=l16 lab=shr_b}
-C {lab_pin.sym} 1660 -30 0 0 {name=l17 lab=hold}
-C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vdd}
+T {shares in the high half of gated periods, NMOS alone because a PMOS drain leaks from its well into the hold node} 1320 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CH model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=hold}
 C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=vss}
