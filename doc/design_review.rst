@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed by reading, before any circuit was drawn, and a second
-reading added three cases (R1 to R3 below). Rows 10 to 15 come from two reviews
+reading added three cases (R1 to R3 below). Rows 10 to 16 come from three reviews
 of the landed design, which were measured with ``signoff sim`` and ``make
 core``. Each finding is listed with the case
 that fails, its severity, the fix in the design and the run that covers it. Status
@@ -245,6 +245,13 @@ says whether that run exists and passes in the sign-off configuration today.
        configuration fails; every bench of both configurations has a
        description)
      - done in the datasheet of run K
+   * - 16
+     - Fast corner, detseq's phases: reference holds drift, window off-centre;
+       taps centred on the lone banks' RC.
+     - serious
+     - NMOS share switch, 4/15 um dcomp pair; taps on int1's own RC.
+     - det_window rows; tune on int1's RC
+     - STATUS16
 
 Detector control logic in detseq
 --------------------------------

@@ -1795,6 +1795,38 @@ inc_ratio 0.3 to 0.6 % above run D (0.9817 in place of 0.9763 at RC 0.908 in the
 short deck). Against the real C the ratios of run D's conditions span 0.970
 (slow) to 0.982 (typical and fast).
 
+Against int1's own R and C
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ratio above was taken against the lone banks (the model's banks deck, the
+replica of detect), and the tune row reported RC from the same banks. The drawn
+int1 carries more than that. The model's int1_rc deck holds the extracted core
+with vg1p, vg1n and the OTA gates held at 0.35 V and reads R from the DC current
+into inp and inn and C from the current at fs/4 that x1 drives into vg1. At code
+7 (``signoff sim ... tune`` on 585a253 with int1_rc added, 2026-12-22 from 19:30
+UTC):
+
+======  ===========================  ===============================  ==========
+corner  R, core / banks (kOhm)       C1, core / banks (pF)            g on core
+======  ===========================  ===============================  ==========
+typ     204.93 / 204.36 (+0.28 %)    3.2782 / 3.2481 (+0.93 %)        0.9804
+slow    224.16 / 223.60 (+0.25 %)    3.6013 / 3.5711 (+0.84 %)        0.9770
+fast    187.11 / 186.41 (+0.37 %)    2.9554 / 2.9253 (+1.03 %)        0.9814
+======  ===========================  ===============================  ==========
+
+g is the gated increment of the int1 deck over vref Ts/(R C) with the core's own
+R and C. The core's C holds the extracted capacitance between x1 and vg1 that
+the lone bank lacks, and reads about 1 % above it. We did not split the core's
+0.3 % of R further. With the
+taps at 0.9776 x 0.25, tuning ended with the core's RC 1.3 % above what the tune
+row reported, and at the fast corner the row read 2.82 % once it reported the
+core (same run). The model now takes r1 and c1 at every code from int1_rc, so
+the tune row reports int1's own RC. RTRIM is 30.2 um, which centres the taps on
+0.9793 x 0.25 at every corner (0.97931, 0.97930 and 0.97925 at typical, slow
+and fast, refdiv's operating point in a scratch deck), the middle of g. With
+the short det_ref the tune row then read 1.97 % at fast (``signoff sim ... tune
+--corner fast`` on faef59d).
+
 Model agreement
 ~~~~~~~~~~~~~~~
 
