@@ -18,7 +18,9 @@ det_hold: reference holds from the end of their phase to the comparator clock
 *   fast, slow              the comparator outputs while cmp_clk is high
 
 .param ts=162.76n inc=0.2444
-.options reltol=3e-4
+* Gear stopped with "timestep too small" at a falling clock edge at typ and
+* ff_hot_low_bcs, so this deck integrates with trap.
+.options reltol=3e-4 method=trap
 
 * SUPPLIES
 * The supplies ramp up and the run starts from zero (uic), because the

@@ -692,6 +692,103 @@ Detector
   about 45 ns, which read the signal 11 % of alpha low in a scratch det_ref; tails
   1.6 to 1.8 times larger raised the step by 11 to 13 %; and the 220 kOhm load
   above. The best figure stays 275 mV at typical and 180 mV at fast.
+* With detseq's phase lengths (32, 48, 48 and 96 cycles) the reference holds
+  moved between the end of their phase and cmp_clk, mostly upwards. det_hold
+  reads hold_hi and hold_lo 30 ns after the edge that ends their phase, past the
+  kick of the last share, and 30 ns before cmp_clk rises. On the schematics of
+  commit 585a253 it read (2026-12-22, ``signoff sim`` at each corner, 285 to
+  390 CPU-seconds a run):
+
+  ================  =========  =========  ===================  =====
+  corner            hold_hi    hold_lo    window, end to fire  ratio
+  ================  =========  =========  ===================  =====
+  typ               +2.28      +1.78      4.50 to 4.00         0.89
+  slow              +3.23      +2.43      4.78 to 3.97         0.83
+  fast              +4.37      +2.76      3.24 to 1.63         0.50
+  ff_hot_low_bcs    +3.85      +2.43      2.86 to 1.45         0.51
+  ================  =========  =========  ===================  =====
+
+  Figures are in mV. At fast and ff_hot_low_bcs the fast comparator read high
+  with the increment at the centre of the taps. The first draft of the deck read
+  the holds at the clock edge and took in the +2.8 mV kick that ends every share
+  at fast. That kick is the same on every averager and is not drift.
+* Two currents move the holds at the hot corners. We found them from the
+  operating points of single devices biased as on a hold node (fast and
+  ff_hot_low_bcs, hold at 0.77 and 0.57 V) and from scratch decks with one
+  averager and one dcomp (2026-12-22, ``signoff sim`` on scratch configurations
+  that include ``benches/crossed.toml``, not committed):
+
+  * The PMOS half of the averager's share switch leaked 11.8 pA from its n-well
+    into the hold at fast (16 pA at 0.57 V). Its gate voltage and a 1 um length
+    changed this by less than 1 pA, so it is the drain junction, not the channel.
+    The NMOS half takes 0.85 pA out, mostly into its gate.
+  * dcomp's pair drains sit at vdd between decisions, and the 20/3 um pair
+    tunnelled 14 pA from the drain overlap into each gate at fast with the tail
+    floating (12.5 pA at ff_hot_low_bcs, 1.5 pA at typical). A tail reset to vdd
+    adds the source overlap and raised it to 23 pA, which is why the earlier
+    scratch attempt still rose 0.13 mV/us at fast. With both comparators replaced
+    by 82 fF capacitors, hold_hi rose 2.18 mV at fast instead of 4.37 mV.
+
+  At typical they are 1.5 and 0.2 pA (slow was not run), and the drift there is
+  the floating tail dragging the gates, as found before.
+* The share switch is now the NMOS alone, and the pair is 4/15 um, the same
+  60 um2 in a narrower device. In the one-averager deck with the NMOS switch, one
+  decision at 2.5 us and the hold read from 9.3 to 32.4 us after it, the hold
+  moved 2.22, 1.05, 0.41, 0.25 and 0.06 mV with pairs of 20/3, 10/6, 5/12, 4/15
+  and 3/20 um at fast (1.87, 0.92, 0.41, 0.29 and 0.14 mV at ff_hot_low_bcs).
+  3/20 um left one of 161 decisions undecided in a dcomp_os copy at slow with
+  both inputs at 0.44 V, the slow hold level, and 4/15 um decided them all. A
+  tail reset to vdd with the 5/12 um pair read 1.02 mV at fast, against 0.03 mV
+  at slow, so the tail still floats. The NMOS switch must pass the hold level,
+  which is lowest against vdd at slow (0.44 V at 1.08 V). shr_b stays on the
+  averager's symbol, because the banks deck uses it, but drives nothing.
+* On commit ad62fe2 det_hold read:
+
+  ================  =========  =========  ===================  =====
+  corner            hold_hi    hold_lo    window, end to fire  ratio
+  ================  =========  =========  ===================  =====
+  fast              +0.19      -0.01      3.29 to 3.09         0.94
+  ff_hot_low_bcs    +0.26      +0.05      3.11 to 2.90         0.93
+  ================  =========  =========  ===================  =====
+
+  Figures are in mV. Neither comparator read high at either corner. Each hold
+  now moves less than the 0.3 mV we aimed at, and the window at cmp_clk keeps
+  more than 90 % of its value at the end of ph_lo.
+  det_hold did not finish at typ and slow on the new cells (next bullet), so
+  there the change is shown by det_ref alone.
+* det_hold on the new cells stopped with "timestep too small" at clock edges,
+  which it never did on the old cells in the four runs above. With gear it
+  stopped at ff_hot_low_bcs at 6.37 us, at 9.62 us with a 5 ns maximum step and
+  at 4.09 us with reltol 1e-4, and at typ at 31.8 us. With trap it ran at
+  ff_hot_low_bcs and stopped at typ at 9.95 us, and at 7.75 us with a 2 ns
+  maximum step. Slow was not tried. The deck now uses trap. The fast row above was run with gear,
+  the ff_hot_low_bcs rows of both tables with trap, and the typ, slow and fast
+  rows of the first table with gear. det_ref finished with gear at every corner
+  on the new cells. The cause is not known.
+* det_ref on commit ad62fe2 (``signoff sim benches/detector.toml det_ref``,
+  2026-12-22):
+
+  ======  =========  ============  =======  ===============
+  corner  window_mv  avg_diff_pct  step_mv  CPU per run (s)
+  ======  =========  ============  =======  ===============
+  typ     3.19       +0.32         293      355
+  slow    4.18       +0.08         222      367
+  fast    2.15       +0.45         261      364
+  ======  =========  ============  =======  ===============
+
+  The old cells were not run through det_ref here. Against the figures recorded
+  above (+0.80 % of alpha at typical in the full deck, -1.5 and +2.5 % at slow
+  and fast from older runs), avg_diff_pct is smaller at every corner. step_mv
+  differs from the 275, 334 and 180 mV above, which were not rerun, so we do
+  not attribute that change.
+* The banks deck (model/decks/banks.sp) still measures the averager share
+  correctly, because it takes chold from the averager with dcomp on the hold
+  node and the sampling capacitor is unchanged. At 0.56 V chold fell from 130.7
+  to 124.1 fF at typical and from 127.6 to 124.4 fF at fast (127.7 fF at slow
+  on the new cells), so avg_share = cav/(cav+chold) rose from 0.241 to 0.250 at
+  typical and from 0.226 to 0.231 at fast, and is 0.262 at slow. An averager
+  moves about a quarter of the way per gated period, not a fifth, which makes
+  detseq's 16-period bound (below 3 %) conservative: the loss is 1.5 % or less.
 
 Comparator offset
 ~~~~~~~~~~~~~~~~~
@@ -795,6 +892,21 @@ configuration (2026-12-20). It read a sigma of 0.657 mV over the same 20 slow
 samples (1185 CPU-seconds in all), and its latch split within 66 ns at
 tt_hot_low. The larger pair adds gate capacitance to the 40 fF hold nodes, so
 det_ref must be run again with it before the schematic changes.
+
+The pair is now 4/15 um (section Detector), which keeps the 60 um2 but moves the
+hold nodes less. On commit ad62fe2 (2026-12-22) ``signoff sim
+benches/detector.toml dcomp_os --corner fast --samples 20`` read a sigma of
+0.931 mV (mean 0.030 mV, -1.8 to 1.3 mV, 488 CPU-seconds for the 20 samples),
+against 0.907 mV for the 20/3 um pair on the same seeds. The nominal runs read
+0.1 mV at typ and tt_hot_low and 0.0 mV at ff_hot_low_bcs (24 to 27
+CPU-seconds each). No run had an undecided read or a reversal. Typical and slow
+were not run with mismatch. A wider pair, as in the 40/3 um copy above, brings
+the drain overlap leak back onto the hold nodes, so more pair area must go into
+length.
+
+The readings per sample at fast with the 4/15 um pair, samples 1 to 20: 0.6,
+0.8, 0.4, 0.9, -1.5, 0.3, 1.0, 0.8, 0.2, -0.8, 0.2, 0.3, -0.7, -0.2, -1.8, 1.1,
+-1.6, 0.0, 1.3 and -0.7 mV.
 
 Bias
 ----
