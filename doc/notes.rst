@@ -789,6 +789,23 @@ Detector
   typical and from 0.226 to 0.231 at fast, and is 0.262 at slow. An averager
   moves about a quarter of the way per gated period, not a fifth, which makes
   detseq's 16-period bound (below 3 %) conservative: the loss is 1.5 % or less.
+* With the increment moved by -10 and +10 % (det_hold at fast with inc at
+  0.2200 and 0.2688 V on commit ad62fe2, trap, 2026-12-22, 365 and 359
+  CPU-seconds), slow and fast read high as they must. The signal holds then sat
+  29 and 32 mV from the references, and hold_hi moved +1.49 and -0.98 mV during
+  ph_sig, against +0.14 mV with the increment at the centre. The comparator's
+  floating tail follows the signal input and drags the reference input with it,
+  by about 5 % of their difference. Near the decision threshold that difference
+  is a fraction of the window, so the drag is small there, but the 0.3 mV aim
+  holds only near the centre of the taps.
+* detect at fast on commit ad62fe2 (``signoff sim signoff/mekrctune.toml detect
+  --corner fast -j 1``, 2026-12-22, 2430 CPU-seconds for both runs) missed its
+  row: neither fast nor slow was registered at RC 0.913 or 1.114 (flag_cycles
+  9999 in both, done rose after about 236 cycles), with inc_ratio 0.977 and
+  0.971. Run H flagged in 225 cycles at every corner on commit 05e6b91. detect
+  was not run on the old cells of this branch, so we do not know yet whether the
+  new cells or a change since run H cause the miss. det_hold decides correctly
+  at fast with the increment 10 % off in either direction. This is open.
 
 Comparator offset
 ~~~~~~~~~~~~~~~~~
