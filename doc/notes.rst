@@ -792,10 +792,10 @@ Detector
 * With the increment moved by -10 and +10 % (det_hold at fast with inc at
   0.2200 and 0.2688 V on commit ad62fe2, trap, 2026-12-22, 365 and 359
   CPU-seconds), slow and fast read high as they must. The signal holds then sat
-  29 and 32 mV from the references, and hold_hi moved +1.49 and -0.98 mV during
+  29 and 32 mV from the references, and hold_hi moved +1.43 and -1.04 mV during
   ph_sig, against +0.14 mV with the increment at the centre. The comparator's
   floating tail follows the signal input and drags the reference input with it,
-  by about 5 % of their difference. Near the decision threshold that difference
+  by 3 to 5 % of their difference. Near the decision threshold that difference
   is a fraction of the window, so the drag is small there, but the 0.3 mV aim
   holds only near the centre of the taps.
 * detect at fast on commit ad62fe2 (``signoff sim signoff/mekrctune.toml detect
