@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import os
 import sys
@@ -108,9 +109,16 @@ def measure(folder, header, netlist, vref):
     print(f"dcomp_sigma_mv = {sigma_mv:.4f}")
     print(f"centre_v = {centre:.6f}")
 
+    # The three runs share no files, so they run at once, one ngspice thread each.
+    def simulate(case):
+        label, increment, offset_fast, offset_slow = case
+        return detref.run(folder, f"det_window_{label}", header, netlist, increment, offset_fast, offset_slow)
+
+    chosen = cases(centre, sigma_mv * 1e-3)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+        results = list(pool.map(simulate, chosen))
     runs = {}
-    for label, increment, offset_fast, offset_slow in cases(centre, sigma_mv * 1e-3):
-        found = detref.run(folder, f"det_window_{label}", header, netlist, increment, offset_fast, offset_slow)
+    for (label, increment, offset_fast, offset_slow), found in zip(chosen, results):
         print(f"run {label}: increment {increment:.6f} V, offsets fast {offset_fast * 1e3:+.3f} slow "
               f"{offset_slow * 1e3:+.3f} mV: fast {found['fast']:.0f} slow {found['slow']:.0f}, holds hi "
               f"{found['hold_hi']:.6f} lo {found['hold_lo']:.6f} sf {found['hold_sf']:.6f} ss {found['hold_ss']:.6f} V")

@@ -80,7 +80,9 @@ def deck(copy, increment, max_step=None, phases=None):
     return f"""det_window: detector with the bias block, cmref and clkbuf, sequenced by detseq, x1 idling in ++--
 .include {copy}
 .param ts={TS * 1e9:.2f}n inc={increment:.6f}
-.options reltol=3e-4
+* xtrtol: d_cosim would otherwise cut trtol from 7 to 1, which made a run 1.4
+* times as long and moved the window by 0.9 % and the error by 0.07 % of alpha.
+.options reltol=3e-4 xtrtol=7
 .csparam vddv={{vdd}}
 
 * SUPPLIES
