@@ -796,6 +796,80 @@ samples (1185 CPU-seconds in all), and its latch split within 66 ns at
 tt_hot_low. The larger pair adds gate capacitance to the 40 fF hold nodes, so
 det_ref must be run again with it before the schematic changes.
 
+Window under detseq
+~~~~~~~~~~~~~~~~~~~
+
+det_window (``python3 -m measure.det_window``) runs the detector as the top
+level instantiates it, with the bias block, cmref and clkbuf, and with detseq in
+d_cosim on the modulator clock. Every phase therefore has the length that detseq
+gives it (32 settle, 48 and 48 reference and 96 signal cycles), and the reference
+holds wait about 100 cycles for cmp_clk. x1 idles in ++-- about cmref's common
+mode, ramps by a set increment in every period and turns 3 ns after each rising
+edge. ib1 and ib2 each sink into a diode-connected PMOS as in OTA1 and OTA2. The
+deck is written by model/detref.py, which also gives the model's det_ref its run
+(the centre run below). The model's det_window_mv and det_error_pct now come from
+detseq's own phases, and det_step_mv is no longer simulated, because x1 is never
+still inside the signal phase.
+
+Each run reads the four holds as cmp_clk starts to rise, and the decisions that
+detseq registers. The offsets are DC sources in series with the inp input of
+each dcomp in a copy of the detector, with the model's sign (fast when hold_hi -
+hold_sf + offset_fast > 0, slow when hold_ss - hold_lo + offset_slow > 0). Three
+runs are made at each corner:
+
+* centre: the increment at the middle of the refdiv taps at the corner, no offsets;
+* low: 0.98 of it, with offset_fast = +3 sigma and offset_slow = -3 sigma, the pair
+  that moves the window toward large RC;
+* high: 1.02 of it, with the opposite pair.
+
+Sigma is dcomp_sigma_mv, the estimate that the tune bench takes. hold_sf and
+hold_ss are fitted by a straight line against the increment over the three runs,
+and hold_hi and hold_lo are averaged over them. rc_high_pct is the RC, against
+the tap centre's, above which slow registers with the large-RC pair, and
+rc_low_pct the RC below which fast registers with the small-RC pair. The search
+can stop only between them.
+
+The runs below were made on 2026-12-22 from 20:03 UTC on commit e270e50, on the
+schematics, with ``signoff sim signoff/mekrctune.toml det_window --corner typ``
+(and ``fast``) and ``signoff sim benches/crossed.toml det_window --corner
+ff_hot_low_bcs``. CPU is the user time of ``signoff sim`` under /usr/bin/time.
+
+==============  =====  =======  ===========  ============  =================  =========  ============  ===========  ==========  =====
+corner          sigma  centre   slow_at_low  fast_at_high  neither_at_centre  window_mv  avg_diff_pct  rc_high_pct  rc_low_pct  CPU
+==============  =====  =======  ===========  ============  =================  =========  ============  ===========  ==========  =====
+typ             0.899  0.24442  1            1             0                  3.674      0.82          1.86         -0.36       42.9
+fast            0.794  0.24441  0            1             0                  1.207      5.05          2.82         0.95        40.9
+ff_hot_low_bcs  1.085  0.24439  0            1             0                  0.967      3.14          2.66         -0.29       46.3
+==============  =====  =======  ===========  ============  =================  =========  ============  ===========  ==========  =====
+
+sigma is in mV, the centre increment in V and CPU in minutes. The decisions of
+each run, from the bench's log:
+
+==============  =======================  =======================  =======================
+corner          centre (fast, slow)      low (fast, slow)         high (fast, slow)
+==============  =======================  =======================  =======================
+typ             1, 0                     0, 1                     1, 0
+fast            1, 0                     1, 0                     1, 0
+ff_hot_low_bcs  1, 0                     1, 0                     1, 0
+==============  =======================  =======================  =======================
+
+* At every corner run, fast registers at the tap centre with no offset, so the
+  window sits below the centre in increment (above it in RC). Without offsets the
+  fitted edges put the stop range at RC +0.29 to +1.19 % at typical, +1.69 to
+  +2.06 % at fast and +0.97 to +1.35 % at ff_hot_low_bcs.
+* At fast the reference holds lose most of their difference before cmp_clk.
+  hold_sf moves 3.33 mV for 1 % of increment, while the taps, 0.98 % apart,
+  leave a window of 1.21 mV. At ff_hot_low_bcs the two figures are 2.60 and
+  0.97 mV, and at typical 4.15 and 3.67 mV. avg_diff_pct is a share of that
+  window, so at fast it reads 5.05 % where the edges are about 2 % of alpha off.
+* The model's det_ref is the centre run. In ``signoff sim signoff/mekrctune.toml
+  tune --corner typ`` (same commit and day, from 20:50 UTC) it read the same
+  window_mv and avg_diff_pct as det_window at typical, and tune gave an
+  rc_error_pct of 1.118 % in 20.1 CPU-minutes, of which det_ref took about 17.
+* With 3-sigma offsets, typical meets all four rows, and fast and ff_hot_low_bcs
+  fail slow_at_low and rc_high_pct. These rows are unmet on the present detector,
+  and the fix of the hold drift is open.
+
 Bias
 ----
 
