@@ -305,7 +305,7 @@ def nominal():
         "quant_delay_ns": 1.4, "quant_offset_mv": 0.0, "x2_range": 1.0,
         "noise_nv_rthz": 22e-6 / math.sqrt(24e3) * 1e9,
         "alpha_hi": 0.25 * 1.005, "alpha_lo": 0.25 * 0.995, "avg_share": 0.2,
-        "det_error_pct": 0.0, "det_window_mv": 6.0, "det_step_mv": 300.0, "dcomp_sigma_mv": 1.0,
+        "det_error_pct": 0.0, "det_window_mv": 6.0, "dcomp_sigma_mv": 1.0,
     })
     points = [k * 0.02 - 0.4 for k in range(41)]
     params["squarer_points"] = len(points)

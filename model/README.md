@@ -56,16 +56,17 @@ the plan, which are not a simulation.
 
 | parameters | source |
 |---|---|
-| `r1_K`, `r2_K`, `c1_K`, `c2_K` for K = 0 to 15 | `model/decks/banks.sp`, DC resistance and C at 1.536 MHz of every code |
+| `r1_K`, `c1_K` for K = 0 to 15 | `model/decks/int1_rc.sp`: R and C of the extracted int1 itself at every code, R from the DC current into inp and inn, C from the current at 1.536 MHz that x1 drives into the held vg1 |
+| `r2_K`, `c2_K` for K = 0 to 15 (and `r1bank_K`, `c1bank_K`, recorded only) | `model/decks/banks.sp`, DC resistance and C at 1.536 MHz of every code of the lone banks |
 | `avg_share` | averager capacitor from the same deck, against the C of a hold node with its open switches and the dcomp input |
 | `alpha_hi`, `alpha_lo`, `squarer_in_K`, `squarer_out_K` | `model/decks/detector.sp`, refdiv operating point and squarer DC sweep |
-| `int1_gain` | `model/decks/int1.sp`: x1 increment over one period with the DAC held, against vref·Ts/(R·C) of the banks at codes 7 and 7 |
+| `int1_gain` | `model/decks/int1.sp`: x1 increment over one period with the DAC held, against vref·Ts/(R·C) of int1 itself at codes 7 and 7 |
 | `x2_range`, `noise_nv_rthz` | `model/decks/int1_noise.sp`: OTA2 driven hard; `.noise` of int1 and its input resistors, 20 Hz to 24 kHz (an estimate). It is a deck of its own because it needs the Sparse solver, while int1.sp runs KLU. Both include the circuit in `model/decks/int1_circuit.spice` |
 | `ota1_lag_code0_ns`, `ota1_lag_code15_ns` | `model/decks/int1.sp`: delay of the settled x1 ramp behind the 50 % point of a full DAC swing, at rcode 0 with ccode 15 and at rcode 15 with ccode 0 |
 | `ota1_a0_db`, `ota1_gbw_mhz` | `benches/ota1_loop.sp` |
 | `ota2_a0_db`, `ota2_gbw_mhz` | `benches/ota2_loop.sp` |
 | `quant_delay_ns`, `quant_offset_mv` | `benches/quant.sp` |
-| `det_error_pct`, `det_window_mv`, `det_step_mv` | short form of det_ref (`model/detref.py`): the same sequence with 24-cycle reference phases, 32 signal cycles and 16 still cycles |
+| `det_error_pct`, `det_window_mv` | `model/detref.py`: the detector with the bias block, cmref and clkbuf, sequenced by detseq with its own phase lengths, x1 idling in ++-- at the tap centre of the corner, holds read as cmp_clk rises |
 | `dcomp_sigma_mv` | `model/decks/dcomp.sp`: the threshold shift that a 1 mV gate shift on one device of each dcomp pair causes, found by bisection over single decisions, times the kit's delvto mismatch of each device (both devices of a pair, root sum of squares); an estimate that leaves out the current-factor mismatch and the clocked devices |
 | `ts`, `vref`, `noise_gain1`, `noise_gain2` | design values |
 
