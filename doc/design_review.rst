@@ -249,7 +249,7 @@ says whether that run exists and passes in the sign-off configuration today.
      - Fast corner, detseq's phases: reference holds drift, window off-centre;
        taps centred on the lone banks' RC.
      - serious
-     - NMOS share switch, 4/15 um dcomp pair; taps on int1's own RC.
+     - NMOS share switch, 10/6 um dcomp pair; taps on int1's own RC.
      - det_window rows; tune on int1's RC
      - STATUS16
 

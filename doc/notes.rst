@@ -731,8 +731,8 @@ Detector
 
   At typical they are 1.5 and 0.2 pA (slow was not run), and the drift there is
   the floating tail dragging the gates, as found before.
-* The share switch is now the NMOS alone, and the pair is 4/15 um, the same
-  60 um2 in a narrower device. In the one-averager deck with the NMOS switch, one
+* The share switch is now the NMOS alone, and the pair was first made 4/15 um,
+  the same 60 um2 in a narrower device (it is now 10/6 um, see below). In the one-averager deck with the NMOS switch, one
   decision at 2.5 us and the hold read from 9.3 to 32.4 us after it, the hold
   moved 2.22, 1.05, 0.41, 0.25 and 0.06 mV with pairs of 20/3, 10/6, 5/12, 4/15
   and 3/20 um at fast (1.87, 0.92, 0.41, 0.29 and 0.14 mV at ff_hot_low_bcs).
@@ -806,6 +806,20 @@ Detector
   was not run on the old cells of this branch, so we do not know yet whether the
   new cells or a change since run H cause the miss. det_hold decides correctly
   at fast with the increment 10 % off in either direction. This is open.
+* The 4/15 um pair caused it. det_window at fast on the merged design
+  (commit 0d9f519, 2026-12-22 from 21:21 UTC) registered neither fast nor slow
+  in all three runs, although hold_ss stood 3.4 mV above hold_lo in the low run
+  and hold_hi 6.5 mV above hold_sf in the high run, beyond the 2.3 mV offsets.
+  dcomp_os drives its inputs from sources, while in the detector each input is
+  a 125 fF hold node. When the tail turns on, the pair's channel takes its charge
+  from those nodes, and a pair at W/L 0.27 has too little overdrive left to
+  finish within cmp_clk. The pair is now 10/6 um, the same 60 um2, which moved
+  the hold 1.05 mV in the one-averager deck above against 2.22 mV for 20/3 um.
+  With it det_window at fast registered slow at 0.98 and fast at 1.02 of the
+  tap centre with the worst 3-sigma pairs, with a window of 2.76 mV, an error of
+  +0.88 % of alpha and edges at +1.86 and -0.36 % RC (``signoff sim
+  signoff/mekrctune.toml det_window --corner fast`` on a copy of 33b8fc8 with
+  the 10/6 um pair, 2026-12-22 from 21:38 UTC).
 
 Comparator offset
 ~~~~~~~~~~~~~~~~~
@@ -910,8 +924,9 @@ samples (1185 CPU-seconds in all), and its latch split within 66 ns at
 tt_hot_low. The larger pair adds gate capacitance to the 40 fF hold nodes, so
 det_ref must be run again with it before the schematic changes.
 
-The pair is now 4/15 um (section Detector), which keeps the 60 um2 but moves the
-hold nodes less. On commit ad62fe2 (2026-12-22) ``signoff sim
+The pair was first made 4/15 um (section Detector), which keeps the 60 um2 but
+moves the hold nodes less, and then 10/6 um, because 4/15 um did not decide from
+the hold nodes within cmp_clk. On commit ad62fe2 (2026-12-22) ``signoff sim
 benches/detector.toml dcomp_os --corner fast --samples 20`` read a sigma of
 0.931 mV (mean 0.030 mV, -1.8 to 1.3 mV, 488 CPU-seconds for the 20 samples),
 against 0.907 mV for the 20/3 um pair on the same seeds. The nominal runs read

@@ -16,13 +16,13 @@ C {lab_pin.sym} 180 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
 T {weak tail keeps the pair in weak inversion, high gm/I against the latch offset} 240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=M1 l=15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=M1 l=6u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 0 {name=l5 lab=x1}
 C {lab_pin.sym} 540 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 580 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l8 lab=vss}
-T {60 um2 for 0.7 mV pair sigma, narrow so that little drain overlap leaks into the hold node} 600 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 0 0 0 {name=M2 l=15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {60 um2 for 0.7 mV pair sigma, half the drain overlap of 20/3 against leakage into the hold node, W/L 1.7 to decide within cmp_clk from 125 fF holds} 600 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 0 0 0 {name=M2 l=6u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -30 0 0 {name=l9 lab=x2}
 C {lab_pin.sym} 900 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 940 30 0 0 {name=l11 lab=tail}
