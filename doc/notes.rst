@@ -1010,9 +1010,26 @@ ff_hot_low_bcs  1, 0                     1, 0                     1, 0
   tune --corner typ`` (same commit and day, from 20:50 UTC) it read the same
   window_mv and avg_diff_pct as det_window at typical, and tune gave an
   rc_error_pct of 1.118 % in 20.1 CPU-minutes, of which det_ref took about 17.
-* With 3-sigma offsets, typical meets all four rows, and fast and ff_hot_low_bcs
-  fail slow_at_low and rc_high_pct. These rows are unmet on the present detector,
-  and the fix of the hold drift is open.
+* With 3-sigma offsets, typical met all four rows on those cells, and fast and
+  ff_hot_low_bcs failed slow_at_low and rc_high_pct.
+
+The same bench on the present cells (NMOS share switch, 10/6 um pair, taps at
+0.9793 x 0.25), with the detector decks at trtol 7, on a copy of 33b8fc8 with
+the 10/6 um pair (2026-12-22 from 21:38 UTC, about ten simulations on the
+machine). At slow every run stopped once with "timestep too small" at node
+xbias.nb and finished with the 2 ns maximum step:
+
+==============  =====  =======  ===========  ============  =================  =========  ============  ===========  ==========
+corner          sigma  centre   slow_at_low  fast_at_high  neither_at_centre  window_mv  avg_diff_pct  rc_high_pct  rc_low_pct
+==============  =====  =======  ===========  ============  =================  =========  ============  ===========  ==========
+fast            0.761  0.24481  1            1             0                  2.758      0.88          1.86         -0.36
+slow            0.965  0.24482  1            1             1                  2.802      0.33          1.47         -0.92
+==============  =====  =======  ===========  ============  =================  =========  ============  ===========  ==========
+
+At fast the window is 2.3 times what it was, and the holds keep it to the
+comparator clock. The signal still reads 0.88 % of alpha above the mid of the
+references at fast, more than half the 1 % window, so fast registers at the
+centre without offsets there. ff_hot_low_bcs was not run on the present cells.
 
 Bias
 ----
