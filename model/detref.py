@@ -71,8 +71,6 @@ def offset_copy(offset_fast, offset_slow, source=None):
 
 def deck(copy, increment, max_step=None, phases=None):
     settle, reference, signal = phases or phase_cycles()
-    if not SEQUENCER.is_file():
-        raise params.BenchError(f"no {SEQUENCER}: make rtl")
     signal_start = falling(START_EDGE + settle + 2 * reference)
     done = START_EDGE + settle + 2 * reference + signal + 1
     stop = falling(done + MARGIN)
@@ -216,6 +214,8 @@ def run(folder, name, header, netlist, increment, offset_fast=0.0, offset_slow=0
     which a 2 ns maximum step got through in every case tried while the 2 ns
     step alone stopped at typical, the run is made once more with it.
     """
+    if not SEQUENCER.is_file():
+        raise params.BenchError(f"no {SEQUENCER}: make rtl")
     folder = Path(folder)
     path = write(folder, name, increment, offset_fast, offset_slow)
     try:
