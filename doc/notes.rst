@@ -1016,12 +1016,14 @@ ff_hot_low_bcs  1, 0                     1, 0                     1, 0
 The same bench on the present cells (NMOS share switch, 10/6 um pair, taps at
 0.9793 x 0.25), with the detector decks at trtol 7, on a copy of 33b8fc8 with
 the 10/6 um pair (2026-12-22 from 21:38 UTC, about ten simulations on the
-machine). At slow every run stopped once with "timestep too small" at node
-xbias.nb and finished with the 2 ns maximum step:
+machine), 32 CPU-minutes at typical. At slow every run, and at typical the high
+run, stopped once with "timestep too small" (at node xbias.nb where the log
+names one) and finished with the 2 ns maximum step:
 
 ==============  =====  =======  ===========  ============  =================  =========  ============  ===========  ==========
 corner          sigma  centre   slow_at_low  fast_at_high  neither_at_centre  window_mv  avg_diff_pct  rc_high_pct  rc_low_pct
 ==============  =====  =======  ===========  ============  =================  =========  ============  ===========  ==========
+typ             0.848  0.24483  1            1             1                  4.042      0.44          1.58         -0.77
 fast            0.761  0.24481  1            1             0                  2.758      0.88          1.86         -0.36
 slow            0.965  0.24482  1            1             1                  2.802      0.33          1.47         -0.92
 ==============  =====  =======  ===========  ============  =================  =========  ============  ===========  ==========

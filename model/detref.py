@@ -1,4 +1,5 @@
 import re
+import shutil
 from pathlib import Path
 
 from model import params
@@ -69,7 +70,7 @@ def offset_copy(offset_fast, offset_slow, source=None):
     return "\n".join(out) + "\n"
 
 
-def deck(copy, increment, max_step=None, phases=None):
+def deck(copy, increment, max_step=None, phases=None, sequencer="detseq.vvp"):
     settle, reference, signal = phases or phase_cycles()
     signal_start = falling(START_EDGE + settle + 2 * reference)
     done = START_EDGE + settle + 2 * reference + signal + 1
@@ -135,7 +136,7 @@ csl slow 0 10f
 * SEQUENCER
 .model tobit adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}}
 .model toana dac_bridge out_low=0 out_high={{vdd}} t_rise=0.5n t_fall=0.5n
-.model seq d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]
+.model seq d_cosim simulation="ivlng" sim_args=["./{sequencer}"]
 aib [clk rst_n start bs_in fast_in slow_in] [d_clk d_rst_n d_start d_bs d_cmp_fast d_cmp_slow] tobit
 aseq [d_clk d_rst_n d_start d_bs d_cmp_fast d_cmp_slow]
 + [d_det_en d_ph_hi d_ph_lo d_ph_sig d_gate d_cmp_clk d_dac_hold d_done d_fast d_slow] seq
@@ -198,12 +199,18 @@ FIGURES = ("fast", "slow", "hold_hi", "hold_lo", "hold_sf", "hold_ss", "window_m
 
 
 def write(folder, name, increment, offset_fast=0.0, offset_slow=0.0, max_step=None):
-    """The deck and its detector copy in folder; returns the deck's path."""
+    """The deck, its detector copy and its copy of the sequencer in folder; returns the deck's path.
+
+    ngspice lowercases the netlist, sim_args too, so the sequencer is copied
+    beside the deck under a lowercase name and given by that relative name.
+    """
     folder = Path(folder)
     copy = folder / f"{name}_detector.spice"
     copy.write_text(offset_copy(offset_fast, offset_slow))
+    sequencer = f"{name.lower()}_detseq.vvp"
+    shutil.copyfile(SEQUENCER, folder / sequencer)
     path = folder / f"{name}.sp"
-    path.write_text(deck(copy.resolve(), increment, max_step))
+    path.write_text(deck(copy.resolve(), increment, max_step, sequencer=sequencer))
     return path
 
 

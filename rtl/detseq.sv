@@ -27,7 +27,7 @@ module detseq (
     localparam int EXTRA_CYCLES = 32;
     localparam int ALTERNATIONS = 3;    // four alternating bits
 
-    // Each gated period moves an averager about a fifth of the way to the
+    // Each gated period moves an averager about a quarter of the way to the
     // squared increment. The two signal averagers start from alpha_hi and
     // alpha_lo, so a short average only scales the difference that each
     // comparator sees by 1 - (1 - a)^n and never changes its sign. After 16

@@ -188,9 +188,11 @@ signoff/int1.toml` for the drawn first integrator (`make core`). The last line o
 each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which `make test` prints.
 
-The detector's design benches (det_ref, det_seq and dcomp_os) run with
-`signoff sim benches/detector.toml BENCH --corner typ`. They are kept out of the
-sign-off run because det_ref and det_seq take 10 to 20 CPU-minutes each. dcomp_os
+The detector's design benches (det_ref, det_seq, det_hold and dcomp_os) run with
+`signoff sim benches/detector.toml BENCH --corner typ`. det_hold reads the
+reference holds at the end of their phases and at the comparator clock under
+detseq's phase lengths. They are kept out of the sign-off run because det_ref,
+det_seq and det_hold take 5 to 20 CPU-minutes each. dcomp_os
 takes about one CPU-minute a run. It has no row, so its mismatch samples run only
 when `--samples` is given (20 for the figures in the design notes, section
 Comparator offset).
