@@ -251,7 +251,7 @@ says whether that run exists and passes in the sign-off configuration today.
      - serious
      - NMOS share switch, 10/6 um dcomp pair; taps on int1's own RC.
      - det_window rows; tune on int1's RC
-     - STATUS16
+     - met in design runs; sign-off run M unfinished
 
 Detector control logic in detseq
 --------------------------------

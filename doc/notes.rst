@@ -1033,6 +1033,14 @@ comparator clock. The signal still reads 0.88 % of alpha above the mid of the
 references at fast, more than half the 1 % window, so fast registers at the
 centre without offsets there. ff_hot_low_bcs was not run on the present cells.
 
+* The first clean-clone run of the bench (commit bb27ce1, 2026-12-22 from 22:07
+  UTC, in a folder whose path held a capital letter) failed det_ref in tune and
+  sndr and every det_window run at every corner. ngspice lowercases the netlist,
+  the sim_args of d_cosim too, so ivlng opened no sequencer and reported zero
+  ports, detseq never ran and cmp_clk never rose. Each deck now runs its own
+  copy of the sequencer, named in lowercase beside it, as signoff does for the
+  whole-loop decks.
+
 Bias
 ----
 

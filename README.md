@@ -47,6 +47,24 @@ parameters simulated at the same corner on the same netlists. Slow is ss, 1.08 V
 return ratio by double injection at the OTA gates and at the CM control gate
 (design notes, Loop stability by double injection). These runs made them:
 
+- run M, `.ci/run` in a clean clone of commit 50928ca on 2026-12-22 from 22:56
+  UTC, with an empty HOME, on the re-centred taps, int1's own R and C in the
+  model, the detector's new share switch and 10/6 µm comparator pair, and the
+  det_window bench. It was still running when these notes were written, 50
+  minutes in: the drawn core's sign-off had ended in SIGNOFF PASS (1.8
+  CPU-minutes in 54 s), and of the modulator's rows every run of loop_dc,
+  detect, startup, power, bias_start, ota1_loop, ota2_loop and tune had
+  finished and met its row. det_window, sndr, agree, the logic benches and the
+  planted faults had not finished, so its verdict, CPU-minutes and clean-clone
+  time are not known here. Rows marked M below come from its finished runs;
+- run N, `signoff sim` of det_window at the three corners, tune and detect at
+  fast and dcomp_os with 20 samples at fast, on a copy of commit 33b8fc8 with
+  the 10/6 µm pair (the design of run M) on 2026-12-22 from 21:38 UTC, about
+  ten simulations on the machine;
+- run L, the same as run M on commit bb27ce1 from 22:07 UTC, stopped after 48 minutes:
+  det_ref in tune and sndr and every det_window run had failed at every corner,
+  because ngspice lowercased the sequencer's path (design notes, Window under
+  detseq);
 - run K, `.ci/run` in a clean clone of commit c9ccae2 on 2026-12-21 from 22:46
   UTC, with an empty HOME, the whole of `make test`, on the recompensated OTA1
   and OTA2 and the redrawn int1: exit 0 in 3,338 s (56 minutes). Both sign-off
@@ -85,17 +103,20 @@ shown converged (pending whole_loop_convergence).
 
 | row | limit | typ | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.019 | | | K | met |
-| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.092 to 0.308 | 0.116 to 0.283 | 0.104 to 0.308 | K | met, all sixteen loop_dc runs finished |
-| detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | 225 / 225 | K | met |
-| ota1_pm, ota1_loop.pm_deg (double injection) | ≥ 55° | 70.5 | 63.2 | 64.4 | K | met |
-| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 55.0 | 59.8 | 48.7 | K | met |
-| ota2_pm, ota2_loop.pm_deg (double injection) | ≥ 55° | 69.0 | 75.7 | 60.8 | K | met |
-| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 66.3 | 69.3 | 62.7 | K | met |
-| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | K | met |
-| startup, valid_cycles | ≤ 20 cycles | 2 | 1 | 0 | K | met |
-| power, total_uw | ≤ 300 µW | 208.9 | | | K | met |
-| tune, worst RC error after tuning (model) | ≤ 3 % | 1.12 | 1.42 | 1.17 | K | met |
+| dc_typ, loop_dc.error_pct_fs | ≤ 1 % FS | 0.019 | | | M | met |
+| dc_mismatch, 5 fixed-seed samples | ≤ 2 % FS | 0.092 to 0.320 | 0.128 to 0.283 | 0.104 to 0.308 | M | met, all sixteen loop_dc runs finished |
+| detect, flag_cycles at RC 0.9 / 1.1 | ≤ 300 cycles | 225 / 225 | 225 / 225 | 225 / 225 | M | met |
+| ota1_pm, ota1_loop.pm_deg (double injection) | ≥ 55° | 70.5 | 63.2 | 64.4 | M | met |
+| ota1_cm_pm, ota1_loop.cm_pm_deg | ≥ 45° | 55.0 | 59.8 | 48.7 | M | met |
+| ota2_pm, ota2_loop.pm_deg (double injection) | ≥ 55° | 69.0 | 75.7 | 60.8 | M | met |
+| ota2_cm_pm, ota2_loop.cm_pm_deg | ≥ 45° | 66.3 | 69.3 | 62.7 | M | met |
+| bias_start, settle_ns, 1 µs / 1 ms ramp | ≤ 1000 ns | 20 / 0 | 72 / 0 | 38 / 0 | M | met |
+| startup, valid_cycles | ≤ 20 cycles | 2 | 1 | 0 | M | met |
+| power, total_uw | ≤ 300 µW | 208.1 | | | M | met |
+| tune, worst error of int1's own RC after tuning (model) | ≤ 3 % | 1.06 | 1.29 | 1.97 | M | met |
+| det_window_slow_at_low, slow registered at 0.98 of the tap centre, worst 3σ offsets (project row) | 1 | 1 | 1 | 1 | N | met |
+| det_window_fast_at_high, fast registered at 1.02 of the tap centre, worst 3σ offsets (project row) | 1 | 1 | 1 | 1 | N | met |
+| det_window_rc_high / rc_low, RC edges against the tap centre's, worst 3σ offsets (project rows) | ≤ 2 % / ≥ −2 % | 1.58 / −0.77 | 1.47 / −0.92 | 1.86 / −0.36 | N | met |
 | sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 78.0 | 78.8 | 78.5 | K | met |
 | sndr_stretch (model) | ≥ 80 dB | 78.0 | 78.8 | 78.5 | K | missed (stretch, gates nothing) |
 | agree, plain sigma of x1, model against transistors | ≤ 10 % | 0.15 | 0.04 | 0.24 | K | met |
@@ -107,13 +128,19 @@ shown converged (pending whole_loop_convergence).
 | int1 rbank_admittance, drawn strings at rcode 15 (project row) | ≤ 1 % | 0.056 | 0.068 | 0.046 | K | met |
 | int1 drc, lvs, pex | zero errors, match | pass, 74,389 µm² | | | K | met |
 
+Rows marked K come from run K, before refdiv's taps, the detector's share
+switch and comparator pair and the model's R and C changed, and have not been
+rerun to the end on the present design (run M was unfinished). Rows marked N
+come from run N.
+
 The margins are the worse of rcode 0 with ccode 15 and rcode 15 with ccode 0.
 Runs I and J printed 61.1 to 67.3 degrees for OTA1 and 56.8 to 72.9 for OTA2
 from a voltage injection alone, where double injection read 38.4 to 46.2 and
 46.1 to 66.0 on those circuits. OTA1's second stage now takes 26 µA a side and
 OTA2's 13 µA, which raised power from 166 to 209 µW.
 
-The datasheet (doc/datasheet.md, written by measure/datasheet.py, the generator of `make datasheet`, from run K's
+The datasheet (doc/datasheet.md, written by measure/datasheet.py, the generator of `make datasheet`, from run K's,
+not yet rebuilt on the present design,
 build/signoff) holds run K's tables with what each row simulated, the model's
 spectrum at peak SNDR, SNDR against level, the RC after each tuning measurement,
 int1's input-referred noise density (.noise, an estimate: 41.7 µV rms in band
@@ -143,6 +170,11 @@ blocks' shortest benches were also run at six crossings of the supply and
 temperature ranges on the schematics (`make crossed`, design notes, Crossed
 corners); of them only ota1_loop (extracted) and ota2_loop were repeated on the
 new OTAs (design notes, Loop stability by double injection).
+
+On the present design a det_window run took 32 CPU-minutes at typical (three
+detector runs of about 226 cycles, at once) and tune 11.3 at fast, of which its
+det_ref is about two thirds (run N, on a machine running about ten simulations),
+against 4.9 to 5.0 for tune in run K (pending model_cpu).
 
 CPU time, one ngspice thread a run, on the extracted int1 (run K, from the start
 and end of each run's folder, eight runs at once on the machine's 8 processors):
