@@ -53,10 +53,10 @@ return ratio by double injection at the OTA gates and at the CM control gate
   det_window bench. It was still running when these notes were written, 50
   minutes in: the drawn core's sign-off had ended in SIGNOFF PASS (1.8
   CPU-minutes in 54 s), and of the modulator's rows every run of loop_dc,
-  detect, startup, power, bias_start, ota1_loop, ota2_loop and tune had
-  finished and met its row. det_window, sndr, agree, the logic benches and the
-  planted faults had not finished, so its verdict, CPU-minutes and clean-clone
-  time are not known here. Rows marked M below come from its finished runs;
+  detect, startup, power, bias_start, ota1_loop, ota2_loop, tune and sndr, and
+  agree at typical and fast, had finished and met its row. det_window, agree at
+  slow, the logic benches and the planted faults had not finished, so its
+  verdict, CPU-minutes and clean-clone time are not known here. Rows marked M below come from its finished runs;
 - run N, `signoff sim` of det_window at the three corners, tune and detect at
   fast and dcomp_os with 20 samples at fast, on a copy of commit 33b8fc8 with
   the 10/6 µm pair (the design of run M) on 2026-12-22 from 21:38 UTC, about
@@ -117,9 +117,9 @@ shown converged (pending whole_loop_convergence).
 | det_window_slow_at_low, slow registered at 0.98 of the tap centre, worst 3σ offsets (project row) | 1 | 1 | 1 | 1 | N | met |
 | det_window_fast_at_high, fast registered at 1.02 of the tap centre, worst 3σ offsets (project row) | 1 | 1 | 1 | 1 | N | met |
 | det_window_rc_high / rc_low, RC edges against the tap centre's, worst 3σ offsets (project rows) | ≤ 2 % / ≥ −2 % | 1.58 / −0.77 | 1.47 / −0.92 | 1.86 / −0.36 | N | met |
-| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 78.0 | 78.8 | 78.5 | K | met |
-| sndr_stretch (model) | ≥ 80 dB | 78.0 | 78.8 | 78.5 | K | missed (stretch, gates nothing) |
-| agree, plain sigma of x1, model against transistors | ≤ 10 % | 0.15 | 0.04 | 0.24 | K | met |
+| sndr, peak SNDR in 24 kHz (model, thermal term from .noise, an estimate) | ≥ 72 dB | 78.1 | 77.2 | 78.4 | M | met |
+| sndr_stretch (model) | ≥ 80 dB | 78.1 | 77.2 | 78.4 | M | missed (stretch, gates nothing) |
+| agree, plain sigma of x1, model against transistors | ≤ 10 % | 0.14 | 0.04 | 1.65 | M (slow: K) | met |
 | logic_bench, logic_tb.failures (22 searches around the model) | 0 | 0 | | | K | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | K | met |
 | flow_route, flow_setup, flow_hold (stock flow, slow and fast Liberty, 5 % derate) | 0, ≥ 0, ≥ 0 | 0 violations, 68.5 ns, 0.232 ns | | | K | met |
